@@ -1,0 +1,55 @@
+PYTHON ?= python3
+CORNER ?= tt
+BENCH ?= cancel
+CONFIG = signoff/veetapline.toml
+CELLS = inbuf allpass tap biasgen
+NETLISTS = $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists budget devices bench check test ci sweeps clean
+
+all: netlists
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch veetapline/netlist.py
+	$(PYTHON) -m veetapline.netlist $< $@
+
+# ERROR BUDGET
+devices:
+	$(PYTHON) -m veetapline.devices
+
+budget:
+	$(PYTHON) -m veetapline.budget
+
+# ONE BENCH AT ONE CORNER
+bench: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# TESTS AND THE WHOLE CHECK
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: netlists
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+# LONG SWEEPS
+sweeps: netlists
+	for corner in tt slow_cold slow_hot fast_cold; do \
+	  signoff sim $(CONFIG) tune_curves --corner $$corner || exit 1; \
+	  signoff sim $(CONFIG) iip3_sweep --corner $$corner || exit 1; \
+	done
+
+clean:
+	rm -rf build spec
+
+# CONTINUOUS INTEGRATION
+# pytest's exit code 5 (no tests ran) is a failure like any other
+ci: netlists
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) check
+	@echo "Pending rows (signoff/pending):"
+	@cat signoff/pending

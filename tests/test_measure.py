@@ -1,0 +1,108 @@
+import math
+
+import numpy as np
+import pytest
+
+from veetapline import measure
+
+
+def test_tone_recovers_amplitude_and_phase():
+    time = np.linspace(0, 6e-9, 6001)
+    signal = 0.3 * np.cos(2 * np.pi * 2e9 * time - 0.7) + 0.05 * np.cos(2 * np.pi * 1.8e9 * time)
+    value = measure.tone(time, signal, 2e9, 1e-9, 6e-9)
+    assert abs(value) == pytest.approx(0.3, rel=2e-3)
+    assert np.angle(value) == pytest.approx(-0.7, abs=5e-3)
+
+
+def test_tone_rejects_short_window_and_garbage():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(ValueError):
+        measure.tone(time, np.sin(time), 2e9, 0.9e-9, 1e-9)
+    with pytest.raises(ValueError):
+        measure.tone(time, np.full(100, np.nan), 2e9, 0, 1e-9)
+    with pytest.raises(ValueError):
+        measure.tone(time[::-1], np.sin(time), 2e9, 0, 1e-9)
+
+
+def test_group_delay_of_a_first_order_allpass_at_omega_tau_one():
+    tau = 1 / (2 * np.pi * 2e9)
+    frequencies = np.array([1.995e9, 2e9, 2.005e9])
+    s = 2j * np.pi * frequencies
+    response = -(1 - s * tau) / (1 + s * tau)
+    # 2 tau / (1 + (omega tau)^2) is tau at omega tau = 1
+    assert measure.group_delay(frequencies, response) == pytest.approx(tau, rel=1e-3)
+    assert measure.omega_tau(response[1]) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_group_delay_sign_of_a_pure_delay():
+    frequencies = np.array([1.995e9, 2e9, 2.005e9])
+    assert measure.group_delay(frequencies, np.exp(-2j * np.pi * frequencies * 120e-12)) == pytest.approx(120e-12, rel=1e-6)
+    assert measure.group_delay(frequencies, np.exp(2j * np.pi * frequencies * 120e-12)) == pytest.approx(-120e-12, rel=1e-6)
+
+
+def test_omega_tau_is_not_fooled_by_a_non_inverting_stage():
+    tau = 0.6 / (2 * np.pi * 2e9)
+    s = 2j * np.pi * 2e9
+    assert measure.omega_tau(-(1 - s * tau) / (1 + s * tau)) == pytest.approx(0.6, rel=1e-6)
+    # without the inversion the lag reads as more than half a turn
+    assert measure.omega_tau((1 - s * tau) / (1 + s * tau)) == math.inf
+
+
+def test_iip3_from_known_amplitudes():
+    # IM3 40 dB below the fundamental at -10 dBm puts IIP3 at +10 dBm
+    assert measure.iip3_dbm(-10, 1.0, 0.01) == pytest.approx(10.0)
+    assert measure.iip3_dbm(-10, 1.0, 0.02) < 10
+    with pytest.raises(ValueError):
+        measure.iip3_dbm(-10, 1.0, 0.0)
+
+
+def test_dbm_of_minus_ten():
+    assert measure.dbm(0.1) == pytest.approx(-10.0, abs=0.01)
+
+
+def test_monotonic_steps_count_a_swapped_pair_in_both_signs():
+    gains = (np.arange(64) * 0.04e-3) * np.exp(1j * 0.3)
+    assert measure.nonmonotonic_steps(gains) == 0
+    swapped = gains.copy()
+    swapped[[31, 32]] = swapped[[32, 31]]
+    assert measure.nonmonotonic_steps(swapped) == 1
+    assert measure.nonmonotonic_steps(-swapped) == 1
+    flat = gains.copy()
+    flat[40] = flat[39]
+    assert measure.nonmonotonic_steps(flat) == 1
+    with pytest.raises(ValueError):
+        measure.nonmonotonic_steps([1.0])
+
+
+def test_worst_picks_in_both_orders():
+    assert measure.worst([3.0, 7.0]) == 7.0
+    assert measure.worst([7.0, 3.0]) == 7.0
+    assert measure.worst([3.0, 7.0], largest=False) == 3.0
+    assert measure.worst([7.0, 3.0], largest=False) == 3.0
+    with pytest.raises(ValueError):
+        measure.worst([])
+    with pytest.raises(ValueError):
+        measure.worst([1.0, float("nan")])
+
+
+def test_tian_loop_gain_of_a_known_loop():
+    # forward gain K into an output impedance Zy, loaded by Zx; the joined loop gain is K Zx/(Zx+Zy)
+    k, zx, zy = 40.0, 1e4, 2e3
+    ratio = zy / zx
+    tv, ti = k + ratio, (1 + k) / ratio
+    assert measure.tian_loop_gain(tv, ti) == pytest.approx(k * zx / (zx + zy))
+
+
+def test_phase_margin_of_one_and_two_pole_loops():
+    frequencies = np.logspace(3, 11, 400)
+    s = 2j * np.pi * frequencies
+    one_pole = 1000 / (1 + s / (2 * np.pi * 1e4))
+    assert measure.phase_margin(frequencies, one_pole) == pytest.approx(90.06, abs=0.5)
+    second = 2 * np.pi * 1e7
+    two_pole = one_pole / (1 + s / second)
+    # crossing near 9.3 MHz, where the second pole takes 43 degrees
+    assert measure.phase_margin(frequencies, two_pole) == pytest.approx(52, abs=2)
+    # positive feedback reads as no margin
+    assert measure.phase_margin(frequencies, -one_pole) < 1
+    with pytest.raises(ValueError):
+        measure.phase_margin(frequencies, 0.5 / (1 + s))

@@ -1,0 +1,1 @@
+"""Design scripts of the veetapline RF canceller: netlisting, error budget, measurement and code fitting."""

@@ -1,0 +1,448 @@
+"""Command benches of the whole canceller: cancel, gm, gd, noise, loops, iip3 and startup.
+
+Each runs ngspice on the sign-off command's header and netlist at one corner and prints 'name = value' lines.
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import fit, measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+TONES = [1.98e9, 1.99e9, 2.00e9, 2.01e9, 2.02e9]
+CENTER = 2e9
+TAPS = 4
+STAGES = 3
+SCALES = [1.2, 1.4, 1.6, 1.9]
+LEAKAGE = [(120e-12, 0.8e-3), (200e-12, 0.4e-3)]
+SOURCE_OHMS = 50.0
+TONE_DBM = -10.0
+REFERENCE_UA = 50.0
+CODE_OHMS = 1e3
+
+PINS = ([f"tap{tap}_{name}" for tap in range(TAPS) for name in ["sign"] + [f"mag{bit}" for bit in range(6)]]
+        + [f"tune{stage}_{bit}" for stage in range(1, STAGES + 1) for bit in range(4)])
+
+
+class Setting:
+    """Codes of the canceller: four signed tap codes and three tune codes."""
+
+    def __init__(self, taps=(0, 0, 0, 0), tunes=(8, 8, 8)):
+        if len(taps) != TAPS or len(tunes) != STAGES:
+            raise ValueError("a setting has four tap codes and three tune codes")
+        if any(abs(int(code)) > fit.FULL_SCALE for code in taps) or any(not 0 <= int(code) <= 15 for code in tunes):
+            raise ValueError(f"codes out of range: {taps} {tunes}")
+        self.taps, self.tunes = [int(code) for code in taps], [int(code) for code in tunes]
+
+    def levels(self):
+        """Logic level of every code pin: 1 or 0."""
+        found = {}
+        for tap, code in enumerate(self.taps):
+            found[f"tap{tap}_sign"] = int(code < 0)
+            for bit in range(6):
+                found[f"tap{tap}_mag{bit}"] = (abs(code) >> bit) & 1
+        for stage, code in enumerate(self.tunes, 1):
+            for bit in range(4):
+                found[f"tune{stage}_{bit}"] = (code >> bit) & 1
+        return found
+
+
+class Context:
+    """The sign-off command's files for this run, and a folder to work in."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SystemExit(f"bench: {', '.join(missing)} not set; run through signoff")
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.corner = os.environ["SIGNOFF_CORNER"]
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SystemExit(f"bench: {path} is missing")
+
+    def run(self, deck, name):
+        return spice.run(deck, self.folder, name, env=os.environ | {"OMP_NUM_THREADS": "1"})
+
+    def nodesets(self):
+        """Node voltages of the operating point at code zero, as .nodeset cards for every later run.
+
+        Without them every operating point of the whole canceller goes through gmin stepping, about five times slower.
+        The cards only steer convergence, and the start-up bench checks the states that the loops settle in.
+        """
+        if not hasattr(self, "_nodesets"):
+            self._nodesets = []
+            lines = fixture(self, Setting(), nodesets=False) + [".control", "op", "print all", ".endc", ".end"]
+            log = self.run("\n".join(lines), "nodesets")
+            for name, value in re.findall(r"(?m)^(\S+) = (\S+)$", log):
+                if "#" not in name and not name.startswith(("@", "i(")):
+                    self._nodesets.append(f".nodeset v({name[2:-1] if name.startswith('v(') else name})={value}")
+            if len(self._nodesets) < 100:
+                raise spice.SimulationError(f"the operating point gave only {len(self._nodesets)} node voltages")
+        return self._nodesets
+
+
+# FIXTURE
+def fixture(context, setting, *, top="veetapline", source="dc 0 ac 1", second_tone=None, leakage=False, noisy_load=True,
+            breaks=None, supply="dc {vdd}", reference=f"dc {REFERENCE_UA}u", later=None, nodesets=True):
+    """Supply, reference, 50 ohm source, load and code pins around the whole canceller."""
+    lines = [f"* veetapline bench at {context.corner}", f".include {context.header}", f".include {context.netlist}",
+             f".include {ROOT}/spice/veetapline.spice", f".param vdd={context.vdd}", ".options method=gear reltol=1e-4",
+             f"vsup vdd 0 {supply}", f"iiref vdd iref {reference}",
+             f"vrf src {'0' if second_tone is None else 'tone2'} {source}", f"rsrc src rfin {SOURCE_OHMS}",
+             "vsense isum isum_load 0",
+             f"rload isum_load 0 50{'' if noisy_load else ' noisy=0'}", "cload isum_load 0 100f"]
+    # codes that change during a transient take 100 ps edges
+    changed = later[0].levels() if later else {}
+    for pin, level in setting.levels().items():
+        volts, after = level * context.vdd, changed.get(pin, level) * context.vdd
+        drive = f"{volts}" if after == volts else f"dc {volts} pwl(0 {volts} {later[1]} {volts} {later[1] + 100e-12} {after})"
+        lines += [f"vc_{pin} c_{pin} 0 {drive}", f"rc_{pin} c_{pin} {pin} {CODE_OHMS}"]
+    if leakage:
+        for index, (delay, transadmittance) in enumerate(LEAKAGE):
+            lines += [f"eleak{index} leak_in{index} 0 rfin 0 1", f"tleak{index} leak_in{index} 0 leak_out{index} 0 z0=50 td={delay}",
+                      f"rleak{index} leak_out{index} 0 50", f"gleak{index} 0 isum leak_out{index} 0 {transadmittance}"]
+    if second_tone is not None:
+        # in series with the first, so that the source stays 50 ohm
+        lines.append(f"vrf2 tone2 0 {second_tone}")
+    nodes = "vdd 0 rfin isum iref " + " ".join(PINS)
+    if top == "veetapline":
+        lines.append(f"xdut {nodes} veetapline")
+    else:
+        lines.append(f"xdut {nodes} {breaks} veetapline_open")
+    if nodesets:
+        lines += context.nodesets()
+    return lines
+
+
+def alter_lines(context, setting):
+    return [f"alter vc_{pin} dc = {level * context.vdd}" for pin, level in setting.levels().items()]
+
+
+# ECHOED VECTORS
+def echoed(log, tag):
+    """{label: array} of the lines 'tag label v1 v2 ...' that the control blocks echo."""
+    found = {}
+    for line in log.split("\n"):
+        words = line.strip().strip('"').split()
+        if len(words) >= 3 and words[0] == tag:
+            try:
+                found[words[1]] = np.array([float(word) for word in words[2:]])
+            except ValueError:
+                raise spice.SimulationError(f"garbled line in the log: {line.strip()}") from None
+    return found
+
+
+def complex_echoes(log, labels, tag="ac"):
+    real, imaginary = echoed(log, tag + "re"), echoed(log, tag + "im")
+    missing = [label for label in labels if label not in real or label not in imaginary]
+    if missing:
+        raise spice.SimulationError(f"the log lacks {len(missing)} results, the first {missing[0]}")
+    return {label: real[label] + 1j * imaginary[label] for label in labels}
+
+
+def ac_states(context, states, analysis, probes, name, leakage=False):
+    """One AC analysis per code setting. probes: {label: ngspice expression}. Returns {state: {probe: array}}."""
+    lines = fixture(context, states[0][1], leakage=leakage) + [".control"]
+    for label, setting in states:
+        lines += alter_lines(context, setting) + [analysis]
+        for probe, expression in probes.items():
+            lines += [f"let re_ = real({expression})", f"let im_ = imag({expression})",
+                      f"echo \"acre {label}.{probe} $&re_\"", f"echo \"acim {label}.{probe} $&im_\""]
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    log = context.run("\n".join(lines), name)
+    wanted = [f"{label}.{probe}" for label, _ in states for probe in probes]
+    values = complex_echoes(log, wanted)
+    return {label: {probe: values[f"{label}.{probe}"] for probe in probes} for label, _ in states}
+
+
+TRANSADMITTANCE = {"y": "i(vsense)/v(rfin)"}
+
+
+def report(name, value):
+    if not math.isfinite(value):
+        raise spice.SimulationError(f"{name} is not a finite number")
+    print(f"{name} = {value:.6g}")
+
+
+# CANCEL
+def bit_weights(context, tunes):
+    """Each tap's bit weights in both signs at the five tones, and the response at code zero, with the leakage on."""
+    states = [("zero", Setting(tunes=tunes))]
+    for tap in range(TAPS):
+        for sign in (1, -1):
+            for bit in range(6):
+                codes = [0] * TAPS
+                codes[tap] = sign * (1 << bit)
+                states.append((f"t{tap}s{int(sign < 0)}b{bit}", Setting(codes, tunes)))
+    analysis = f"ac lin {len(TONES)} {TONES[0]} {TONES[-1]}"
+    result = ac_states(context, states, analysis, TRANSADMITTANCE, "weights", leakage=True)
+    zero = result["zero"]["y"]
+    weights = np.zeros((TAPS, 2, 6, len(TONES)), complex)
+    for tap in range(TAPS):
+        for sign in range(2):
+            for bit in range(6):
+                weights[tap, sign, bit] = result[f"t{tap}s{sign}b{bit}"]["y"] - zero
+    return zero, weights
+
+
+def tone_responses(context, tunes, codes, frequency, name):
+    """Peak current into the load at one tone with the leakage on, first at code zero and then at the fitted codes.
+
+    One transient serves both: the codes switch after the first window with 100 ps edges.
+    """
+    amplitude = 2 * math.sqrt(2 * SOURCE_OHMS * 1e-3 * 10 ** (TONE_DBM / 10))
+    settle, window = 3 / frequency, 6 / frequency
+    switch = settle + window
+    stop = 2 * switch
+    lines = fixture(context, Setting(tunes=tunes), source=f"dc 0 sin(0 {amplitude} {frequency})", leakage=True,
+                    later=(Setting(codes, tunes), switch))
+    lines += [f".tran 4p {stop + 0.5 / frequency} 0 4p", ".control", "run", f"wrdata {name}.dat i(vsense)", ".endc", ".end"]
+    context.run("\n".join(lines), name)
+    data = np.loadtxt(context.folder / f"{name}.dat")
+    if data.ndim != 2 or data.shape[1] < 2:
+        raise spice.SimulationError(f"{name}.dat is garbled")
+    time, current = data[:, 0], data[:, 1]
+    off = abs(measure.tone(time, current, frequency, settle, switch))
+    on = abs(measure.tone(time, current, frequency, switch + settle, stop))
+    return off, on
+
+
+def cancel(context):
+    tunes = best_tunes(context)
+    zero, weights = bit_weights(context, tunes)
+    codes, predicted = fit.fit_codes(zero, weights)
+    for tap, code in enumerate(codes):
+        report(f"code_tap{tap}", code)
+    report("ac_min_db", predicted)
+    results = []
+    for index, frequency in enumerate(TONES):
+        off, on = tone_responses(context, tunes, codes, frequency, f"tone{index}")
+        results.append(20 * math.log10(off / on))
+        report(f"tone{index}_db", results[-1])
+    report("min_db", measure.worst(results, largest=False))
+
+
+# GROUP DELAY AND TUNE
+STAGE_PROBES = {"in": "v(xdut.xcore.buf)", "o1": "v(xdut.xcore.o1p)-v(xdut.xcore.o1n)",
+                "o2": "v(xdut.xcore.o2p)-v(xdut.xcore.o2n)", "o3": "v(xdut.xcore.o3p)-v(xdut.xcore.o3n)"}
+NEAR = [CENTER - 5e6, CENTER, CENTER + 5e6]
+
+
+def stage_sweep(context):
+    """Each stage's response at 2 GHz +-5 MHz for every tune code (all stages on the same code)."""
+    states = [(f"code{code}", Setting(tunes=(code,) * STAGES)) for code in range(16)]
+    result = ac_states(context, states, f"ac lin 3 {NEAR[0]} {NEAR[-1]}", STAGE_PROBES, "tune")
+    stages = {}
+    for code in range(16):
+        probes = result[f"code{code}"]
+        nodes = [probes["in"], probes["o1"], probes["o2"], probes["o3"]]
+        stages[code] = [nodes[stage + 1] / nodes[stage] for stage in range(STAGES)]
+    return stages
+
+
+def best_tunes(context, stages=None):
+    stages = stages or stage_sweep(context)
+    return tuple(max(range(16), key=lambda code: measure.group_delay(NEAR, stages[code][stage])) for stage in range(STAGES))
+
+
+def gd(context):
+    stages = stage_sweep(context)
+    tunes = best_tunes(context, stages)
+    for stage in range(STAGES):
+        report("stage_ps", measure.group_delay(NEAR, stages[tunes[stage]][stage]) * 1e12)
+        report(f"tune_stage{stage + 1}", tunes[stage])
+    for stage in range(STAGES):
+        report("omega_tau_code0", min(measure.omega_tau(stages[0][stage][1]), 99.0))
+        report("omega_tau_code15", min(measure.omega_tau(stages[15][stage][1]), 99.0))
+    states = []
+    for tap in range(TAPS):
+        codes = [0] * TAPS
+        codes[tap] = fit.FULL_SCALE
+        states.append((f"tap{tap}", Setting(codes, tunes)))
+    result = ac_states(context, states, f"ac lin 3 {NEAR[0]} {NEAR[-1]}", TRANSADMITTANCE, "taps")
+    delays = [measure.group_delay(NEAR, result[f"tap{tap}"]["y"]) * 1e12 for tap in range(TAPS)]
+    for tap in range(TAPS):
+        report(f"tap{tap}_delay_ps", delays[tap])
+    for tap in range(1, TAPS):
+        report("tap_step_ps", delays[tap] - delays[tap - 1])
+
+
+# TRANSADMITTANCE OVER CODES
+def gm(context, taps=range(TAPS)):
+    tunes = (8,) * STAGES
+    states = [("zero", Setting(tunes=tunes))]
+    for tap in taps:
+        for code in range(-fit.FULL_SCALE, fit.FULL_SCALE + 1):
+            if code:
+                codes = [0] * TAPS
+                codes[tap] = code
+                states.append((f"t{tap}c{code}", Setting(codes, tunes)))
+    result = ac_states(context, states, f"ac lin 1 {CENTER} {CENTER}", TRANSADMITTANCE, "codes")
+    zero = result["zero"]["y"][0]
+    report("zero_code_ms", abs(zero) * 1e3)
+    steps = 0
+    for tap in taps:
+        for sign in (1, -1):
+            gains = [zero] + [result[f"t{tap}c{sign * code}"]["y"][0] for code in range(1, fit.FULL_SCALE + 1)]
+            report("full_scale_ms", abs(gains[-1]) * 1e3)
+            steps += measure.nonmonotonic_steps(gains)
+    report("nonmonotonic_steps", steps)
+    # the projection of the worst step, so that mismatch samples differ in an analog figure
+    report("steps_checked", len(list(taps)) * 2 * fit.FULL_SCALE)
+
+
+# NOISE
+def noise(context):
+    tunes = (8,) * STAGES
+    patterns = [[fit.FULL_SCALE * (-1 if (pattern >> tap) & 1 else 1) for tap in range(TAPS)] for pattern in range(16)]
+    lines = fixture(context, Setting(patterns[0], tunes), noisy_load=False)
+    lines += ["hsense noise_out 0 vsense 1", ".control"]
+    for index, codes in enumerate(patterns):
+        lines += alter_lines(context, Setting(codes, tunes))
+        lines += [f"noise v(noise_out) vrf lin 1 {CENTER} {CENTER}", f"echo \"noise p{index} $&onoise_spectrum\"", "destroy all"]
+    lines += [".endc", ".end"]
+    log = context.run("\n".join(lines), "noise")
+    found = echoed(log, "noise")
+    if len(found) != len(patterns):
+        raise spice.SimulationError(f"noise: {len(found)} of {len(patterns)} sign patterns in the log")
+    currents = [found[f"p{index}"][0] * 1e12 for index in range(len(patterns))]
+    report("all_positive_pa", currents[0])
+    worst_pattern = int(np.argmax(currents))
+    report("worst_pattern", worst_pattern)
+    report("isum_pa", measure.worst(currents))
+
+
+# LOOP STABILITY
+LOOPS = ["cm1", "cm2", "cm3", "rp"]
+
+
+def loops(context):
+    """Tian's loop gain at each CMFB loop and at the replica loop, each broken at its own port pair."""
+    for loop in LOOPS:
+        breaks = []
+        for other in LOOPS:
+            breaks += ["loop_return loop_forward"] if other == loop else [f"{other}_joined {other}_joined"]
+        lines = fixture(context, Setting(), top="veetapline_open", breaks=" ".join(breaks))
+        lines += ["vprobe loop_forward loop_return dc 0 ac 1", "iprobe 0 loop_forward dc 0 ac 0", ".control",
+                  "ac dec 20 1k 100g", "let tv = -v(loop_return)/v(loop_forward)", "wrdata voltage_run tv",
+                  "alter vprobe ac = 0", "alter iprobe ac = 1",
+                  "ac dec 20 1k 100g", "let ti = i(vprobe)/(1-i(vprobe))", "wrdata current_run ti", ".endc", ".end"]
+        folder = context.folder
+        context.run("\n".join(lines), f"loop_{loop}")
+        voltage, current = (np.loadtxt(folder / name) for name in ("voltage_run", "current_run"))
+        if voltage.shape != current.shape or voltage.ndim != 2 or voltage.shape[1] < 3:
+            raise spice.SimulationError(f"loop {loop}: the two injections gave different or garbled sweeps")
+        gain = measure.tian_loop_gain(voltage[:, 1] + 1j * voltage[:, 2], current[:, 1] + 1j * current[:, 2])
+        report(f"{loop}_dc_gain_db", 20 * math.log10(abs(gain[0])))
+        report("phase_margin_deg", measure.phase_margin(voltage[:, 0], gain))
+
+
+# LINEARITY
+def iip3(context, level=TONE_DBM):
+    """Two tones at 1.95 and 2.05 GHz, -10 dBm each, tap 3 at full scale, 20 ns window after 5 ns."""
+    low, high, start, stop = 1.95e9, 2.05e9, 5e-9, 25e-9
+    amplitude = 2 * math.sqrt(2 * SOURCE_OHMS * 1e-3 * 10 ** (level / 10))
+    lines = fixture(context, Setting((0, 0, 0, fit.FULL_SCALE)), source=f"dc 0 sin(0 {amplitude} {low})",
+                    second_tone=f"dc 0 sin(0 {amplitude} {high})")
+    lines += [f".tran 4p {stop} 0 4p", ".control", "run", "wrdata two_tone i(vsense)", ".endc", ".end"]
+    context.run("\n".join(lines), f"iip3_{level:+.0f}dbm")
+    data = np.loadtxt(context.folder / "two_tone")
+    if data.ndim != 2 or data.shape[1] < 2:
+        raise spice.SimulationError("two_tone is garbled")
+    time, current = data[:, 0], data[:, 1]
+    fundamentals = [abs(measure.tone(time, current, frequency, start, stop)) for frequency in (low, high)]
+    products = [abs(measure.tone(time, current, frequency, start, stop)) for frequency in (2 * low - high, 2 * high - low)]
+    report("fundamental_ua", min(fundamentals) * 1e6)
+    report("im3_ua", max(products) * 1e6)
+    report("iip3_dbm", measure.iip3_dbm(level, min(fundamentals), max(products)))
+
+
+# START-UP
+WATCHED = {"vbn": "v(xdut.xcore.vbn)", "vbs": "v(xdut.xcore.vbs)", "vbs3": "v(xdut.xcore.vbs3)",
+           "vbg": "v(xdut.xcore.vbg)", "vcm": "v(xdut.xcore.vcm)", "vbp": "v(xdut.xcore.vbp)",
+           "vbt": "v(xdut.xcore.vbt)", "o1p": "v(xdut.xcore.o1p)", "o2p": "v(xdut.xcore.o2p)",
+           "o3p": "v(xdut.xcore.o3p)", "buf": "v(xdut.xcore.buf)"}
+
+
+def startup(context):
+    """Supply ramp of 1 us, iref on time and 1 us late; every watched node and the supply current at 10 us."""
+    results = {}
+    operating = None
+    for case, delay in (("on_time", 0.0), ("late", 1e-6)):
+        reference = f"dc 0 pwl(0 0 {delay + 1e-6} {REFERENCE_UA}u)" if not delay else \
+            f"dc 0 pwl(0 0 {delay} 0 {delay + 1e-6} {REFERENCE_UA}u)"
+        lines = fixture(context, Setting(), supply="dc 0 pwl(0 0 1u {vdd})", reference=reference)
+        lines += [".tran 10n 10u uic", ".control", "op"]
+        lines += [f"let op_{name} = {expression}" for name, expression in WATCHED.items()]
+        lines += ["let op_supply = -i(vsup)"] + [f"echo \"op {name} $&op_{name}\"" for name in [*WATCHED, "supply"]]
+        lines += ["run"]
+        lines += [f"let end_{name} = {expression}[length({expression})-1]" for name, expression in WATCHED.items()]
+        lines += ["let supply_wave = -i(vsup)", "let end_supply = supply_wave[length(supply_wave)-1]"]
+        lines += [f"echo \"end {name} $&end_{name}\"" for name in [*WATCHED, "supply"]]
+        lines += [".endc", ".end"]
+        log = context.run("\n".join(lines), f"startup_{case}")
+        operating_point, end = echoed(log, "op"), echoed(log, "end")
+        missing = [name for name in [*WATCHED, "supply"] if name not in operating_point or name not in end]
+        if missing:
+            raise spice.SimulationError(f"startup: no value of {', '.join(missing)}")
+        operating = operating or {name: float(value[0]) for name, value in operating_point.items()}
+        if operating["supply"] <= 0:
+            raise spice.SimulationError("startup: the operating point draws no supply current")
+        results[case] = {name: float(value[0]) for name, value in end.items()}
+    errors = []
+    for case in results:
+        for name, value in results[case].items():
+            scale = operating["supply"] if name == "supply" else context.vdd
+            errors.append(abs(value - operating[name]) / scale * 100)
+    for name in results["on_time"]:
+        scale = operating["supply"] if name == "supply" else context.vdd
+        errors.append(abs(results["on_time"][name] - results["late"][name]) / scale * 100)
+    report("supply_ma", results["on_time"]["supply"] * 1e3)
+    report("error_pct", measure.worst(errors))
+
+
+# LONG SWEEPS
+def tune_curves(context):
+    """Group delay and omega*tau of every stage at every tune code."""
+    stages = stage_sweep(context)
+    for code in range(16):
+        for stage in range(STAGES):
+            response = stages[code][stage]
+            report(f"code{code}_stage{stage + 1}_ps", measure.group_delay(NEAR, response) * 1e12)
+            report(f"code{code}_stage{stage + 1}_omega_tau", min(measure.omega_tau(response[1]), 99.0))
+
+
+def iip3_sweep(context):
+    """IIP3 of the tap 3 path at input levels from -20 to 0 dBm per tone."""
+    for level in (-20.0, -15.0, -10.0, -5.0, 0.0):
+        print(f"level_dbm = {level:g}")
+        iip3(context, level)
+
+
+BENCHES = {"cancel": cancel, "tune_curves": tune_curves, "iip3_sweep": iip3_sweep, "gd": gd, "gm": gm, "iip3": iip3, "loops": loops, "noise": noise, "startup": startup}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    arguments = parser.parse_args()
+    context = Context()
+    try:
+        BENCHES[arguments.bench](context)
+    except (spice.SimulationError, ValueError, OSError) as error:
+        sys.exit(f"bench {arguments.bench} failed: {error}")
+
+
+if __name__ == "__main__":
+    main()

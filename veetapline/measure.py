@@ -1,0 +1,106 @@
+"""Measurements on simulated data: tones, group delay, all-pass settings, intercept points and code sweeps."""
+
+import math
+
+import numpy as np
+
+
+def tone(time, signal, frequency, start, stop=None):
+    """Complex amplitude (peak) of one tone, by correlation over whole periods within [start, stop]."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if time.ndim != 1 or time.shape != signal.shape or len(time) < 16 or not np.all(np.isfinite(signal)):
+        raise ValueError("tone: time and signal must be equal, finite vectors of 16 points or more")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("tone: time must increase")
+    stop = time[-1] if stop is None else stop
+    periods = math.floor((stop - start) * frequency + 1e-9)
+    if periods < 2 or start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise ValueError("tone: the window holds fewer than two periods or lies outside the run")
+    end = start + periods / frequency
+    samples = max(64, periods * 64)
+    grid = start + (end - start) * np.arange(samples) / samples
+    values = np.interp(grid, time, signal)
+    return 2 * np.mean(values * np.exp(-2j * np.pi * frequency * grid))
+
+
+def group_delay(frequencies, response):
+    """Group delay at the middle point, from the phase at the outer points (seconds)."""
+    frequencies, response = np.asarray(frequencies, float), np.asarray(response, complex)
+    if len(frequencies) < 2 or frequencies.shape != response.shape or np.any(response == 0):
+        raise ValueError("group_delay: needs two or more points of non-zero response")
+    step = np.angle(response[-1] / response[0])
+    return -step / (2 * np.pi * (frequencies[-1] - frequencies[0]))
+
+
+def omega_tau(response):
+    """omega*tau of an inverting first-order all-pass from its phase: the lag beyond the inversion is 2 atan(omega*tau).
+
+    A lag of half a turn or more has no finite omega*tau and reads as infinity.
+    """
+    lag = (np.pi - np.angle(complex(response))) % (2 * np.pi)
+    return math.inf if lag >= np.pi else math.tan(lag / 2)
+
+
+def dbm(peak_volts, resistance=50.0):
+    return 10 * math.log10(peak_volts ** 2 / (2 * resistance) / 1e-3)
+
+
+def iip3_dbm(input_dbm, fundamental, product):
+    """Input intercept point from the input power per tone and the amplitudes of a fundamental and its IM3 product."""
+    if fundamental <= 0 or product <= 0:
+        raise ValueError("iip3: amplitudes must be positive")
+    return input_dbm + 10 * math.log10(fundamental / product)
+
+
+def projection_steps(gains):
+    """Steps of the projection of each code's gain on the full-scale vector. gains: codes 0 to full scale of one sign."""
+    gains = np.asarray(gains, complex)
+    if len(gains) < 2 or not np.all(np.isfinite(gains)):
+        raise ValueError("projection_steps: needs finite gains of two codes or more")
+    full = gains[-1] - gains[0]
+    if abs(full) == 0:
+        return np.zeros(len(gains) - 1)
+    return np.diff(np.real((gains - gains[0]) * np.conj(full)) / abs(full))
+
+
+def nonmonotonic_steps(gains):
+    """Steps of the projection on the full-scale vector that do not increase."""
+    return int(np.sum(projection_steps(gains) <= 0))
+
+
+def tian_loop_gain(voltage_ratio, current_ratio):
+    """Loop gain from Tian's two injections at one break.
+
+    voltage_ratio: -v(return)/v(forward) with the voltage probe driven; current_ratio: -i_probe/(i_probe + 1) with the
+    current probe driven, i_probe being the current from the return side into the forward side.
+    """
+    tv, ti = np.asarray(voltage_ratio, complex), np.asarray(current_ratio, complex)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(frequencies, loop_gain):
+    """Phase margin in degrees at the first fall of |T| through 1. A loop that never reaches 1 is an error."""
+    frequencies, loop_gain = np.asarray(frequencies, float), np.asarray(loop_gain, complex)
+    if len(frequencies) < 3 or frequencies.shape != loop_gain.shape or not np.all(np.isfinite(loop_gain)):
+        raise ValueError("phase_margin: needs a sweep of finite loop gains")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise ValueError("phase_margin: the loop gain is below 1 at the lowest frequency")
+    falls = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    if not len(falls):
+        raise ValueError("phase_margin: the loop gain never falls through 1 in the sweep")
+    index = falls[0]
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    share = np.log(magnitude[index]) / (np.log(magnitude[index]) - np.log(magnitude[index + 1]))
+    crossing = phase[index] + share * (phase[index + 1] - phase[index])
+    # distance from -180 degrees, in (-180, 180]: a loop with positive feedback at DC reads as no margin
+    margin = (crossing + 180) % 360
+    return margin - 360 if margin > 180 else margin
+
+
+def worst(values, largest=True):
+    """The worst of several figures: the largest, or the smallest where largest is False."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise ValueError("worst: needs finite values")
+    return max(values) if largest else min(values)
