@@ -5,7 +5,7 @@ CONFIG = signoff/veetapline.toml
 CELLS = inbuf allpass tap biasgen
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists budget devices bench check test ci sweeps clean
+.PHONY: all netlists budget devices bench check test ci sweeps plots clean
 
 all: netlists
 
@@ -35,6 +35,10 @@ check: netlists
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+# DATASHEET PLOTS (from the last whole run)
+plots:
+	$(PYTHON) -m veetapline.plots
 
 # LONG SWEEPS
 sweeps: netlists

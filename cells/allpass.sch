@@ -93,7 +93,7 @@ C {lab_pin.sym} 1320 -30 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=cmg}
 C {lab_pin.sym} 1320 30 0 0 {name=l17 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1320 0 0 0 {name=l18 sig_type=std_logic lab=vdd}
-T {CM trim, mirrors CMFB load} 1340 40 0 0 0.2 0.2 {}
+T {CM trim, small for C_p and noise} 1340 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=CFP
 model=cap_cmim
 w=4.472e-06
@@ -490,7 +490,7 @@ C {lab_pin.sym} 2880 570 0 0 {name=l117 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2840 600 0 0 {name=l118 sig_type=std_logic lab=cmg}
 C {lab_pin.sym} 2880 630 0 0 {name=l119 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 2880 600 0 0 {name=l120 sig_type=std_logic lab=vdd}
-T {CM trim, mirrors CMFB load} 2900 640 0 0 0.2 0.2 {}
+T {CM trim, small for C_p and noise} 2900 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CFN
 model=cap_cmim
 w=4.472e-06
@@ -839,34 +839,34 @@ C {lab_pin.sym} 260 1430 0 0 {name=l208 sig_type=std_logic lab=sn}
 T {lead against follower lag} 300 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1400 0 0 {name=MA
 l=0.5u
-w=10u
+w=4u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 540 1370 0 0 {name=l209 sig_type=std_logic lab=ca}
+C {lab_pin.sym} 540 1370 0 0 {name=l209 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 500 1400 0 0 {name=l210 sig_type=std_logic lab=cm}
 C {lab_pin.sym} 540 1430 0 0 {name=l211 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 540 1400 0 0 {name=l212 sig_type=std_logic lab=vss}
-T {CMFB sense input} 560 1440 0 0 0.2 0.2 {}
+T {sense input, narrow for Vgs headroom} 560 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1400 0 0 {name=MB
 l=0.5u
-w=10u
+w=4u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 800 1370 0 0 {name=l213 sig_type=std_logic lab=cmo}
+C {lab_pin.sym} 800 1370 0 0 {name=l213 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 760 1400 0 0 {name=l214 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 800 1430 0 0 {name=l215 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 800 1400 0 0 {name=l216 sig_type=std_logic lab=vss}
-T {CMFB reference input} 820 1440 0 0 0.2 0.2 {}
+T {reference input, matches MA} 820 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=MCT
 l=0.5u
-w=14u
-ng=7
+w=4u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -875,11 +875,11 @@ C {lab_pin.sym} 1060 1370 0 0 {name=l217 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 1020 1400 0 0 {name=l218 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1060 1430 0 0 {name=l219 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 1400 0 0 {name=l220 sig_type=std_logic lab=vss}
-T {CMFB tail, 7x vbn reference} 1080 1440 0 0 0.2 0.2 {}
+T {first stage tail, 2x vbn reference} 1080 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1400 0 0 {name=MLA
-l=0.5u
-w=10u
-ng=2
+l=1u
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -888,20 +888,20 @@ C {lab_pin.sym} 1320 1370 0 0 {name=l221 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 1400 0 0 {name=l222 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 1320 1430 0 0 {name=l223 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 1320 1400 0 0 {name=l224 sig_type=std_logic lab=vdd}
-T {CMFB mirror load} 1340 1440 0 0 0.2 0.2 {}
+T {mirror, weak inversion for low Vsg} 1340 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1400 0 0 {name=MLB
-l=0.5u
-w=10u
-ng=2
+l=1u
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1580 1370 0 0 {name=l225 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1540 1400 0 0 {name=l226 sig_type=std_logic lab=ca}
-C {lab_pin.sym} 1580 1430 0 0 {name=l227 sig_type=std_logic lab=cmo}
+C {lab_pin.sym} 1580 1430 0 0 {name=l227 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 1580 1400 0 0 {name=l228 sig_type=std_logic lab=vdd}
-T {CMFB mirror load} 1600 1440 0 0 0.2 0.2 {}
+T {mirror output} 1600 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1820 1400 0 0 {name=CCM
 model=cap_cmim
 w=1.826e-05
@@ -909,9 +909,9 @@ l=1.826e-05
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 1370 0 0 {name=l229 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1820 1430 0 0 {name=l230 sig_type=std_logic lab=cmo}
-T {CMFB dominant pole} 1860 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 1370 0 0 {name=l229 sig_type=std_logic lab=cmo}
+C {lab_pin.sym} 1820 1430 0 0 {name=l230 sig_type=std_logic lab=cb}
+T {Miller, loop crossing 4 to 9 MHz} 1860 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2080 1400 0 0 {name=CPCM model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2080 1370 0 0 {name=l231 sig_type=std_logic lab=cm}
 C {lab_pin.sym} 2080 1430 0 0 {name=l232 sig_type=std_logic lab=vss}
@@ -960,3 +960,33 @@ C {sg13g2_pr/cap_cpara.sym} 1820 1600 0 0 {name=CPT3 model=cparasitic C=5f spice
 C {lab_pin.sym} 1820 1570 0 0 {name=l253 sig_type=std_logic lab=tune3}
 C {lab_pin.sym} 1820 1630 0 0 {name=l254 sig_type=std_logic lab=vss}
 T {wire load} 1860 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1600 0 0 {name=MO
+l=1u
+w=80u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2100 1570 0 0 {name=l255 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2060 1600 0 0 {name=l256 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 2100 1630 0 0 {name=l257 sig_type=std_logic lab=cmo}
+C {lab_pin.sym} 2100 1600 0 0 {name=l258 sig_type=std_logic lab=vdd}
+T {output stage, 2x MLB for no offset} 2120 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2340 1600 0 0 {name=MOT
+l=0.5u
+w=4u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2360 1570 0 0 {name=l259 sig_type=std_logic lab=cmo}
+C {lab_pin.sym} 2320 1600 0 0 {name=l260 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2360 1630 0 0 {name=l261 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2360 1600 0 0 {name=l262 sig_type=std_logic lab=vss}
+T {output sink, 2x vbn reference} 2380 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2600 1600 0 0 {name=CPCB model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2600 1570 0 0 {name=l263 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 2600 1630 0 0 {name=l264 sig_type=std_logic lab=vss}
+T {wire load} 2640 1640 0 0 0.2 0.2 {}

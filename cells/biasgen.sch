@@ -98,7 +98,7 @@ C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=RT w=0.5u l=28.53u model=rppd body=vs
 C {lab_pin.sym} 1200 1170 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 1230 0 0 {name=l54 sig_type=std_logic lab=ts}
 T {14.8k, about 0.31 V over the corners} 1230 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 1430 0 0 {name=MPT l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 1430 0 0 {name=MPT l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1200 1400 0 0 {name=l55 sig_type=std_logic lab=ts}
 C {lab_pin.sym} 1160 1430 0 1 {name=l56 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 1200 1460 0 0 {name=l57 sig_type=std_logic lab=vbt}
@@ -344,34 +344,34 @@ C {sg13g2_pr/cap_cmim.sym} 6300 200 0 0 {name=CC model=cap_cmim w=36.51e-6 l=36.
 C {lab_pin.sym} 6300 170 0 0 {name=l207 sig_type=std_logic lab=rpg}
 C {lab_pin.sym} 6300 230 0 0 {name=l208 sig_type=std_logic lab=vss}
 T {2p, dominant pole of the loop} 6330 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 6600 0 0 0 {name=RFN w=0.5u l=50.68u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 6600 0 0 0 {name=RFN w=0.5u l=13.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6600 -30 0 0 {name=l209 sig_type=std_logic lab=rpg}
 C {lab_pin.sym} 6600 30 0 0 {name=l210 sig_type=std_logic lab=vbn}
-T {150k, outside the replica loop} 6630 -20 0 0 0.2 0.2 {}
+T {40k, outside the replica loop, settles in 10 us} 6630 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 6600 200 0 0 {name=CFN model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 6600 170 0 0 {name=l211 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 6600 230 0 0 {name=l212 sig_type=std_logic lab=vss}
 T {2p to vss} 6630 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 6900 0 0 0 {name=RFS w=0.5u l=50.68u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 6900 0 0 0 {name=RFS w=0.5u l=13.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6900 -30 0 0 {name=l213 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 6900 30 0 0 {name=l214 sig_type=std_logic lab=vbs}
-T {150k} 6930 -20 0 0 0.2 0.2 {}
+T {40k} 6930 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 6900 200 0 0 {name=CFS model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 6900 170 0 0 {name=l215 sig_type=std_logic lab=vbs}
 C {lab_pin.sym} 6900 230 0 0 {name=l216 sig_type=std_logic lab=vss}
 T {2p to vss} 6930 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 7200 0 0 0 {name=RFS3 w=0.5u l=50.68u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 7200 0 0 0 {name=RFS3 w=0.5u l=13.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 7200 -30 0 0 {name=l217 sig_type=std_logic lab=s3r}
 C {lab_pin.sym} 7200 30 0 0 {name=l218 sig_type=std_logic lab=vbs3}
-T {150k} 7230 -20 0 0 0.2 0.2 {}
+T {40k} 7230 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 7200 200 0 0 {name=CFS3 model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 7200 170 0 0 {name=l219 sig_type=std_logic lab=vbs3}
 C {lab_pin.sym} 7200 230 0 0 {name=l220 sig_type=std_logic lab=vss}
 T {2p to vss} 7230 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 7500 0 0 0 {name=RFP w=0.5u l=50.68u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 7500 0 0 0 {name=RFP w=0.5u l=13.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 7500 -30 0 0 {name=l221 sig_type=std_logic lab=pr}
 C {lab_pin.sym} 7500 30 0 0 {name=l222 sig_type=std_logic lab=vbp}
-T {150k} 7530 -20 0 0 0.2 0.2 {}
+T {40k} 7530 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 7500 200 0 0 {name=CFP model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 7500 170 0 0 {name=l223 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 7500 230 0 0 {name=l224 sig_type=std_logic lab=vdd}

@@ -281,13 +281,14 @@ def gd(context):
 # TRANSADMITTANCE OVER CODES
 def gm(context, taps=range(TAPS)):
     tunes = (8,) * STAGES
+    # Gray order, so that each state flips one slice or the sign: every operating point starts from the last one
+    order = [index ^ (index >> 1) for index in range(1, fit.FULL_SCALE + 1)]
     states = [("zero", Setting(tunes=tunes))]
     for tap in taps:
-        for code in range(-fit.FULL_SCALE, fit.FULL_SCALE + 1):
-            if code:
-                codes = [0] * TAPS
-                codes[tap] = code
-                states.append((f"t{tap}c{code}", Setting(codes, tunes)))
+        for code in order + [-magnitude for magnitude in reversed(order)]:
+            codes = [0] * TAPS
+            codes[tap] = code
+            states.append((f"t{tap}c{code}", Setting(codes, tunes)))
     result = ac_states(context, states, f"ac lin 1 {CENTER} {CENTER}", TRANSADMITTANCE, "codes")
     zero = result["zero"]["y"][0]
     report("zero_code_ms", abs(zero) * 1e3)
@@ -376,37 +377,42 @@ WATCHED = {"vbn": "v(xdut.xcore.vbn)", "vbs": "v(xdut.xcore.vbs)", "vbs3": "v(xd
 
 
 def startup(context):
-    """Supply ramp of 1 us, iref on time and 1 us late; every watched node and the supply current at 10 us."""
+    """Supply ramp of 1 us, iref on time and 1 us late; every watched node and the supply current at 10 us.
+
+    Both ramps are held against the operating point with the supplies on and against each other.
+    """
+    lines = fixture(context, Setting(), nodesets=False) + [".control", "op"]
+    lines += [f"let op_{name} = {expression}" for name, expression in WATCHED.items()]
+    lines += ["let op_supply = -i(vsup)"] + [f"echo \"op {name} $&op_{name}\"" for name in [*WATCHED, "supply"]]
+    lines += [".endc", ".end"]
+    found = echoed(context.run("\n".join(lines), "startup_op"), "op")
+    missing = [name for name in [*WATCHED, "supply"] if name not in found]
+    if missing:
+        raise spice.SimulationError(f"startup: the operating point lacks {', '.join(missing)}")
+    operating = {name: float(value[0]) for name, value in found.items()}
+    if operating["supply"] <= 0:
+        raise spice.SimulationError("startup: the operating point draws no supply current")
+
     results = {}
-    operating = None
     for case, delay in (("on_time", 0.0), ("late", 1e-6)):
         reference = f"dc 0 pwl(0 0 {delay + 1e-6} {REFERENCE_UA}u)" if not delay else \
             f"dc 0 pwl(0 0 {delay} 0 {delay + 1e-6} {REFERENCE_UA}u)"
-        lines = fixture(context, Setting(), supply="dc 0 pwl(0 0 1u {vdd})", reference=reference)
-        lines += [".tran 10n 10u uic", ".control", "op"]
-        lines += [f"let op_{name} = {expression}" for name, expression in WATCHED.items()]
-        lines += ["let op_supply = -i(vsup)"] + [f"echo \"op {name} $&op_{name}\"" for name in [*WATCHED, "supply"]]
-        lines += ["run"]
+        lines = fixture(context, Setting(), supply="dc 0 pwl(0 0 1u {vdd})", reference=reference, nodesets=False)
+        lines += [".tran 10n 10u uic", ".control", "run"]
         lines += [f"let end_{name} = {expression}[length({expression})-1]" for name, expression in WATCHED.items()]
         lines += ["let supply_wave = -i(vsup)", "let end_supply = supply_wave[length(supply_wave)-1]"]
         lines += [f"echo \"end {name} $&end_{name}\"" for name in [*WATCHED, "supply"]]
         lines += [".endc", ".end"]
-        log = context.run("\n".join(lines), f"startup_{case}")
-        operating_point, end = echoed(log, "op"), echoed(log, "end")
-        missing = [name for name in [*WATCHED, "supply"] if name not in operating_point or name not in end]
+        end = echoed(context.run("\n".join(lines), f"startup_{case}"), "end")
+        missing = [name for name in [*WATCHED, "supply"] if name not in end]
         if missing:
-            raise spice.SimulationError(f"startup: no value of {', '.join(missing)}")
-        operating = operating or {name: float(value[0]) for name, value in operating_point.items()}
-        if operating["supply"] <= 0:
-            raise spice.SimulationError("startup: the operating point draws no supply current")
+            raise spice.SimulationError(f"startup: the {case} ramp lacks {', '.join(missing)}")
         results[case] = {name: float(value[0]) for name, value in end.items()}
+
     errors = []
-    for case in results:
-        for name, value in results[case].items():
-            scale = operating["supply"] if name == "supply" else context.vdd
-            errors.append(abs(value - operating[name]) / scale * 100)
-    for name in results["on_time"]:
+    for name in operating:
         scale = operating["supply"] if name == "supply" else context.vdd
+        errors += [abs(results[case][name] - operating[name]) / scale * 100 for case in results]
         errors.append(abs(results["on_time"][name] - results["late"][name]) / scale * 100)
     report("supply_ma", results["on_time"]["supply"] * 1e3)
     report("error_pct", measure.worst(errors))

@@ -5,6 +5,7 @@ vdd1 vdd1 0 {vdd}
 vdd2 vdd2 0 {vdd}
 vdd3 vdd3 0 {vdd}
 vddb vddb 0 {vdd}
+vddt vddt 0 {vdd}
 
 * The tail lines are made by a kit reference device at its contract current, so that
 * they move with the corner as the bias generator's mirrors will.
@@ -16,6 +17,9 @@ ibs3 vddb vbs3 12u
 xrefs3 vbs3 vbs3 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 vbg vbg 0 0.85
 vcm vcm 0 {vdd-0.25}
+iref_tap vbp 0 20u
+xrefp vbp vbp vddt vddt sg13_lv_pmos w=4u l=0.5u ng=1
+vbg_tap vbg_tap 0 0.36
 
 * TUNE CODE
 .param code=0
@@ -42,16 +46,20 @@ rin src in1 40
 
 * LINE
 x1 vdd1 0 in1 0 o1p o1n vbn vbs vbg vcm c1 c1 a10 a11 a12 a13 allpass
-x2 vdd2 0 o1p o1n o2p o2n vbn vbs vbg vcm c2 c2 a20 a21 a22 a23 allpass
+x2 vdd2 0 o1p o1n o2p o2n vbn vbs vbg vcm c2o c2g a20 a21 a22 a23 allpass
 x3 vdd3 0 o2p o2n o3p o3n vbn vbs3 vbg vcm c3 c3 a30 a31 a32 a33 allpass
 
-* TAP INPUT STAND-INS
-cl1p o1p 0 150f
-cl1n o1n 0 150f
-cl2p o2p 0 150f
-cl2n o2n 0 150f
-cl3p o3p 0 150f
-cl3n o3n 0 150f
+* CMFB PROBE ON STAGE 2
+vprobe c2o c2g dc 0 ac 0
+iprobe 0 c2o dc 0 ac 0
+
+* TAP LOADS AT CODE ZERO
+xt1 vddt 0 o1p o1n s1 vbp vbg_tap 0 0 0 0 0 0 0 tap scale=1.4
+xt2 vddt 0 o2p o2n s2 vbp vbg_tap 0 0 0 0 0 0 0 tap scale=1.6
+xt3 vddt 0 o3p o3n s3 vbp vbg_tap 0 0 0 0 0 0 0 tap scale=1.9
+rs1 s1 0 50
+rs2 s2 0 50
+rs3 s3 0 50
 
 .control
 set num_threads=1
@@ -60,8 +68,10 @@ set num_threads=1
 op
 let stage_ma = -i(vdd2)*1e3
 let cm_error_mv = ((v(x2.dp)+v(x2.dn))/2 - v(vcm))*1e3
+let cmfb_ua = (@n.x2.xmct.nsg13_lv_nmos[ids] + @n.x2.xmot.nsg13_lv_nmos[ids])*1e6
 echo "stage_ma = $&stage_ma"
 echo "cm_error_mv = $&cm_error_mv"
+echo "cmfb_ua = $&cmfb_ua"
 
 * CODE SEARCH
 setplot new
@@ -109,5 +119,31 @@ echo "stage3_gd_ps = $&stage3_gd_ps"
 echo "wt_code0 = $&wt_code0"
 echo "wt_code15 = $&wt_code15"
 echo "gain_gate = $&gain_gate"
+
+* CMFB LOOP GAIN
+* Tian's double injection at the cmo to cmg joint of stage 2, with the line input silent.
+alter vin acmag=0
+alter vprobe acmag=1
+ac dec 20 1e3 1e10
+set voltage_run = $curplot
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 20 1e3 1e10
+let loop = -1/(1-1/(2*({$voltage_run}.i(vprobe)*v(c2o)-{$voltage_run}.v(c2o)*i(vprobe))+{$voltage_run}.v(c2o)+i(vprobe)))
+let loop_db = db(loop)
+let margin = 180 + cph(loop)*180/pi
+let cmfb_loop_db = loop_db[0]
+echo "cmfb_loop_db = $&cmfb_loop_db"
+meas ac cmfb_cross_hz when loop_db=0 fall=1
+meas ac cmfb_pm_deg find margin when loop_db=0 fall=1
+
+* TRIM NOISE
+* Noise power of both trims against both R_L at the differential drains of stage 2.
+set sqrnoise
+noise v(x2.dp,x2.dn) vin lin 1 2e9 2e9 1
+let load_noise = "onoise_n.x2.xrlp.nr1" + "onoise_n.x2.xrln.nr1"
+let trim_noise = "onoise_n.x2.xmcp.nsg13_lv_pmos" + "onoise_n.x2.xmcn.nsg13_lv_pmos"
+let trim_noise_ratio = trim_noise/load_noise
+echo "trim_noise_ratio = $&trim_noise_ratio"
 .endc
 .end

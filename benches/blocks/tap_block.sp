@@ -11,7 +11,7 @@ rfilter vref vbp 1meg noisy=0
 cfilter vbp vdd 1u
 * vbg stands in for the vbt line: vdd - 0.31 V - Vsg of a pair replica at 20 uA
 vdrop vdd replica_source {drop}
-xreplica vbg vbg replica_source replica_source sg13_lv_pmos w=4u l=0.13u ng=2
+xreplica vbg vbg replica_source replica_source sg13_lv_pmos w=2u l=0.13u ng=2
 ireplica vbg 0 20u
 
 * INPUT DRIVE
@@ -74,12 +74,14 @@ while index < 128
   ac lin 1 2e9 2e9
   let admittance = i(vsense)/(v(inp) - v(inn))
   let input = (v(source_p) - v(inp))/(40*v(inp))
+  let input_n = (v(source_n) - v(inn))/(40*v(inn))
   set acplot = $curplot
   setplot op1
   let yr[index] = real({$acplot}.admittance)
   let yi[index] = imag({$acplot}.admittance)
   if index = 63
     let cin_ff = 1e15*imag({$acplot}.input)/(2*pi*2e9)
+    let cin_inn_ff = 1e15*imag({$acplot}.input_n)/(2*pi*2e9)
   end
   destroy $acplot
   let index = index + 1
@@ -118,10 +120,13 @@ echo "nonmonotonic_steps = $&nonmonotonic_steps"
 echo "zero_code_ms = $&zero_code_ms"
 echo "phase_spread_deg = $&phase_spread_deg"
 echo "cin_ff = $&cin_ff"
+echo "cin_inn_ff = $&cin_inn_ff"
 echo "idd_ma = $&idd_ma"
 echo "vbg_v = $&vbg_v"
 
-* NOISE AT +63
+* SINGLE-ENDED DRIVE AT +63 AND -63
+* inn sits at AC ground as at tap 0, so half of the drive is common mode.
+alter vinn ac = 0
 alter vsign dc = 0
 alter vmag0 dc = $&vhigh
 alter vmag1 dc = $&vhigh
@@ -129,8 +134,27 @@ alter vmag2 dc = $&vhigh
 alter vmag3 dc = $&vhigh
 alter vmag4 dc = $&vhigh
 alter vmag5 dc = $&vhigh
+ac lin 1 2e9 2e9
+let current = i(vsense)
+let input = (v(source_p) - v(inp))/(40*v(inp))
+set positive_plot = $curplot
+setplot op1
+alter vsign dc = $&vhigh
+ac lin 1 2e9 2e9
+let current = i(vsense)
+set negative_plot = $curplot
+setplot op1
+let se_ratio = abs({$positive_plot}.current)/abs({$negative_plot}.current)
+let se_angle_deg = (180/pi)*ph(-{$positive_plot}.current/{$negative_plot}.current)
+let cin_single_ff = 1e15*imag({$positive_plot}.input)/(2*pi*2e9)
+echo "cin_single_ff = $&cin_single_ff"
+echo "se_ratio = $&se_ratio"
+echo "se_angle_deg = $&se_angle_deg"
+destroy $positive_plot $negative_plot
+
+* NOISE AT +63
+alter vsign dc = 0
 noise v(load) vinp lin 1 2e9 2e9
-setplot noise1
 let noise_pa = 1e12*onoise_spectrum*sqrt(1 + (2*pi*2e9*50*100e-15)^2)/50
 echo "noise_pa = $&noise_pa"
 

@@ -1,0 +1,106 @@
+"""Datasheet curves from the logs of a sign-off run: cancellation, tap transadmittance and stage tuning at one corner."""
+
+import argparse
+import re
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plot  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import bench, fit  # noqa: E402
+
+
+def figures(folder):
+    """The 'name = value' lines of a command bench's log."""
+    text = (folder / "command.log").read_text()
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text):
+        found.setdefault(name, []).append(float(value))
+    return found
+
+
+def cancellation(folder, output):
+    log = (folder / "weights.log").read_text()
+    names = ["zero.y"] + [f"t{tap}s{sign}b{bit}.y" for tap in range(4) for sign in range(2) for bit in range(6)]
+    values = bench.complex_echoes(log, names)
+    zero = values["zero.y"]
+    weights = np.array([[[values[f"t{tap}s{sign}b{bit}.y"] - zero for bit in range(6)] for sign in range(2)] for tap in range(4)])
+    found = figures(folder)
+    codes = [int(found[f"code_tap{tap}"][0]) for tap in range(4)]
+    predicted = fit.cancellation_db(zero, fit.residual(zero, weights, codes))
+    measured = [found[f"tone{index}_db"][0] for index in range(len(bench.TONES))]
+    tones = np.array(bench.TONES) / 1e9
+    plot.figure(figsize=(5, 3.2))
+    plot.plot(tones, predicted, "o-", label="AC bit weights, fitted codes")
+    plot.plot(tones, measured, "s--", label="transient, -10 dBm")
+    plot.axhline(20, color="grey", linestyle=":", label="limit")
+    plot.xlabel("frequency (GHz)")
+    plot.ylabel("cancellation (dB)")
+    plot.title(f"codes {codes}")
+    plot.legend(fontsize=7)
+    plot.tight_layout()
+    plot.savefig(output, dpi=90)
+    plot.close()
+
+
+def transadmittance(folder, output):
+    log = (folder / "codes.log").read_text()
+    labels = ["zero.y"] + [f"t{tap}c{code}.y" for tap in range(4) for code in range(-63, 64) if code]
+    values = bench.complex_echoes(log, labels)
+    plot.figure(figsize=(5, 3.2))
+    for tap in range(4):
+        codes = list(range(-63, 64))
+        gains = [values["zero.y"][0] if code == 0 else values[f"t{tap}c{code}.y"][0] for code in codes]
+        full = gains[-1] - gains[0]
+        projection = np.real(np.array(gains) * np.conj(full)) / abs(full) * 2e3
+        plot.plot(codes, projection, label=f"tap {tap}")
+    plot.axhline(2, color="grey", linestyle=":")
+    plot.axhline(-2, color="grey", linestyle=":")
+    plot.xlabel("signed code")
+    plot.ylabel("transadmittance along full scale (mS)")
+    plot.legend(fontsize=7)
+    plot.tight_layout()
+    plot.savefig(output, dpi=90)
+    plot.close()
+
+
+def tuning(folder, output):
+    log = (folder / "tune.log").read_text()
+    labels = [f"code{code}.{probe}" for code in range(16) for probe in bench.STAGE_PROBES]
+    values = bench.complex_echoes(log, labels)
+    from . import measure
+    plot.figure(figsize=(5, 3.2))
+    for stage in range(3):
+        delays = []
+        for code in range(16):
+            nodes = [values[f"code{code}.{probe}"] for probe in bench.STAGE_PROBES]
+            delays.append(measure.group_delay(bench.NEAR, nodes[stage + 1] / nodes[stage]) * 1e12)
+        plot.plot(range(16), delays, "o-", label=f"stage {stage + 1}")
+    plot.axhspan(72, 88, color="grey", alpha=0.2, label="limit")
+    plot.xlabel("tune code")
+    plot.ylabel("group delay at 2 GHz (ps)")
+    plot.legend(fontsize=7)
+    plot.tight_layout()
+    plot.savefig(output, dpi=90)
+    plot.close()
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/signoff/veetapline/spec", help="the spec folder of a sign-off run")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--output", default="doc/plots")
+    arguments = parser.parse_args()
+    run, output = Path(arguments.run), Path(arguments.output)
+    output.mkdir(parents=True, exist_ok=True)
+    cancellation(run / "cancel" / arguments.corner, output / "cancellation.png")
+    transadmittance(run / "gm" / arguments.corner, output / "transadmittance.png")
+    tuning(run / "gd" / arguments.corner, output / "tuning.png")
+    print(f"plots written to {output}")
+
+
+if __name__ == "__main__":
+    main()

@@ -14,14 +14,14 @@ With the wells of the pair and the switches at vdd and a fixed vbg of 0.30 V, th
 ## Fix
 
 - The pair devices and both switches of each drain have their wells tied to their own sources. The well capacitance is carried as a wire-load estimate on the source and drain nodes of every slice.
-- vbg follows a replica: vdd - 0.31 V - Vsg of an sg13_lv_pmos W=4u L=0.13u ng=2 (well at source) at 20 uA. The bench builds this line from ideal parts, and the bias generator must make vbt the same way.
+- vbg follows a replica: vdd - 0.31 V - Vsg of an sg13_lv_pmos W=2u L=0.13u ng=2 (well at source) at 20 uA, at the pair's current density. The bench builds this line from ideal parts, and the bias generator must make vbt the same way.
 
-With isum at 0.3 V the 32-unit slice on the isum side then keeps these margins above Vdsat (schematic):
+With isum at 0.3 V and the pair and switches of the second attempt, the 32-unit slice on the isum side keeps these margins above Vdsat (schematic):
 
 | Corner | Pair (mV) | Tail (mV) |
 |---|---|---|
-| tt | 144 | 71 |
-| slow_hot | 37 | 32 |
-| slow_cold | 33 | 75 |
+| tt | 149 | 71 |
+| slow_hot | 43 | 31 |
+| slow_cold | 36 | 74 |
 
 The slow-corner margins are thin. Any extra drop (for example IR drop on vdd or a higher isum) must come out of the 0.31 V replica offset, not out of the switch.
