@@ -218,13 +218,35 @@ def tone_responses(context, tunes, codes, frequency, name):
     return off, on
 
 
+def refine(context, tunes, zero, weights, rounds=3):
+    """Codes fitted from the bit weights, then corrected on AC runs at the codes themselves.
+
+    The bit weights are taken one bit at a time, with little DC current in isum. At the fitted codes every tap
+    sources its share, isum rises by up to a few hundred mV and the taps' stacks shift, so the sum of the bit
+    weights misses the real response. Each round takes what the sum missed as part of the leakage and fits again.
+    """
+    analysis = f"ac lin {len(TONES)} {TONES[0]} {TONES[-1]}"
+    codes, _ = fit.fit_codes(zero, weights)
+    offset, tried = np.zeros(len(TONES), complex), {}
+    for round_index in range(rounds):
+        state = f"fit{round_index}"
+        actual = ac_states(context, [(state, Setting(codes, tunes))], analysis, TRANSADMITTANCE, state, leakage=True)[state]["y"]
+        tried[tuple(codes)] = fit.cancellation_db(zero, actual).min()
+        offset = actual - fit.residual(zero, weights, codes)
+        codes, _ = fit.fit_codes(zero + offset, weights)
+        if tuple(codes) in tried:
+            break
+    best = max(tried, key=tried.get)
+    return list(best), tried[best]
+
+
 def cancel(context):
     tunes = best_tunes(context)
     zero, weights = bit_weights(context, tunes)
-    codes, predicted = fit.fit_codes(zero, weights)
+    codes, checked = refine(context, tunes, zero, weights)
     for tap, code in enumerate(codes):
         report(f"code_tap{tap}", code)
-    report("ac_min_db", predicted)
+    report("ac_min_db", checked)
     results = []
     for index, frequency in enumerate(TONES):
         off, on = tone_responses(context, tunes, codes, frequency, f"tone{index}")
@@ -299,7 +321,6 @@ def gm(context, taps=range(TAPS)):
             report("full_scale_ms", abs(gains[-1]) * 1e3)
             steps += measure.nonmonotonic_steps(gains)
     report("nonmonotonic_steps", steps)
-    # the projection of the worst step, so that mismatch samples differ in an analog figure
     report("steps_checked", len(list(taps)) * 2 * fit.FULL_SCALE)
 
 

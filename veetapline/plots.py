@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plot  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import bench, fit  # noqa: E402
+from . import bench, fit, measure  # noqa: E402
 
 
 def figures(folder):
@@ -20,6 +20,15 @@ def figures(folder):
     for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text):
         found.setdefault(name, []).append(float(value))
     return found
+
+
+def save(output, xlabel, ylabel):
+    plot.xlabel(xlabel)
+    plot.ylabel(ylabel)
+    plot.legend(fontsize=7)
+    plot.tight_layout()
+    plot.savefig(output, dpi=90)
+    plot.close()
 
 
 def cancellation(folder, output):
@@ -37,13 +46,8 @@ def cancellation(folder, output):
     plot.plot(tones, predicted, "o-", label="AC bit weights, fitted codes")
     plot.plot(tones, measured, "s--", label="transient, -10 dBm")
     plot.axhline(20, color="grey", linestyle=":", label="limit")
-    plot.xlabel("frequency (GHz)")
-    plot.ylabel("cancellation (dB)")
     plot.title(f"codes {codes}")
-    plot.legend(fontsize=7)
-    plot.tight_layout()
-    plot.savefig(output, dpi=90)
-    plot.close()
+    save(output, "frequency (GHz)", "cancellation (dB)")
 
 
 def transadmittance(folder, output):
@@ -55,23 +59,17 @@ def transadmittance(folder, output):
         codes = list(range(-63, 64))
         gains = [values["zero.y"][0] if code == 0 else values[f"t{tap}c{code}.y"][0] for code in codes]
         full = gains[-1] - gains[0]
-        projection = np.real(np.array(gains) * np.conj(full)) / abs(full) * 2e3
+        projection = np.real(np.array(gains) * np.conj(full)) / abs(full) * 1e3
         plot.plot(codes, projection, label=f"tap {tap}")
     plot.axhline(2, color="grey", linestyle=":")
     plot.axhline(-2, color="grey", linestyle=":")
-    plot.xlabel("signed code")
-    plot.ylabel("transadmittance along full scale (mS)")
-    plot.legend(fontsize=7)
-    plot.tight_layout()
-    plot.savefig(output, dpi=90)
-    plot.close()
+    save(output, "signed code", "transadmittance along full scale (mS)")
 
 
 def tuning(folder, output):
     log = (folder / "tune.log").read_text()
     labels = [f"code{code}.{probe}" for code in range(16) for probe in bench.STAGE_PROBES]
     values = bench.complex_echoes(log, labels)
-    from . import measure
     plot.figure(figsize=(5, 3.2))
     for stage in range(3):
         delays = []
@@ -80,12 +78,7 @@ def tuning(folder, output):
             delays.append(measure.group_delay(bench.NEAR, nodes[stage + 1] / nodes[stage]) * 1e12)
         plot.plot(range(16), delays, "o-", label=f"stage {stage + 1}")
     plot.axhspan(72, 88, color="grey", alpha=0.2, label="limit")
-    plot.xlabel("tune code")
-    plot.ylabel("group delay at 2 GHz (ps)")
-    plot.legend(fontsize=7)
-    plot.tight_layout()
-    plot.savefig(output, dpi=90)
-    plot.close()
+    save(output, "tune code", "group delay at 2 GHz (ps)")
 
 
 def main():

@@ -31,3 +31,42 @@ Every figure on this page says which run made it and whether it comes from the s
 | `slow_cold` | ss | 1.14 | -20 | wcs |
 | `slow_hot` | ss | 1.14 | 85 | wcs |
 | `fast_cold` | ff | 1.26 | -20 | bcs |
+
+## Performance
+
+DATASHEET_TABLE
+
+The main curves come from the same run at `tt` and were drawn by `make plots` (`python3 -m veetapline.plots`).
+
+![Cancellation at the five tones](plots/cancellation.png)
+
+The fitted codes cancel the bench leakage (paths of 0.8 mS at 120 ps and 0.4 mS at 200 ps) across 1.98 to 2.02 GHz. The AC points use the codes on the whole circuit; the transient points are single tones at -10 dBm, where the taps' own third-order terms set the floor.
+
+![Tap transadmittance over the codes](plots/transadmittance.png)
+
+Each tap is monotonic in both signs. Taps 1 to 3 fall short of the 2 mS full scale because the line loses about half its signal per stage.
+
+![Stage group delay over the tune code](plots/tuning.png)
+
+The stages tune across the band, but at the code with the largest group delay each stage reads about 93 to 100 ps, above the 88 ps limit. The follower and the tap load add 13 to 20 ps to the all-pass core.
+
+## Calibration
+
+The bench calibrates the codes as a chip team would:
+1. Each stage is set to the tune code with the largest group delay at 2 GHz.
+2. With the leakage present, each bit of each tap is switched on alone in both signs and the response at `isum` is measured at five tones, with all codes at zero as the reference.
+3. Non-negative least squares on every sign pattern gives start codes, and a search of +-2 codes per tap picks the best worst-tone cancellation.
+4. The response is measured again at the fitted codes and the part that the bit weights missed is taken into the leakage for a new fit. This matters because at the fitted codes the taps source a few mA into `isum`, which shifts their stacks.
+
+## Integration
+
+- `isum` carries a code-dependent DC current of up to about 6 mA, which the 50 ohm port returns. A DC-blocked port needs its own DC return at `isum`, and `isum` must stay below 0.3 V.
+- `iref` needs 50 uA into the pin.
+- The code pins are static. A code change moves the DC current in `isum` and settles within a few ns.
+
+## Open items
+
+Every row that is not met stands in `signoff/pending` with its figure. In short:
+- The stage group delay, the tap full scale of taps 1 to 3, the cancellation at `slow_hot` and IIP3 at the slow corners are missed on the schematic. The attempts on them are in `doc/notes/`.
+- The delay line is not drawn, so every row that says "delay line extracted" is judged on the schematic.
+- The Verilog-A model is not written, so the three model rows are not measured.
