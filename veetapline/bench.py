@@ -1,8 +1,3 @@
-"""Command benches of the whole canceller: cancel, gm, gd, noise, loops, iip3 and startup.
-
-Each runs ngspice on the sign-off command's header and netlist at one corner and prints 'name = value' lines.
-"""
-
 import argparse
 import math
 import os
@@ -19,7 +14,6 @@ TONES = [1.98e9, 1.99e9, 2.00e9, 2.01e9, 2.02e9]
 CENTER = 2e9
 TAPS = 4
 STAGES = 3
-SCALES = [1.2, 1.4, 1.6, 1.9]
 LEAKAGE = [(120e-12, 0.8e-3), (200e-12, 0.4e-3)]
 SOURCE_OHMS = 50.0
 TONE_DBM = -10.0
@@ -461,7 +455,7 @@ BENCHES = {"cancel": cancel, "tune_curves": tune_curves, "iip3_sweep": iip3_swee
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Run one command bench of the whole canceller at the corner that signoff sets.")
     parser.add_argument("bench", choices=sorted(BENCHES))
     arguments = parser.parse_args()
     context = Context()

@@ -1,8 +1,3 @@
-"""Error budget of the canceller: power, noise, IIP3, tap full scale, stage gain and delay, and cancellation loss.
-
-Every figure is recomputed from the device table (veetapline/data/devices.csv) and the equations of the design notes.
-"""
-
 import argparse
 import cmath
 import itertools
@@ -344,7 +339,7 @@ def search_text(best, quietest, count):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Print the error budget and its design-point search.")
     parser.add_argument("--no-search", action="store_true", help="skip the design point search")
     arguments = parser.parse_args()
     if arguments.no_search:

@@ -1,5 +1,3 @@
-"""Device table of sg13_lv_nmos and sg13_lv_pmos for the error budget, from short .op runs of single devices."""
-
 import argparse
 import csv
 import math
@@ -92,7 +90,7 @@ def read(path=TABLE):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Regenerate the device table of the error budget.")
     parser.add_argument("--folder", default="build/devices")
     parser.add_argument("--output", default=str(TABLE))
     arguments = parser.parse_args()

@@ -1,5 +1,3 @@
-"""Tap code fitting: least squares on bit weights, rounding, and a small integer search for the worst tone."""
-
 import itertools
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Measurements on simulated data: tones, group delay, all-pass settings, intercept points and code sweeps."""
-
 import math
 
 import numpy as np

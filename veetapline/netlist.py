@@ -1,5 +1,3 @@
-"""Netlist an xschem leaf cell into a SPICE subcircuit that the levels above include."""
-
 import argparse
 import os
 import re
@@ -43,7 +41,7 @@ def netlist(schematic, output):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Netlist an xschem leaf cell into a SPICE subcircuit.")
     parser.add_argument("schematic")
     parser.add_argument("output")
     arguments = parser.parse_args()

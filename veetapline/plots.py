@@ -1,5 +1,3 @@
-"""Datasheet curves from the logs of a sign-off run: cancellation, tap transadmittance and stage tuning at one corner."""
-
 import argparse
 import re
 from pathlib import Path
@@ -82,7 +80,7 @@ def tuning(folder, output):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Draw the datasheet plots from a whole sign-off run.")
     parser.add_argument("--run", default="build/signoff/veetapline/spec", help="the spec folder of a sign-off run")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--output", default="doc/plots")

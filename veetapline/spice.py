@@ -1,5 +1,3 @@
-"""ngspice runs for the project's own scripts: one process, one thread, one run folder each."""
-
 import os
 import re
 import subprocess
