@@ -365,23 +365,34 @@ def loops(context):
 
 
 # LINEARITY
-def iip3(context, level=TONE_DBM):
-    """Two tones at 1.95 and 2.05 GHz, -10 dBm each, tap 3 at full scale, 20 ns window after 5 ns."""
+def two_tone(context, tap, level):
+    """Weaker fundamental and larger IM3 product at isum with one tap at full scale, 20 ns window after 5 ns."""
     low, high, start, stop = 1.95e9, 2.05e9, 5e-9, 25e-9
     amplitude = 2 * math.sqrt(2 * SOURCE_OHMS * 1e-3 * 10 ** (level / 10))
-    lines = fixture(context, Setting((0, 0, 0, fit.FULL_SCALE)), source=f"dc 0 sin(0 {amplitude} {low})",
-                    second_tone=f"dc 0 sin(0 {amplitude} {high})")
-    lines += [f".tran 4p {stop} 0 4p", ".control", "run", "wrdata two_tone i(vsense)", ".endc", ".end"]
-    context.run("\n".join(lines), f"iip3_{level:+.0f}dbm")
-    data = np.loadtxt(context.folder / "two_tone")
+    codes = [0] * TAPS
+    codes[tap] = fit.FULL_SCALE
+    lines = fixture(context, Setting(codes), source=f"dc 0 sin(0 {amplitude} {low})", second_tone=f"dc 0 sin(0 {amplitude} {high})")
+    name = f"iip3_tap{tap}_{level:+.0f}dbm"
+    lines += [f".tran 4p {stop} 0 4p", ".control", "run", f"wrdata {name} i(vsense)", ".endc", ".end"]
+    context.run("\n".join(lines), name)
+    data = np.loadtxt(context.folder / name)
     if data.ndim != 2 or data.shape[1] < 2:
-        raise spice.SimulationError("two_tone is garbled")
+        raise spice.SimulationError(f"{name} is garbled")
     time, current = data[:, 0], data[:, 1]
     fundamentals = [abs(measure.tone(time, current, frequency, start, stop)) for frequency in (low, high)]
     products = [abs(measure.tone(time, current, frequency, start, stop)) for frequency in (2 * low - high, 2 * high - low)]
-    report("fundamental_ua", min(fundamentals) * 1e6)
-    report("im3_ua", max(products) * 1e6)
-    report("iip3_dbm", measure.iip3_dbm(level, min(fundamentals), max(products)))
+    return min(fundamentals), max(products)
+
+
+def iip3(context, level=TONE_DBM):
+    """Two tones at 1.95 and 2.05 GHz, -10 dBm each, every tap in turn at full scale; the worst tap is the figure."""
+    intercepts = []
+    for tap in range(TAPS):
+        fundamental, product = two_tone(context, tap, level)
+        intercepts.append(measure.iip3_dbm(level, fundamental, product))
+        report(f"tap{tap}_iip3_dbm", intercepts[-1])
+        report(f"tap{tap}_im3_ua", product * 1e6)
+    report("iip3_dbm", measure.worst(intercepts, largest=False))
 
 
 # START-UP

@@ -14,6 +14,12 @@ veetapline is an RF self-interference canceller for a full-duplex transceiver on
 
 RESULTS_TABLE
 
+## Budget against simulation
+
+The error budget (`make budget`) works from the plan's equations and a device table of the kit's transistors, before any cell is sized. Its design point assumes 20 fF at each core drain and a follower gain near 0.88. The cells as drawn have about 85 fF there and a follower of 0.65 to 0.69 with its body at vss, so the line loses about half its signal per stage and the budget and the circuit part ways on every figure that depends on the line gain.
+
+BUDGET_TABLE
+
 ## Running it
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`. `signoff` is the project's sign-off: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
