@@ -31,17 +31,22 @@ def save(output, xlabel, ylabel):
 
 def cancellation(folder, output):
     log = (folder / "weights.log").read_text()
-    names = ["zero.y"] + [f"t{tap}s{sign}b{bit}.y" for tap in range(4) for sign in range(2) for bit in range(6)]
-    values = bench.complex_echoes(log, names)
-    zero = values["zero.y"]
-    weights = np.array([[[values[f"t{tap}s{sign}b{bit}.y"] - zero for bit in range(6)] for sign in range(2)] for tap in range(4)])
+    zero = bench.complex_echoes(log, ["zero.y"])["zero.y"]
     found = figures(folder)
     codes = [int(found[f"code_tap{tap}"][0]) for tap in range(4)]
-    predicted = fit.cancellation_db(zero, fit.residual(zero, weights, codes))
+    # the AC check of the refinement round whose result the bench reported
+    checks = []
+    for path in sorted(folder.glob("fit*.log")):
+        state = path.stem
+        actual = bench.complex_echoes(path.read_text(), [f"{state}.y"])[f"{state}.y"]
+        checks.append(fit.cancellation_db(zero, actual))
+    if not checks:
+        raise ValueError(f"{folder} holds no AC check at the fitted codes")
+    checked = min(checks, key=lambda values: abs(values.min() - found["ac_min_db"][0]))
     measured = [found[f"tone{index}_db"][0] for index in range(len(bench.TONES))]
     tones = np.array(bench.TONES) / 1e9
     plot.figure(figsize=(5, 3.2))
-    plot.plot(tones, predicted, "o-", label="AC bit weights, fitted codes")
+    plot.plot(tones, checked, "o-", label="AC at the fitted codes")
     plot.plot(tones, measured, "s--", label="transient, -10 dBm")
     plot.axhline(20, color="grey", linestyle=":", label="limit")
     plot.title(f"codes {codes}")

@@ -34,7 +34,29 @@ Every figure on this page says which run made it and whether it comes from the s
 
 ## Performance
 
-DATASHEET_TABLE
+The table is the sign-off table (`build/signoff/veetapline/spec/table.md`) of the CI run of commit `b679337` (`bash .ci/run` on a clean clone, 8 cores, 70 minutes wall time). Every figure comes from the schematic: all four leaf cells as transistors with estimated wire loads. No layout is drawn yet, so the rows that say "delay line extracted" are judged on the schematic too, and the model rows are not measured. The rows that are not met stand in `signoff/pending` with their reasons.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Cancellation at five tones 1.98 to 2.02 GHz, whole transistor circuit, typical corner | at least 20 | 39.569 | dB | tt | 39.569 | 39.569 | met on the schematic |
+| Cancellation at five tones 1.98 to 2.02 GHz, whole transistor circuit, delay line extracted, codes fitted per corner | at least 20 | 17.427 | dB | slow_hot | 17.427 | 51.111 | missed on the schematic |
+| Cancellation over 40 MHz on the model, quantized codes, worst mismatch seed | at least 25 |  | dB |  |  |  | not measured |
+| Cancellation over 40 MHz on the model, stretch | at least 30 |  | dB |  |  |  | not measured (stretch) |
+| Model against transistors, each tap's complex gain at 2 GHz, magnitude error | at most 0.5 |  | dB |  |  |  | not measured |
+| Model against transistors, each tap's complex gain at 2 GHz, phase error | at most 5 |  | deg |  |  |  | not measured |
+| All-pass stage group delay at 2 GHz at the best tune code, each stage, extracted | at least 72, at most 88 | 101.14 | ps | slow_hot | 92.532 | 101.14 | missed on the schematic |
+| IIP3 at the canceller input in 50 ohms, tones 1.95 and 2.05 GHz, one tap at full scale, delay line extracted | at least 10 | 5.6383 | dBm | slow_hot | 5.6383 | 10.006 | missed on the schematic |
+| IIP3, stretch | at least 15 | 5.6383 | dBm | slow_hot | 5.6383 | 10.006 | missed on the schematic (stretch) |
+| Summing-node noise current from .noise at 2 GHz, all taps at full scale, delay line extracted | at most 35 | 34.509 | pA/rtHz | fast_cold | 30.931 | 34.509 | met on the schematic |
+| Tap transadmittance at 2 GHz from canceller input to summing node, full scale, either sign | at least 2 | 0.28491 | mS | slow_hot | 0.28491 | 3.3149 | missed on the schematic |
+| Tap transadmittance steps that are not monotonic, both signs, every tap | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Tap transadmittance steps that are not monotonic under mismatch, typical corner | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| Supply power at typical and 1.2 V | at most 36 | 35.236 | mW | tt | 35.236 | 35.236 | met on the schematic |
+| Phase margin of every feedback loop (common-mode feedback of each all-pass stage, replica bias loop) | at least 45 | 69.243 | deg | slow_hot | 69.243 | 114.14 | met on the schematic |
+| Bias and common-mode settling error 10 us after a supply ramp | at most 5 | 0.078303 | % | slow_cold | 0.00063626 | 0.078303 | met on the schematic |
+| omega*tau of every stage at tune code 0, 2 GHz | at most 0.76 | 0.67551 |  | slow_hot | 0.47079 | 0.67551 | met on the schematic |
+| omega*tau of every stage at tune code 15, 2 GHz | at least 1.47 | 1.5067 |  | fast_cold | 1.5067 | 2.9017 | met on the schematic |
+| Step of the delay from rfin to isum between neighbouring taps, best tune codes | at least 60, at most 100 | 100.33 | ps | slow_hot | 63.96 | 100.33 | missed on the schematic |
 
 The main curves come from the same run at `tt` and were drawn by `make plots` (`python3 -m veetapline.plots`).
 
@@ -44,11 +66,11 @@ The fitted codes cancel the bench leakage (paths of 0.8 mS at 120 ps and 0.4 mS 
 
 ![Tap transadmittance over the codes](plots/transadmittance.png)
 
-Each tap is monotonic in both signs. Taps 1 to 3 fall short of the 2 mS full scale because the line loses about half its signal per stage.
+Each tap is monotonic in both signs, at every corner and in five mismatch samples at `tt`. Taps 1 to 3 fall short of the 2 mS full scale at every corner, and tap 0 at the slow corners, because the line loses about half its signal per stage.
 
 ![Stage group delay over the tune code](plots/tuning.png)
 
-The stages tune across the band, but at the code with the largest group delay each stage reads about 93 to 100 ps, above the 88 ps limit. The follower and the tap load add 13 to 20 ps to the all-pass core.
+The stages tune across the band, but at the code with the largest group delay each stage reads 92.5 to 101.1 ps over the corners, above the 88 ps limit. The follower and the tap load add 13 to 20 ps to the all-pass core.
 
 ## Calibration
 
@@ -67,6 +89,6 @@ The bench calibrates the codes as a chip team would:
 ## Open items
 
 Every row that is not met stands in `signoff/pending` with its figure. In short:
-- The stage group delay, the tap full scale of taps 1 to 3, the cancellation at `slow_hot` and IIP3 at the slow corners are missed on the schematic. The attempts on them are in `doc/notes/`.
+- The stage group delay, the tap full scale, the cancellation at `slow_hot`, IIP3 (worst with tap 0 at full scale, at every corner but `fast_cold`) and the step of the tap delays from tap 2 to tap 3 (100.3 ps against 100 ps) are missed on the schematic. The attempts on them are in `doc/notes/`.
 - The delay line is not drawn, so every row that says "delay line extracted" is judged on the schematic.
 - The Verilog-A model is not written, so the three model rows are not measured.

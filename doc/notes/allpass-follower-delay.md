@@ -9,4 +9,4 @@ What we did:
 - The fixed C_F was cut to 30 fF, so that code 0 stays under ωτ = 0.76 with the follower lag included.
 
 What is still open:
-- The peak delay needs another 5 to 11 ps. The follower would need roughly twice its current, or a load at least a third lower, to get there. Both are budget questions for the lead.
+- The peak delay needs another 5 to 11 ps. The follower would need roughly twice its current, or a load at least a third lower, to get there. Both need current or load that the budget does not have.
