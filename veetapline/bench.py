@@ -221,7 +221,7 @@ def refine(context, tunes, zero, weights, rounds=3):
     """
     analysis = f"ac lin {len(TONES)} {TONES[0]} {TONES[-1]}"
     codes, _ = fit.fit_codes(zero, weights)
-    offset, tried = np.zeros(len(TONES), complex), {}
+    tried = {}
     for round_index in range(rounds):
         state = f"fit{round_index}"
         actual = ac_states(context, [(state, Setting(codes, tunes))], analysis, TRANSADMITTANCE, state, leakage=True)[state]["y"]
