@@ -36,12 +36,6 @@ def test_missing_or_garbled_echoes_fail():
         bench.echoed('"acre a.y 1e-3 nonsense"\n', "acre")
 
 
-def test_log_values_must_all_be_there():
-    assert spice.values("gain = 3.5\nx = 1e-3\n", ["gain"])["gain"] == [3.5]
-    with pytest.raises(spice.SimulationError):
-        spice.values("gain = 3.5\n", ["gain", "phase"])
-
-
 def test_report_refuses_a_non_number(capsys):
     bench.report("gain_db", 1.5)
     assert capsys.readouterr().out.strip() == "gain_db = 1.5"

@@ -56,8 +56,16 @@ def test_iip3_from_known_amplitudes():
         measure.iip3_dbm(-10, 1.0, 0.0)
 
 
-def test_dbm_of_minus_ten():
-    assert measure.dbm(0.1) == pytest.approx(-10.0, abs=0.01)
+def test_projection_takes_the_full_scale_direction_and_its_length():
+    gains = np.arange(64) * 0.04e-3 * np.exp(1j * 0.3) + 5e-6j
+    along = measure.projection(gains)
+    assert along[-1] - along[0] == pytest.approx(63 * 0.04e-3)
+    backwards = measure.projection(gains[::-1])
+    assert backwards[-1] - backwards[0] == pytest.approx(63 * 0.04e-3)
+    assert np.all(np.diff(along) > 0)
+    assert np.all(np.diff(backwards) > 0)
+    with pytest.raises(ValueError):
+        measure.projection([1.0])
 
 
 def test_monotonic_steps_count_a_swapped_pair_in_both_signs():

@@ -258,11 +258,14 @@ NEAR = [CENTER - 5e6, CENTER, CENTER + 5e6]
 def stage_sweep(context):
     """Each stage's response at 2 GHz +-5 MHz for every tune code (all stages on the same code)."""
     states = [(f"code{code}", Setting(tunes=(code,) * STAGES)) for code in range(16)]
-    result = ac_states(context, states, f"ac lin 3 {NEAR[0]} {NEAR[-1]}", STAGE_PROBES, "tune")
+    return stage_responses(ac_states(context, states, f"ac lin 3 {NEAR[0]} {NEAR[-1]}", STAGE_PROBES, "tune"))
+
+
+def stage_responses(result):
+    """{code: [response of stage 1, 2, 3]}, each from its input node to its output, from the probes of the tune sweep."""
     stages = {}
     for code in range(16):
-        probes = result[f"code{code}"]
-        nodes = [probes["in"], probes["o1"], probes["o2"], probes["o3"]]
+        nodes = [result[f"code{code}"][probe] for probe in STAGE_PROBES]
         stages[code] = [nodes[stage + 1] / nodes[stage] for stage in range(STAGES)]
     return stages
 

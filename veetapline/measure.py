@@ -39,10 +39,6 @@ def omega_tau(response):
     return math.inf if lag >= np.pi else math.tan(lag / 2)
 
 
-def dbm(peak_volts, resistance=50.0):
-    return 10 * math.log10(peak_volts ** 2 / (2 * resistance) / 1e-3)
-
-
 def iip3_dbm(input_dbm, fundamental, product):
     """Input intercept point from the input power per tone and the amplitudes of a fundamental and its IM3 product."""
     if fundamental <= 0 or product <= 0:
@@ -50,15 +46,20 @@ def iip3_dbm(input_dbm, fundamental, product):
     return input_dbm + 10 * math.log10(fundamental / product)
 
 
-def projection_steps(gains):
-    """Steps of the projection of each code's gain on the full-scale vector. gains: codes 0 to full scale of one sign."""
+def projection(gains):
+    """Each code's gain projected on the full-scale vector (last minus first code), in the gains' unit."""
     gains = np.asarray(gains, complex)
     if len(gains) < 2 or not np.all(np.isfinite(gains)):
-        raise ValueError("projection_steps: needs finite gains of two codes or more")
+        raise ValueError("projection: needs finite gains of two codes or more")
     full = gains[-1] - gains[0]
     if abs(full) == 0:
-        return np.zeros(len(gains) - 1)
-    return np.diff(np.real((gains - gains[0]) * np.conj(full)) / abs(full))
+        return np.zeros(len(gains))
+    return np.real(gains * np.conj(full)) / abs(full)
+
+
+def projection_steps(gains):
+    """Steps of the projection on the full-scale vector. gains: codes 0 to full scale of one sign."""
+    return np.diff(projection(gains))
 
 
 def nonmonotonic_steps(gains):

@@ -61,9 +61,7 @@ def transadmittance(folder, output):
     for tap in range(4):
         codes = list(range(-63, 64))
         gains = [values["zero.y"][0] if code == 0 else values[f"t{tap}c{code}.y"][0] for code in codes]
-        full = gains[-1] - gains[0]
-        projection = np.real(np.array(gains) * np.conj(full)) / abs(full) * 1e3
-        plot.plot(codes, projection, label=f"tap {tap}")
+        plot.plot(codes, measure.projection(gains) * 1e3, label=f"tap {tap}")
     plot.axhline(2, color="grey", linestyle=":")
     plot.axhline(-2, color="grey", linestyle=":")
     save(output, "signed code", "transadmittance along full scale (mS)")
@@ -73,12 +71,11 @@ def tuning(folder, output):
     log = (folder / "tune.log").read_text()
     labels = [f"code{code}.{probe}" for code in range(16) for probe in bench.STAGE_PROBES]
     values = bench.complex_echoes(log, labels)
+    stages = bench.stage_responses({f"code{code}": {probe: values[f"code{code}.{probe}"] for probe in bench.STAGE_PROBES}
+                                    for code in range(16)})
     plot.figure(figsize=(5, 3.2))
     for stage in range(3):
-        delays = []
-        for code in range(16):
-            nodes = [values[f"code{code}.{probe}"] for probe in bench.STAGE_PROBES]
-            delays.append(measure.group_delay(bench.NEAR, nodes[stage + 1] / nodes[stage]) * 1e12)
+        delays = [measure.group_delay(bench.NEAR, stages[code][stage]) * 1e12 for code in range(16)]
         plot.plot(range(16), delays, "o-", label=f"stage {stage + 1}")
     plot.axhspan(72, 88, color="grey", alpha=0.2, label="limit")
     save(output, "tune code", "group delay at 2 GHz (ps)")

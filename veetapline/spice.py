@@ -12,7 +12,6 @@ CORNERS = {
 }
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
                    r"Unable to open|is not a valid|^Too (few|many) parameters|Undefined parameter", re.M)
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
 class SimulationError(RuntimeError):
@@ -50,15 +49,3 @@ def run(deck, folder, name="run", timeout=1800, env=None):
     if done.returncode != 0 or problems:
         raise SimulationError(f"ngspice failed in {path}: {(problems or ['exit code %d' % done.returncode])[0].strip()}")
     return log
-
-
-def values(log, names=None):
-    """The 'name = number' lines of a log. Each asked name must be there exactly as a number."""
-    found = {}
-    for name, number in VALUE.findall(log):
-        found.setdefault(name.lower(), []).append(float(number))
-    if names:
-        missing = [name for name in names if name.lower() not in found]
-        if missing:
-            raise SimulationError(f"the log has no value for {', '.join(missing)}")
-    return found
