@@ -3,6 +3,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +20,7 @@ SOURCE_OHMS = 50.0
 TONE_DBM = -10.0
 REFERENCE_UA = 50.0
 CODE_OHMS = 1e3
+WORKERS = 2  # ngspice runs at once within one bench
 
 PINS = ([f"tap{tap}_{name}" for tap in range(TAPS) for name in ["sign"] + [f"mag{bit}" for bit in range(6)]]
         + [f"tune{stage}_{bit}" for stage in range(1, STAGES + 1) for bit in range(4)])
@@ -74,15 +76,28 @@ class Context:
         The cards only steer convergence, and the start-up bench checks the states that the loops settle in.
         """
         if not hasattr(self, "_nodesets"):
-            self._nodesets = []
-            lines = fixture(self, Setting(), nodesets=False) + [".control", "op", "print all", ".endc", ".end"]
-            log = self.run("\n".join(lines), "nodesets")
-            for name, value in re.findall(r"(?m)^(\S+) = (\S+)$", log):
-                if "#" not in name and not name.startswith(("@", "i(")):
-                    self._nodesets.append(f".nodeset v({name[2:-1] if name.startswith('v(') else name})={value}")
-            if len(self._nodesets) < 100:
-                raise spice.SimulationError(f"the operating point gave only {len(self._nodesets)} node voltages")
+            self.operating = operating_point(self, fixture(self, Setting(), nodesets=False), "nodesets")
+            self._nodesets = nodeset_cards(self.operating)
         return self._nodesets
+
+
+def operating_point(context, lines, name):
+    """{node: volts} of one operating point of a deck's circuit."""
+    log = context.run("\n".join(lines + [".control", "op", "print all", ".endc", ".end"]), name)
+    found = {}
+    for node, value in re.findall(r"(?m)^(\S+) = (\S+)$", log):
+        if "#" not in node and not node.startswith(("@", "i(")):
+            try:
+                found[node[2:-1] if node.startswith("v(") else node] = float(value)
+            except ValueError:
+                raise spice.SimulationError(f"the operating point {name} has a garbled line: {node} = {value}") from None
+    if len(found) < 20:
+        raise spice.SimulationError(f"the operating point {name} gave only {len(found)} node voltages")
+    return found
+
+
+def nodeset_cards(operating):
+    return [f".nodeset v({node})={value:.10e}" for node, value in operating.items()]
 
 
 # FIXTURE
@@ -118,8 +133,9 @@ def fixture(context, setting, *, top="veetapline", source="dc 0 ac 1", second_to
     return lines
 
 
-def alter_lines(context, setting):
-    return [f"alter vc_{pin} dc = {level * context.vdd}" for pin, level in setting.levels().items()]
+def alter_lines(context, setting, pins=PINS):
+    levels = setting.levels()
+    return [f"alter vc_{pin} dc = {levels[pin] * context.vdd}" for pin in pins]
 
 
 # ECHOED VECTORS
@@ -144,11 +160,14 @@ def complex_echoes(log, labels, tag="ac"):
     return {label: real[label] + 1j * imaginary[label] for label in labels}
 
 
-def ac_states(context, states, analysis, probes, name, leakage=False):
-    """One AC analysis per code setting. probes: {label: ngspice expression}. Returns {state: {probe: array}}."""
-    lines = fixture(context, states[0][1], leakage=leakage) + [".control"]
+def ac_states(context, states, analysis, probes, name, leakage=False, circuit=None, pins=PINS):
+    """One AC analysis per code setting. probes: {label: ngspice expression}. Returns {state: {probe: array}}.
+
+    circuit: the deck's lines up to its control block, where it is not the whole canceller.
+    """
+    lines = (circuit or fixture(context, states[0][1], leakage=leakage)) + [".control"]
     for label, setting in states:
-        lines += alter_lines(context, setting) + [analysis]
+        lines += alter_lines(context, setting, pins) + [analysis]
         for probe, expression in probes.items():
             lines += [f"let re_ = real({expression})", f"let im_ = imag({expression})",
                       f"echo \"acre {label}.{probe} $&re_\"", f"echo \"acim {label}.{probe} $&im_\""]
@@ -167,6 +186,12 @@ def report(name, value):
     if not math.isfinite(value):
         raise spice.SimulationError(f"{name} is not a finite number")
     print(f"{name} = {value:.6g}")
+
+
+def side_by_side(function, items):
+    """function(item) for every item, WORKERS ngspice runs at a time, results in the order of the items."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(function, items))
 
 
 # CANCEL
@@ -241,11 +266,11 @@ def cancel(context):
     for tap, code in enumerate(codes):
         report(f"code_tap{tap}", code)
     report("ac_min_db", checked)
-    results = []
-    for index, frequency in enumerate(TONES):
-        off, on = tone_responses(context, tunes, codes, frequency, f"tone{index}")
-        results.append(20 * math.log10(off / on))
-        report(f"tone{index}_db", results[-1])
+    responses = side_by_side(lambda index: tone_responses(context, tunes, codes, TONES[index], f"tone{index}"),
+                             range(len(TONES)))
+    results = [20 * math.log10(off / on) for off, on in responses]
+    for index, result in enumerate(results):
+        report(f"tone{index}_db", result)
     report("min_db", measure.worst(results, largest=False))
 
 
@@ -298,27 +323,107 @@ def gd(context):
 
 
 # TRANSADMITTANCE OVER CODES
-def gm(context, taps=range(TAPS)):
+def tap_wiring():
+    """{tap: (input nodes, bias nodes, slice scale)} as the top level wires the four taps."""
+    text = (ROOT / "spice/veetapline.spice").read_text()
+    found = {}
+    for tap, nodes, scale in re.findall(r"(?m)^xtap(\d) (.+?) tap scale=(\S+)$", text):
+        nodes = nodes.split()
+        found.setdefault(int(tap), (nodes[2:4], nodes[5:7], scale))
+    if sorted(found) != list(range(TAPS)):
+        raise spice.SimulationError("the top level does not wire four taps")
+    return found
+
+
+def whole_node(node):
+    """A node of the top level as the whole-canceller bench names it; None for ground."""
+    return None if node == "vss" else node if node in ("vdd", "isum") else f"xdut.xcore.{node}"
+
+
+def lone_tap(context, tap, drives):
+    """Deck lines of one tap alone, every input and bias pin driven with the canceller's own node voltage: its
+    operating point, and its 2 GHz signal per volt at rfin. The bias lines carry a few percent of the signal, which
+    the tails turn into common-mode current."""
+    inputs, biases, scale = tap_wiring()[tap]
+    operating = context.operating
+    lines = [f"* tap {tap} alone at {context.corner}", f".include {context.header}", f".include {context.netlist}",
+             f".param vdd={context.vdd}", ".options method=gear reltol=1e-4", "vsup vdd 0 dc {vdd}",
+             "vsense isum isum_load 0", "rload isum_load 0 50", "cload isum_load 0 100f"]
+    ports = []
+    for index, node in enumerate(inputs + biases):
+        name = whole_node(node)
+        if name is None:
+            ports.append("0")
+            continue
+        if name not in operating:
+            raise spice.SimulationError(f"the operating point lacks {name}")
+        ports.append(f"port{index}")
+        drive = drives.get(node, 0)
+        lines.append(f"vport{index} port{index} 0 dc {operating[name]:.10e} ac {abs(drive):.10e} "
+                     f"{math.degrees(np.angle(drive)) if drive else 0:.6f}")
+    pins = [pin for pin in PINS if pin.startswith(f"tap{tap}_")]
+    for pin in pins:
+        lines += [f"vc_{pin} c_{pin} 0 0", f"rc_{pin} c_{pin} {pin} {CODE_OHMS}"]
+    lines.append(f"xtap vdd 0 {ports[0]} {ports[1]} isum {ports[2]} {ports[3]} {' '.join(pins)} tap scale={scale}")
+    return lines, pins
+
+
+def gm(context):
+    """Every tap's transadmittance at 2 GHz: full scale and code zero on the whole canceller, all 127 codes on the tap.
+
+    An operating point of the whole canceller at a new code takes 25 to 250 Newton iterations, because the tap's
+    decode starts from the code-zero node sets, so the sweep runs each tap alone on the canceller's own node voltages.
+    The line's loading by the tap and the other taps' share of the current at isum are left out of the sweep, so the
+    lone tap's full scale is printed against the whole canceller's.
+    """
     tunes = (8,) * STAGES
-    # Gray order, so that each state flips one slice or the sign: every operating point starts from the last one
-    order = [index ^ (index >> 1) for index in range(1, fit.FULL_SCALE + 1)]
+    wiring = tap_wiring()
+    driven = sorted({node for inputs, biases, _ in wiring.values() for node in inputs + biases if whole_node(node)})
+    probes = dict(TRANSADMITTANCE, **{node: f"v({whole_node(node)})/v(rfin)" for node in driven})
     states = [("zero", Setting(tunes=tunes))]
-    for tap in taps:
-        for code in order + [-magnitude for magnitude in reversed(order)]:
-            codes = [0] * TAPS
-            codes[tap] = code
-            states.append((f"t{tap}c{code}", Setting(codes, tunes)))
-    result = ac_states(context, states, f"ac lin 1 {CENTER} {CENTER}", TRANSADMITTANCE, "codes")
-    zero = result["zero"]["y"][0]
-    report("zero_code_ms", abs(zero) * 1e3)
-    steps = 0
-    for tap in taps:
+    for tap in range(TAPS):
         for sign in (1, -1):
-            gains = [zero] + [result[f"t{tap}c{sign * code}"]["y"][0] for code in range(1, fit.FULL_SCALE + 1)]
-            report("full_scale_ms", abs(gains[-1]) * 1e3)
+            codes = [0] * TAPS
+            codes[tap] = sign * fit.FULL_SCALE
+            states.append((f"t{tap}s{int(sign < 0)}", Setting(codes, tunes)))
+    whole = ac_states(context, states, f"ac lin 1 {CENTER} {CENTER}", probes, "whole")
+    zero = whole["zero"]["y"][0]
+    report("zero_code_ms", abs(zero) * 1e3)
+    if abs(context.operating["isum"]) > 1e-3:
+        raise spice.SimulationError(f"isum sits at {context.operating['isum']:.3g} V at code zero; the lone taps "
+                                    "assume that the taps source no current there")
+    drives = {node: whole["zero"][node][0] for node in driven}
+
+    # Gray order, so that each code flips one slice or the sign
+    order = [index ^ (index >> 1) for index in range(1, fit.FULL_SCALE + 1)]
+    codes = order + [-magnitude for magnitude in reversed(order)]
+
+    def sweep(tap):
+        circuit, pins = lone_tap(context, tap, drives)
+        circuit += nodeset_cards(operating_point(context, circuit, f"tap{tap}_op"))
+        states = [("c0", Setting(tunes=tunes))]
+        for code in codes:
+            taps = [0] * TAPS
+            taps[tap] = code
+            states.append((f"c{code}", Setting(taps, tunes)))
+        return ac_states(context, states, f"ac lin 1 {CENTER} {CENTER}", {"y": "i(vsense)"}, f"tap{tap}_codes",
+                         circuit=circuit, pins=pins)
+
+    steps, ratios = 0, []
+    for tap, result in enumerate(side_by_side(sweep, range(TAPS))):
+        for sign in (1, -1):
+            gains = [result["c0"]["y"][0]] + [result[f"c{sign * code}"]["y"][0] for code in range(1, fit.FULL_SCALE + 1)]
+            full = whole[f"t{tap}s{int(sign < 0)}"]["y"][0]
+            report("full_scale_ms", abs(full) * 1e3)
+            ratios.append(abs(gains[-1] - gains[0]) / abs(full - zero))
             steps += measure.nonmonotonic_steps(gains)
     report("nonmonotonic_steps", steps)
-    report("steps_checked", len(list(taps)) * 2 * fit.FULL_SCALE)
+    report("steps_checked", TAPS * 2 * fit.FULL_SCALE)
+    report("lone_to_whole_min", min(ratios))
+    report("lone_to_whole_max", max(ratios))
+    if not 0.5 < min(ratios) <= max(ratios) < 2:
+        raise spice.SimulationError(f"the lone taps' full scale is {min(ratios):.3g} to {max(ratios):.3g} times the "
+                                    "whole canceller's, so the sweep does not describe the taps")
 
 
 # NOISE
@@ -390,8 +495,7 @@ def two_tone(context, tap, level):
 def iip3(context, level=TONE_DBM):
     """Two tones at 1.95 and 2.05 GHz, -10 dBm each, every tap in turn at full scale; the worst tap is the figure."""
     intercepts = []
-    for tap in range(TAPS):
-        fundamental, product = two_tone(context, tap, level)
+    for tap, (fundamental, product) in enumerate(side_by_side(lambda tap: two_tone(context, tap, level), range(TAPS))):
         intercepts.append(measure.iip3_dbm(level, fundamental, product))
         report(f"tap{tap}_iip3_dbm", intercepts[-1])
         report(f"tap{tap}_im3_ua", product * 1e6)
@@ -422,8 +526,7 @@ def startup(context):
     if operating["supply"] <= 0:
         raise spice.SimulationError("startup: the operating point draws no supply current")
 
-    results = {}
-    for case, delay in (("on_time", 0.0), ("late", 1e-6)):
+    def ramp(case, delay):
         reference = f"dc 0 pwl(0 0 {delay + 1e-6} {REFERENCE_UA}u)" if not delay else \
             f"dc 0 pwl(0 0 {delay} 0 {delay + 1e-6} {REFERENCE_UA}u)"
         lines = fixture(context, Setting(), supply="dc 0 pwl(0 0 1u {vdd})", reference=reference, nodesets=False)
@@ -436,7 +539,10 @@ def startup(context):
         missing = [name for name in [*WATCHED, "supply"] if name not in end]
         if missing:
             raise spice.SimulationError(f"startup: the {case} ramp lacks {', '.join(missing)}")
-        results[case] = {name: float(value[0]) for name, value in end.items()}
+        return {name: float(value[0]) for name, value in end.items()}
+
+    cases = (("on_time", 0.0), ("late", 1e-6))
+    results = dict(zip([case for case, _ in cases], side_by_side(lambda case: ramp(*case), cases)))
 
     errors = []
     for name in operating:

@@ -54,14 +54,17 @@ def cancellation(folder, output):
 
 
 def transadmittance(folder, output):
-    log = (folder / "codes.log").read_text()
-    labels = ["zero.y"] + [f"t{tap}c{code}.y" for tap in range(4) for code in range(-63, 64) if code]
-    values = bench.complex_echoes(log, labels)
+    """Each lone tap's sweep, scaled to the whole canceller's full scale of the same tap."""
+    whole_labels = ["zero.y"] + [f"t{tap}s{sign}.y" for tap in range(4) for sign in range(2)]
+    whole = bench.complex_echoes((folder / "whole.log").read_text(), whole_labels)
+    codes = list(range(-63, 64))
     plot.figure(figsize=(5, 3.2))
     for tap in range(4):
-        codes = list(range(-63, 64))
-        gains = [values["zero.y"][0] if code == 0 else values[f"t{tap}c{code}.y"][0] for code in codes]
-        plot.plot(codes, measure.projection(gains) * 1e3, label=f"tap {tap}")
+        values = bench.complex_echoes((folder / f"tap{tap}_codes.log").read_text(), [f"c{code}.y" for code in codes])
+        gains = np.array([values[f"c{code}.y"][0] for code in codes])
+        ratios = [abs(gains[end] - gains[63]) / abs(whole[f"t{tap}s{sign}.y"][0] - whole["zero.y"][0])
+                  for end, sign in ((-1, 0), (0, 1))]
+        plot.plot(codes, measure.projection(gains) / np.mean(ratios) * 1e3, label=f"tap {tap}")
     plot.axhline(2, color="grey", linestyle=":")
     plot.axhline(-2, color="grey", linestyle=":")
     save(output, "signed code", "transadmittance along full scale (mS)")

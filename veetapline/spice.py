@@ -35,13 +35,13 @@ def environment(folder):
     return os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
 
 
-def run(deck, folder, name="run", timeout=1800, env=None):
+def run(deck, folder, name="run", env=None):
     """Run one deck in its folder and return the log. Any ngspice error raises, so no figure is read from a broken run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout,
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                           env=env or environment(folder))
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
