@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from veetapline import bench, spice
@@ -113,3 +114,44 @@ def test_side_by_side_keeps_the_order_and_passes_a_failure_on():
 
     with pytest.raises(spice.SimulationError):
         bench.side_by_side(failing, [1, 2, 3])
+
+
+CELLS = """.subckt allpass vdd vss inp inn outp outn
+XMP dp gp sp vss sg13_lv_nmos w=40u l=0.35u ng=8 m=1
+XMN dn gn sn vss sg13_lv_nmos w=40u l=0.35u ng=8 m=1
+XMTP sp vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=40 m=1
+XMTN sn vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=40 m=1
+XMFP vdd dp outp vss sg13_lv_nmos w=60u l=0.2u ng=12 m=1
+XMFN vdd dn outn vss sg13_lv_nmos w=60u l=0.2u ng=12 m=1
+XMSP outp vbs vss vss sg13_lv_nmos w=150u l=0.5u ng=75 m=1
+XMSN outn vbs vss vss sg13_lv_nmos w=150u l=0.5u ng=75 m=1
+.ends
+.subckt inbuf vdd vss rfin out vbp
+XM1 vss gate out out sg13_lv_pmos w=600u l=0.13u ng=120 m=1
+XM2 out vbp vdd vdd sg13_lv_pmos w=500u l=0.5u ng=125 m=1
+.ends
+"""
+
+
+def test_signal_devices_of_every_stage_and_the_buffer(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    devices = bench.signal_devices(netlist)
+    assert len(devices) == 3 * 8 + 2
+    assert devices["xline.x2.xmtp"] == "sg13_lv_nmos" and devices["xin.xm2"] == "sg13_lv_pmos"
+    netlist.write_text(CELLS.replace("XMSN", "XMSX"))
+    with pytest.raises(spice.SimulationError):
+        bench.signal_devices(netlist)
+
+
+def test_least_margins_take_the_window_only_and_refuse_garble():
+    time = np.linspace(0, 13e-9, 400)
+    first, second = 0.1 - 0.2 * (time < 3e-9), 0.3 + 0.05 * np.sin(2e9 * 2 * np.pi * time)
+    data = np.column_stack([time, first, time, second])
+    margins = bench.least_margins(data, ["a", "b"], 3e-9)
+    assert margins["a"] == pytest.approx(0.1) and margins["b"] == pytest.approx(0.25, abs=1e-3)
+    with pytest.raises(spice.SimulationError):
+        bench.least_margins(data[:, :3], ["a", "b"], 3e-9)
+    data[5, 1] = np.nan
+    with pytest.raises(spice.SimulationError):
+        bench.least_margins(data, ["a", "b"], 3e-9)

@@ -552,6 +552,62 @@ def startup(context):
     report("supply_ma", results["on_time"]["supply"] * 1e3)
     report("error_pct", measure.worst(errors))
 
+    cases = (("two_tone", TONE_DBM, True), ("full_power", 0.0, False))
+    for (case, _, _), margins in zip(cases, side_by_side(lambda case: signal_margins(context, *case), cases)):
+        device = min(margins, key=margins.get)
+        print(f"least margin under {case.replace('_', ' ')}: {device}")
+        report(f"{case}_margin_v", margins[device])
+
+
+# SATURATION MARGINS UNDER SIGNAL
+# The bank switches work in triode, and so do the CMFB trim devices (MCP, MCN), which sit 0.25 V below vdd and act
+# as conductances that the loop sets.
+SIGNAL_DEVICES = {"allpass": ["mp", "mn", "mtp", "mtn", "mfp", "mfn", "msp", "msn"], "inbuf": ["m1", "m2"]}
+SIGNAL_CELLS = {"xline.x1": "allpass", "xline.x2": "allpass", "xline.x3": "allpass", "xin": "inbuf"}  # paths below the core
+
+
+def signal_devices(netlist):
+    """{instance path below the core: model} of every signal device, from the cells' netlist."""
+    text = Path(netlist).read_text()
+    models = {}
+    for cell, names in SIGNAL_DEVICES.items():
+        body = re.search(rf"(?ms)^\.subckt {cell} (.*?)^\.ends", text, re.I)
+        if not body:
+            raise spice.SimulationError(f"the netlist has no cell {cell}")
+        for name in names:
+            line = re.search(rf"(?m)^x{name} (?:\S+ ){{4}}(sg13_lv_[np]mos) ", body.group(1), re.I)
+            if not line:
+                raise spice.SimulationError(f"cell {cell} has no device {name}")
+            models[cell, name] = line.group(1).lower()
+    return {f"{path}.x{name}": models[cell, name] for path, cell in SIGNAL_CELLS.items() for name in SIGNAL_DEVICES[cell]}
+
+
+def signal_margins(context, case, level, two_tones):
+    """Least |Vds| - |Vdsat| of every signal device over 10 ns of input tones, after 3 ns."""
+    devices = signal_devices(context.netlist)
+    amplitude = 2 * math.sqrt(2 * SOURCE_OHMS * 1e-3 * 10 ** (level / 10))
+    if two_tones:
+        source, second = f"dc 0 sin(0 {amplitude} 1.95e9)", f"dc 0 sin(0 {amplitude} 2.05e9)"
+    else:
+        source, second = f"dc 0 sin(0 {amplitude} {CENTER})", None
+    lines = fixture(context, Setting(), source=source, second_tone=second)
+    instances = [f"@n.xdut.xcore.{path}.n{model}" for path, model in devices.items()]
+    lines += [".tran 4p 13n 0 4p", ".control", "save " + " ".join(f"{device}[vds] {device}[vdss]" for device in instances), "run"]
+    lines += [f"let margin{index} = abs({device}[vds]) - abs({device}[vdss])" for index, device in enumerate(instances)]
+    lines += [f"wrdata {case}_margins " + " ".join(f"margin{index}" for index in range(len(instances))), ".endc", ".end"]
+    context.run("\n".join(lines), f"margins_{case}")
+    return least_margins(np.loadtxt(context.folder / f"{case}_margins"), list(devices), 3e-9)
+
+
+def least_margins(data, paths, start):
+    """{path: least margin after start} from wrdata columns (time and value for each device, in order)."""
+    if data.ndim != 2 or data.shape[1] != 2 * len(paths) or not np.all(np.isfinite(data)):
+        raise spice.SimulationError("the margin data are garbled")
+    window = data[:, 0] >= start
+    if window.sum() < 100:
+        raise spice.SimulationError("the margin data hold fewer than 100 points in the window")
+    return {path: float(data[window, 2 * index + 1].min()) for index, path in enumerate(paths)}
+
 
 # LONG SWEEPS
 def tune_curves(context):
