@@ -52,7 +52,8 @@ the first cut was planned and is kept in the same form.
      - Every stage input is AC-coupled to its own bias, and the line pair uses L = 0.35 µm or more.
      - ``iip3`` at ``slow_cold``, and the project's ``signal_margin`` row: ``startup`` prints the least
        Vds - Vdsat of every signal device of the line and the input buffer under two -10 dBm tones
-       (the row) and under one 0 dBm tone (printed, no row).
+       (the row) and under one 0 dBm tone (printed, no row). The row is missed at ``slow_hot``
+       (-0.037 V on the stage 1 follower sink) and listed as pending.
    * - R6
      - The leakage channel in every bench moved tap 3 between 1.59 and 3.64 mS with the sign, and the
        IIP3 fundamental by 4.3 dB.

@@ -12,7 +12,7 @@ veetapline is an RF self-interference canceller for a full-duplex transceiver on
 
 ## Results
 
-The table is the sign-off table (`build/signoff/veetapline/spec/table.md`) of the CI run of commit `b679337` (`bash .ci/run` on a clean clone, 8 cores, 70 minutes wall time). Every figure comes from the schematic: all four leaf cells as transistors with estimated wire loads. No layout is drawn yet, so the rows that say "delay line extracted" are judged on the schematic too, and the model rows are not measured. The rows that are not met stand in `signoff/pending` with their reasons.
+The table is the sign-off table (`build/signoff/veetapline/spec/table.md`) of the CI run of commit `80c6eb5` (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 19.5 minutes wall time). Every figure comes from the schematic: all four leaf cells as transistors with estimated wire loads. No layout is drawn yet, so the rows that say "delay line extracted" are judged on the schematic too, and the model rows are not measured. The rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -35,6 +35,7 @@ The table is the sign-off table (`build/signoff/veetapline/spec/table.md`) of th
 | omega*tau of every stage at tune code 0, 2 GHz | at most 0.76 | 0.67551 |  | slow_hot | 0.47079 | 0.67551 | met on the schematic |
 | omega*tau of every stage at tune code 15, 2 GHz | at least 1.47 | 1.5067 |  | fast_cold | 1.5067 | 2.9017 | met on the schematic |
 | Step of the delay from rfin to isum between neighbouring taps, best tune codes | at least 60, at most 100 | 100.33 | ps | slow_hot | 63.96 | 100.33 | missed on the schematic |
+| Least Vds - Vdsat of every signal device of the line and the input buffer, two -10 dBm tones at 1.95 and 2.05 GHz | at least 0 | -0.036775 | V | slow_hot | -0.036775 | 0.10985 | missed on the schematic |
 
 ## Budget against simulation
 
@@ -71,7 +72,7 @@ bash .ci/run
 
 which installs what it uses and calls the test command `make ci`.
 
-The CI run above took 4197 s (70 minutes) on 8 cores, well over the 30 minutes we aim at. Most of it is the `gm` bench: every one of its 508 code states needs a fresh operating point of the whole canceller (1.5 to 2.5 s each), and it runs at four corners, in five mismatch samples and again at four corners for the planted sign fault. By its CPU time (about 560 CPU-minutes) the same run would take four to five hours on a 2-core machine, past the two hours that a CI run may take, so the `gm` bench must get faster before the project moves to a smaller machine.
+The CI run above took 1168 s (19.5 minutes) on 8 cores and 148 CPU-minutes. On a 2-core machine we expect about 75 minutes from that CPU time, which we have not run. The `gm` bench takes full scale from the whole canceller and sweeps all 127 codes on each tap alone, driven with the canceller's own node voltages (see `doc/notes/gm-bench-time.md`), and a bench runs its independent ngspice runs two at a time.
 
 | Target | What it does |
 |---|---|

@@ -34,7 +34,7 @@ Every figure on this page says which run made it and whether it comes from the s
 
 ## Performance
 
-The table is the sign-off table (`build/signoff/veetapline/spec/table.md`) of the CI run of commit `b679337` (`bash .ci/run` on a clean clone, 8 cores, 70 minutes wall time). Every figure comes from the schematic: all four leaf cells as transistors with estimated wire loads. No layout is drawn yet, so the rows that say "delay line extracted" are judged on the schematic too, and the model rows are not measured. The rows that are not met stand in `signoff/pending` with their reasons.
+The table is the sign-off table (`build/signoff/veetapline/spec/table.md`) of the CI run of commit `80c6eb5` (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 19.5 minutes wall time). Every figure comes from the schematic: all four leaf cells as transistors with estimated wire loads. No layout is drawn yet, so the rows that say "delay line extracted" are judged on the schematic too, and the model rows are not measured. The rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -57,6 +57,7 @@ The table is the sign-off table (`build/signoff/veetapline/spec/table.md`) of th
 | omega*tau of every stage at tune code 0, 2 GHz | at most 0.76 | 0.67551 |  | slow_hot | 0.47079 | 0.67551 | met on the schematic |
 | omega*tau of every stage at tune code 15, 2 GHz | at least 1.47 | 1.5067 |  | fast_cold | 1.5067 | 2.9017 | met on the schematic |
 | Step of the delay from rfin to isum between neighbouring taps, best tune codes | at least 60, at most 100 | 100.33 | ps | slow_hot | 63.96 | 100.33 | missed on the schematic |
+| Least Vds - Vdsat of every signal device of the line and the input buffer, two -10 dBm tones at 1.95 and 2.05 GHz | at least 0 | -0.036775 | V | slow_hot | -0.036775 | 0.10985 | missed on the schematic |
 
 The main curves come from the same run at `tt` and were drawn by `make plots` (`python3 -m veetapline.plots`).
 
@@ -68,9 +69,24 @@ The fitted codes cancel the bench leakage (paths of 0.8 mS at 120 ps and 0.4 mS 
 
 Each tap is monotonic in both signs, at every corner and in five mismatch samples at `tt`. Taps 1 to 3 fall short of the 2 mS full scale at every corner, and tap 0 at the slow corners, because the line loses about half its signal per stage.
 
+Full scale and code zero come from the whole canceller. The 127 codes of each tap are swept on the tap alone, with every input and bias pin driven by the canceller's own node voltage at its operating point and at 2 GHz. The lone tap reads 1.19 to 1.23 times the whole canceller's full scale over the corners, the share of the signal current that the other taps' switches take at `isum`, so the curves are scaled by that ratio for each tap. A common factor leaves the monotonic count unchanged.
+
 ![Stage group delay over the tune code](plots/tuning.png)
 
 The stages tune across the band, but at the code with the largest group delay each stage reads 92.5 to 101.1 ps over the corners, above the 88 ps limit. The follower and the tap load add 13 to 20 ps to the all-pass core.
+
+## Saturation under signal
+
+The start-up bench also runs the line and the input buffer under input tones and prints the least Vds - Vdsat over the signal devices (pairs, tails, followers, follower sinks, input buffer). The CMFB trim devices and the bank switches work in triode by design and are left out. Figures from the same CI run, schematic:
+
+| Corner | Two -10 dBm tones (V) | One 0 dBm tone (V) | Device with the least margin |
+|---|---|---|---|
+| `tt` | 0.050 | 0.013 | stage 1 tail |
+| `slow_cold` | 0.028 | -0.005 | stage 1 tail |
+| `slow_hot` | -0.037 | -0.063 | stage 1 follower sink (two tones), stage 1 tail (0 dBm) |
+| `fast_cold` | 0.110 | 0.077 | stage 1 tail |
+
+The project's row holds the two-tone figure at 0 V or more, and it is missed at `slow_hot`. Near 0 dBm, stage 1 leaves saturation on the signal peaks at the slow corners.
 
 ## Calibration
 
@@ -89,6 +105,6 @@ The bench calibrates the codes as a chip team would:
 ## Open items
 
 Every row that is not met stands in `signoff/pending` with its figure. In short:
-- The stage group delay, the tap full scale, the cancellation at `slow_hot`, IIP3 (worst with tap 0 at full scale, at every corner but `fast_cold`) and the step of the tap delays from tap 2 to tap 3 (100.3 ps against 100 ps) are missed on the schematic. The attempts on them are in `doc/notes/`.
+- The stage group delay, the tap full scale, the cancellation at `slow_hot`, IIP3 (worst with tap 0 at full scale, at every corner but `fast_cold`), the step of the tap delays from tap 2 to tap 3 (100.3 ps against 100 ps) and the saturation margin at `slow_hot` are missed on the schematic. The notes and attempts on them are in `doc/notes/`.
 - The delay line is not drawn, so every row that says "delay line extracted" is judged on the schematic.
 - The Verilog-A model is not written, so the three model rows are not measured.
