@@ -155,3 +155,32 @@ def test_least_margins_take_the_window_only_and_refuse_garble():
     data[5, 1] = np.nan
     with pytest.raises(spice.SimulationError):
         bench.least_margins(data, ["a", "b"], 3e-9)
+
+
+def test_source_amplitude_of_a_matched_tone():
+    assert bench.source_amplitude(-10.0) == pytest.approx(0.2)
+    assert bench.source_amplitude(0.0) == pytest.approx(0.2 * 10 ** 0.5)
+
+
+def test_lone_to_whole_is_the_ratio_of_the_full_scale_steps():
+    assert bench.lone_to_whole(3e-3 + 1e-4j, 1e-4j, -2e-3j, 0) == pytest.approx(1.5)
+    assert bench.lone_to_whole(1e-3, 0, 2e-3 + 1e-4, 1e-4) == pytest.approx(0.5)
+
+
+def test_nodesets_are_made_once_when_side_by_side_runs_ask_together(tmp_path):
+    import threading
+    import time
+
+    context = object.__new__(bench.Context)
+    context.corner, context.vdd, context.header, context.netlist = "tt", 1.2, "h", "n"
+    context.lock = threading.Lock()
+    runs = []
+
+    def run(deck, name):
+        runs.append(name)
+        time.sleep(0.05)
+        return "\n".join(f"v(n{index}) = 0.5" for index in range(30))
+
+    context.run = run
+    cards = bench.side_by_side(lambda _: context.nodesets(), range(2))
+    assert runs == ["nodesets"] and cards[0] == cards[1] and len(cards[0]) == 30

@@ -3,6 +3,7 @@ import math
 import os
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -61,6 +62,7 @@ class Context:
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.lock = threading.Lock()
         self.corner = os.environ["SIGNOFF_CORNER"]
         for path in (self.header, self.netlist):
             if not path.is_file():
@@ -75,9 +77,11 @@ class Context:
         Without them every operating point of the whole canceller goes through gmin stepping, about five times slower.
         The cards only steer convergence, and the start-up bench checks the states that the loops settle in.
         """
-        if not hasattr(self, "_nodesets"):
-            self.operating = operating_point(self, fixture(self, Setting(), nodesets=False), "nodesets")
-            self._nodesets = nodeset_cards(self.operating)
+        # side-by-side runs may ask first at the same moment, and the run must be made once
+        with self.lock:
+            if not hasattr(self, "_nodesets"):
+                self.operating = operating_point(self, fixture(self, Setting(), nodesets=False), "nodesets")
+                self._nodesets = nodeset_cards(self.operating)
         return self._nodesets
 
 
@@ -101,12 +105,25 @@ def nodeset_cards(operating):
 
 
 # FIXTURE
+def deck_start(context, title):
+    return [f"* {title} at {context.corner}", f".include {context.header}", f".include {context.netlist}",
+            f".param vdd={context.vdd}", ".options method=gear reltol=1e-4"]
+
+
+def code_pin(pin, drive):
+    return [f"vc_{pin} c_{pin} 0 {drive}", f"rc_{pin} c_{pin} {pin} {CODE_OHMS}"]
+
+
+def source_amplitude(dbm):
+    """Open-circuit peak voltage of the 50 ohm source for a tone of dbm into a matched load."""
+    return 2 * math.sqrt(2 * SOURCE_OHMS * 1e-3 * 10 ** (dbm / 10))
+
+
 def fixture(context, setting, *, top="veetapline", source="dc 0 ac 1", second_tone=None, leakage=False, noisy_load=True,
             breaks=None, supply="dc {vdd}", reference=f"dc {REFERENCE_UA}u", later=None, nodesets=True):
     """Supply, reference, 50 ohm source, load and code pins around the whole canceller."""
-    lines = [f"* veetapline bench at {context.corner}", f".include {context.header}", f".include {context.netlist}",
-             f".include {ROOT}/spice/veetapline.spice", f".param vdd={context.vdd}", ".options method=gear reltol=1e-4",
-             f"vsup vdd 0 {supply}", f"iiref vdd iref {reference}",
+    lines = deck_start(context, "veetapline bench") + [
+             f".include {ROOT}/spice/veetapline.spice", f"vsup vdd 0 {supply}", f"iiref vdd iref {reference}",
              f"vrf src {'0' if second_tone is None else 'tone2'} {source}", f"rsrc src rfin {SOURCE_OHMS}",
              "vsense isum isum_load 0",
              f"rload isum_load 0 50{'' if noisy_load else ' noisy=0'}", "cload isum_load 0 100f"]
@@ -115,7 +132,7 @@ def fixture(context, setting, *, top="veetapline", source="dc 0 ac 1", second_to
     for pin, level in setting.levels().items():
         volts, after = level * context.vdd, changed.get(pin, level) * context.vdd
         drive = f"{volts}" if after == volts else f"dc {volts} pwl(0 {volts} {later[1]} {volts} {later[1] + 100e-12} {after})"
-        lines += [f"vc_{pin} c_{pin} 0 {drive}", f"rc_{pin} c_{pin} {pin} {CODE_OHMS}"]
+        lines += code_pin(pin, drive)
     if leakage:
         for index, (delay, transadmittance) in enumerate(LEAKAGE):
             lines += [f"eleak{index} leak_in{index} 0 rfin 0 1", f"tleak{index} leak_in{index} 0 leak_out{index} 0 z0=50 td={delay}",
@@ -220,7 +237,7 @@ def tone_responses(context, tunes, codes, frequency, name):
 
     One transient serves both: the codes switch after the first window with 100 ps edges.
     """
-    amplitude = 2 * math.sqrt(2 * SOURCE_OHMS * 1e-3 * 10 ** (TONE_DBM / 10))
+    amplitude = source_amplitude(TONE_DBM)
     settle, window = 3 / frequency, 6 / frequency
     switch = settle + window
     stop = 2 * switch
@@ -346,9 +363,8 @@ def lone_tap(context, tap, drives):
     the tails turn into common-mode current."""
     inputs, biases, scale = tap_wiring()[tap]
     operating = context.operating
-    lines = [f"* tap {tap} alone at {context.corner}", f".include {context.header}", f".include {context.netlist}",
-             f".param vdd={context.vdd}", ".options method=gear reltol=1e-4", "vsup vdd 0 dc {vdd}",
-             "vsense isum isum_load 0", "rload isum_load 0 50", "cload isum_load 0 100f"]
+    lines = deck_start(context, f"tap {tap} alone") + [
+        "vsup vdd 0 dc {vdd}", "vsense isum isum_load 0", "rload isum_load 0 50", "cload isum_load 0 100f"]
     ports = []
     for index, node in enumerate(inputs + biases):
         name = whole_node(node)
@@ -363,9 +379,14 @@ def lone_tap(context, tap, drives):
                      f"{math.degrees(np.angle(drive)) if drive else 0:.6f}")
     pins = [pin for pin in PINS if pin.startswith(f"tap{tap}_")]
     for pin in pins:
-        lines += [f"vc_{pin} c_{pin} 0 0", f"rc_{pin} c_{pin} {pin} {CODE_OHMS}"]
+        lines += code_pin(pin, 0)
     lines.append(f"xtap vdd 0 {ports[0]} {ports[1]} isum {ports[2]} {ports[3]} {' '.join(pins)} tap scale={scale}")
     return lines, pins
+
+
+def lone_to_whole(lone_full, lone_zero, whole_full, whole_zero):
+    """Full-scale step of a lone tap over the same step of the whole canceller."""
+    return abs(lone_full - lone_zero) / abs(whole_full - whole_zero)
 
 
 def gm(context):
@@ -415,7 +436,7 @@ def gm(context):
             gains = [result["c0"]["y"][0]] + [result[f"c{sign * code}"]["y"][0] for code in range(1, fit.FULL_SCALE + 1)]
             full = whole[f"t{tap}s{int(sign < 0)}"]["y"][0]
             report("full_scale_ms", abs(full) * 1e3)
-            ratios.append(abs(gains[-1] - gains[0]) / abs(full - zero))
+            ratios.append(lone_to_whole(gains[-1], gains[0], full, zero))
             steps += measure.nonmonotonic_steps(gains)
     report("nonmonotonic_steps", steps)
     report("steps_checked", TAPS * 2 * fit.FULL_SCALE)
@@ -476,7 +497,7 @@ def loops(context):
 def two_tone(context, tap, level):
     """Weaker fundamental and larger IM3 product at isum with one tap at full scale, 20 ns window after 5 ns."""
     low, high, start, stop = 1.95e9, 2.05e9, 5e-9, 25e-9
-    amplitude = 2 * math.sqrt(2 * SOURCE_OHMS * 1e-3 * 10 ** (level / 10))
+    amplitude = source_amplitude(level)
     codes = [0] * TAPS
     codes[tap] = fit.FULL_SCALE
     lines = fixture(context, Setting(codes), source=f"dc 0 sin(0 {amplitude} {low})", second_tone=f"dc 0 sin(0 {amplitude} {high})")
@@ -552,8 +573,9 @@ def startup(context):
     report("supply_ma", results["on_time"]["supply"] * 1e3)
     report("error_pct", measure.worst(errors))
 
+    devices = signal_devices(context.netlist)
     cases = (("two_tone", TONE_DBM, True), ("full_power", 0.0, False))
-    for (case, _, _), margins in zip(cases, side_by_side(lambda case: signal_margins(context, *case), cases)):
+    for (case, _, _), margins in zip(cases, side_by_side(lambda case: signal_margins(context, devices, *case), cases)):
         device = min(margins, key=margins.get)
         print(f"least margin under {case.replace('_', ' ')}: {device}")
         report(f"{case}_margin_v", margins[device])
@@ -582,10 +604,9 @@ def signal_devices(netlist):
     return {f"{path}.x{name}": models[cell, name] for path, cell in SIGNAL_CELLS.items() for name in SIGNAL_DEVICES[cell]}
 
 
-def signal_margins(context, case, level, two_tones):
+def signal_margins(context, devices, case, level, two_tones):
     """Least |Vds| - |Vdsat| of every signal device over 10 ns of input tones, after 3 ns."""
-    devices = signal_devices(context.netlist)
-    amplitude = 2 * math.sqrt(2 * SOURCE_OHMS * 1e-3 * 10 ** (level / 10))
+    amplitude = source_amplitude(level)
     if two_tones:
         source, second = f"dc 0 sin(0 {amplitude} 1.95e9)", f"dc 0 sin(0 {amplitude} 2.05e9)"
     else:

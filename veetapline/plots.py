@@ -62,7 +62,7 @@ def transadmittance(folder, output):
     for tap in range(4):
         values = bench.complex_echoes((folder / f"tap{tap}_codes.log").read_text(), [f"c{code}.y" for code in codes])
         gains = np.array([values[f"c{code}.y"][0] for code in codes])
-        ratios = [abs(gains[end] - gains[63]) / abs(whole[f"t{tap}s{sign}.y"][0] - whole["zero.y"][0])
+        ratios = [bench.lone_to_whole(gains[end], gains[63], whole[f"t{tap}s{sign}.y"][0], whole["zero.y"][0])
                   for end, sign in ((-1, 0), (0, 1))]
         plot.plot(codes, measure.projection(gains) / np.mean(ratios) * 1e3, label=f"tap {tap}")
     plot.axhline(2, color="grey", linestyle=":")
