@@ -5,7 +5,7 @@ CONFIG = signoff/veetapline.toml
 CELLS = inbuf allpass tap biasgen
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists budget devices bench check test ci sweeps plots clean
+.PHONY: all netlists budget blocks crossed bench check test ci sweeps plots clean
 
 all: netlists
 
@@ -16,11 +16,14 @@ build/netlist/%.spice: cells/%.sch veetapline/netlist.py
 	$(PYTHON) -m veetapline.netlist $< $@
 
 # ERROR BUDGET
-devices:
-	$(PYTHON) -m veetapline.devices
+# blocks reruns the block benches at every corner and rewrites veetapline/data/blocks.csv, which budget reads.
+RUN ?= build/signoff/veetapline/spec/values.csv
+
+blocks: netlists
+	$(PYTHON) -m veetapline.blocks
 
 budget:
-	$(PYTHON) -m veetapline.budget
+	$(PYTHON) -m veetapline.budget $(if $(wildcard $(RUN)),--compare $(RUN))
 
 # ONE BENCH AT ONE CORNER
 bench: netlists
@@ -46,6 +49,11 @@ sweeps: netlists
 	  signoff sim $(CONFIG) tune_curves --corner $$corner || exit 1; \
 	  signoff sim $(CONFIG) iip3_sweep --corner $$corner || exit 1; \
 	done
+
+# CROSSED CORNERS (by hand, outside CI)
+crossed: netlists
+	signoff sim benches/crossed/crossed.toml allpass_block tap_block inbuf_block biasgen_block \
+	  --corner fast_hot_low,slow_bcs,fast_wcs -j 2 --out build/crossed
 
 clean:
 	rm -rf build spec

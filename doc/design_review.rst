@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and who had only the
 requirements and the plan. Each finding below comes with the case that broke the plan, its severity,
 the fix taken, and the test or run that now covers it. A second round of cases (S1 to S4) came after
-the first cut was planned and is kept in the same form.
+the first cut was planned and is kept in the same form. A third round (R14 to R25) was held on the first
+transistor cut, and a fourth (R26 to R29) on the second plan that came out of it.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +133,91 @@ the first cut was planned and is kept in the same form.
      - The layout is drawn as ``delay_line``, the three stages with all their wires, and its extraction
        will stand in every row that says "delay line extracted". No layout exists yet.
      - Listed as pending until the line is drawn.
+   * - R14
+     - The benches took each stage at its largest-delay code, which was also its code of least gain (stage 2
+       at ``tt``: 93 ps at 0.46 at code 10, against 78 ps at 0.79 at code 0).
+     - high
+     - One tuned state for every bench: each stage on the code whose core phase at 2 GHz lies nearest 90°.
+       The bank is re-centred so that this code lies in codes 4 to 11.
+     - ``gd`` (project rows ``tuned_code``, ``stage_gain``, ``band_low_phase``, ``band_high_phase``) and the
+       unit tests of the tuned code.
+   * - R15
+     - About 133 fF at each core drain against a C_F of about 31 fF held the core at 0.27 to 0.31 at code 0.
+     - high
+     - C_p budget of 50 fF at the tuned code, off bank segments of at most 10 fF, a smaller buffer gate.
+     - ``allpass_block`` prints ``cp_ff``; the project row ``stage_gain`` fails if C_p comes back.
+   * - R16
+     - The replica held g·R_L at 1.22, a DC gain, so the core's zero sat far above its pole (1.23 at 10 MHz,
+       0.78 at 2.5 GHz).
+     - high
+     - The replica holds the designed all-pass ratio.
+     - Project row ``band_gain`` (each stage within ±1.5 dB over 1.75 to 2.25 GHz).
+   * - R17
+     - Each bank segment added feed-forward capacitance with no matching drain load, so codes 11 to 15 lowered
+       both delay and gain.
+     - medium
+     - Each segment switches C_F and a drain load in the same ratio.
+     - ``band_low_phase``, ``band_high_phase`` and ``tune_high``.
+   * - R18
+     - The NMOS follower gave 0.63 at -25° into 702 fF ‖ 3.2 mS and added 18 ps.
+     - high
+     - An unloaded buffer with more gain per current, targets 0.85 and 8 ps.
+     - ``allpass_block`` (``buffer_gain``, ``buffer_delay_ps``), the rows ``stage_gain`` and ``group_delay``.
+   * - R19
+     - Every slice's steering switches sat on ``isum``: 1.0 to 1.22 pF, a factor 0.77 at -40° on every tap.
+     - high
+     - One output cascode per slice, steering behind it.
+     - Project row ``isum_admittance`` (2.5 mS at every code state of ``gm``).
+   * - R20
+     - 380 fF on each tap source node: 43 fF of input per mS and 3.7 × 4kT·G of noise.
+     - medium
+     - Lighter tails, targets 25 fF per mS and 2.5 × 4kT·G.
+     - ``tap_block`` (``cin_ff``, ``noise_ratio``), read by the budget.
+   * - R21
+     - The single-ended drive put 0.18 to 0.89 of common mode per differential volt into stage 1 and split
+       tap 0's signs by 26°.
+     - medium
+     - Chosen by IIP3 and power on the drive bench.
+     - ``iip3`` with tap 0 at full scale.
+   * - R22
+     - MIM bottom plates have no model: about 19 fF per coupling capacitor and 26 fF per tap coupler.
+     - low
+     - Estimated in the wire loads until the line is extracted.
+     - The wire loads of the schematics.
+   * - R23
+     - The budget assumed 20 fF of C_p and predicted 0.75 per stage where the circuit gave 0.46.
+     - medium
+     - The budget reads the block benches' measured figures per corner (``make blocks``).
+     - Unit test of the stage agreement on the committed block table (10 % at ``tt`` and ``slow_hot``).
+   * - R24
+     - A buffered gm-RC stage tops out near 0.7, since the driver's own input capacitance lands in C_p.
+     - high
+     - Targets of 0.65 per stage, taps sized for 2 mS at ``slow_hot`` with margin, noise named the row most
+       at risk.
+     - Rows ``stage_gain`` and ``tap_full_scale``.
+   * - R25
+     - The AC check predicted 53.7 dB and the -10 dBm transients measured 39.6 dB.
+     - medium
+     - None to the bench, which judges by the transient. The budget counts compression.
+     - ``cancel`` (``ac_min_db`` beside ``min_db``).
+   * - R26
+     - The noise budget left out the line: stage 3's noise alone reaches tap 3 as about 37 pA/√Hz.
+     - high
+     - The budget refers each stage's noise through the level at its input to every tap it feeds, and names
+       the noise row out of reach within 36 mW.
+     - ``make budget`` (unit tests of the noise terms) and the ``noise`` row, listed as pending.
+   * - R27
+     - A tune code chosen by the delay it is judged on passes a core far from τ = 1/ω.
+     - high
+     - The tuned code is chosen by core phase and the whole stage is judged there.
+     - Unit tests of the tuned code (both orders, and a larger delay elsewhere) and the ``group_delay`` row.
+   * - R28
+     - 24 to 26 mS of gate transadmittance at 0.6 mA per mS overruns the taps' 13.5 mA.
+     - medium
+     - The budget derives tap current from the tap bench's current per mS at 85 C and tap 0's IIP3 floor.
+     - ``make budget`` (tap design table) and unit tests of the IIP3 floor.
+   * - R29
+     - A shared cascode that carries only the selected current changes each tap's gain with its code.
+     - medium
+     - One cascode per binary slice.
+     - ``tap_monotonic`` and the ``isum_admittance`` row; the agreement bench of the model will add mid codes.

@@ -184,3 +184,26 @@ def test_nodesets_are_made_once_when_side_by_side_runs_ask_together(tmp_path):
     context.run = run
     cards = bench.side_by_side(lambda _: context.nodesets(), range(2))
     assert runs == ["nodesets"] and cards[0] == cards[1] and len(cards[0]) == 30
+
+
+def sweep_of(lags, gains):
+    """A tune sweep whose cores lag by the given degrees, with the given stage gains."""
+    found = {}
+    for code in range(16):
+        core = -np.exp(-1j * np.radians(lags[code])) * np.ones(3)
+        found[code] = {"core": [core] * 3, "stage": [gains[code] * core] * 3}
+    return found
+
+
+def test_tuned_code_is_the_core_phase_nearest_ninety_degrees():
+    lags = [40 + 6 * code for code in range(16)]            # 88 degrees at code 8, 94 at code 9
+    sweep = sweep_of(lags, [1.0] * 16)
+    assert bench.tuned_codes(sweep) == (8, 8, 8)
+    # the same in the other order: a falling lag picks the code nearest 90 again
+    sweep = sweep_of(lags[::-1], [1.0] * 16)
+    assert bench.tuned_codes(sweep) == (7, 7, 7)
+
+
+def test_tuned_code_ignores_a_larger_delay_elsewhere():
+    lags = [90.0 if code == 3 else 150.0 for code in range(16)]
+    assert bench.tuned_codes(sweep_of(lags, [0.5] * 16)) == (3, 3, 3)

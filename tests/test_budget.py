@@ -1,23 +1,105 @@
 import math
 
-import numpy as np
 import pytest
 
-from veetapline import budget, devices, fit
+from veetapline import blocks, budget, fit
+
+CASE = "tests/cases/blocks.csv"
+
+
+def rows():
+    return blocks.read(CASE)
 
 
 def test_allpass_group_delay_at_omega_tau_one_is_tau():
-    tau = 1 / (2 * math.pi * 2e9)
-    assert budget.group_delay_ps(tau) == pytest.approx(tau * 1e12, rel=1e-9)
-    assert budget.group_delay_ps(tau) == pytest.approx(79.58, abs=0.01)
+    assert budget.IDEAL_DELAY_PS == pytest.approx(1e12 / (2 * math.pi * 2e9))
+    assert budget.IDEAL_DELAY_PS == pytest.approx(79.58, abs=0.01)
 
 
-def test_stage_at_the_design_point_is_an_allpass_of_unit_omega_tau():
-    rows = devices.read()
-    line = budget.stage(budget.POINT, budget.Devices(rows, "tt"))
-    assert line["ratio"] == pytest.approx(10 / 11)
-    assert line["tau_ps"] == pytest.approx(79.58, abs=0.05)
-    assert line["g_ms"] * line["load_ohms"] / 1e3 == pytest.approx(line["ratio"])
+def test_stage_from_its_admittances():
+    stage = budget.line(budget.Corner(rows(), "tt"))
+    # C_F 100 fF against C_p 50 fF holds the core at 2/3, and the buffer gives 0.9
+    assert stage["core"] == pytest.approx(2 / 3)
+    assert stage["gain"] == pytest.approx(0.6)
+    assert stage["delay_ps"] == pytest.approx(79.58 + 5.0, abs=0.01)
+
+
+def test_stage_agreement_is_the_ratio_of_budget_to_bench():
+    ratios = budget.stage_agreement(rows())
+    assert ratios["tt"] == pytest.approx(0.6 / 0.62)
+    assert set(ratios) == {"tt", "slow_hot"}
+
+
+def test_taps_need_more_at_the_gate_further_down_the_line():
+    hot = budget.Corner(rows(), "slow_hot")
+    design = budget.design_taps(hot, budget.line(hot))
+    gates = [tap["gate_ms"] for tap in design]
+    assert gates == sorted(gates)
+    # each level down the line costs the stage gain of 0.6
+    assert gates[1] / gates[0] == pytest.approx(1 / 0.6)
+    share = budget.output_share(hot)
+    assert gates[0] * 0.76 * share == pytest.approx(budget.TARGET_MS)
+
+
+def test_tap_zero_takes_its_iip3_floor():
+    hot = budget.Corner(rows(), "slow_hot")
+    tap = budget.design_taps(hot, budget.line(hot))[0]
+    # 3 I / G of swing at the pair, with I per tail, for +12 dBm at rfin
+    swing = math.sqrt(2 * 50 * 1e-3 * 10 ** 1.2) * tap["level"]
+    assert tap["iip3_floor_ma"] == pytest.approx(2 * tap["gate_ms"] * swing / 3)
+    assert tap["current_ma"] >= tap["iip3_floor_ma"]
+    assert budget.iip3(hot, [tap])["tap_dbm"] == pytest.approx(budget.IIP3_TARGET_DBM, abs=0.05)
+
+
+def test_noise_parts_add_in_power_and_the_worst_pattern_is_no_lower():
+    hot = budget.Corner(rows(), "slow_hot")
+    stage = budget.line(hot)
+    design = budget.design_taps(hot, stage)
+    parts, total = budget.isum_noise(hot, stage, design, (1, 1, 1, 1))
+    assert total == pytest.approx(math.sqrt(sum(value ** 2 for value in parts.values())))
+    worst = budget.worst_noise(hot, stage, design)
+    assert worst["worst_pa"] >= worst["all_positive_pa"]
+    quiet = budget.worst_noise(hot, stage, design, line_scale=0.0)
+    assert quiet["parts"]["line"] == 0 and quiet["worst_pa"] < worst["worst_pa"]
+
+
+def test_taps_own_noise_is_the_ratio_times_four_kt_g():
+    hot = budget.Corner(rows(), "slow_hot")
+    stage = budget.line(hot)
+    tap = [{"gate_ms": 10.0, "level": 1.0}]
+    parts, _ = budget.isum_noise(hot, stage, tap * 4, (1, 1, 1, 1), line_scale=0.0)
+    expected = math.sqrt(4 * 2.5 * budget.four_kt(85.0) * 10e-3) * 1e12
+    assert parts["taps"] == pytest.approx(expected)
+
+
+def test_rows_out_of_reach_are_printed_with_their_numbers():
+    result = budget.evaluate(rows(), scales=[1.2, 1.4, 1.6, 1.9])
+    report = budget.text(result)
+    assert "noise:" in report.split("OUT OF REACH WITHIN 36 mW")[1]
+    assert result["rows"]["power"][1] == "tt"
+
+
+def test_missing_figure_names_the_bench():
+    partial = [row for row in rows() if row["figure"] != "cp_ff"]
+    with pytest.raises(KeyError, match="cp_ff"):
+        budget.line(budget.Corner(partial, "tt"))
+    with pytest.raises(ValueError):
+        budget.Corner(rows(), "nowhere")
+
+
+def test_comparison_picks_the_worst_in_both_orders(tmp_path):
+    result = {"rows": {"noise": (30.0, "slow_hot"), "iip3": (11.0, "tt"), "group_delay": (80.0, "tt"),
+                       "tap_full_scale": (2.0, "slow_hot"), "isum_admittance": (2.0, "tt"), "power": (35.0, "tt")}}
+    for order in ((20.0, 40.0), (40.0, 20.0)):
+        values = tmp_path / "values.csv"
+        values.write_text("row,where,value,unit,netlist\n" + "".join(
+            f"noise,{where},{value},pA/rtHz,schematic\niip3,{where},{value / 4},dBm,schematic\n"
+            for where, value in zip(("tt", "slow_hot"), order)))
+        simulated = budget.simulated(values)
+        assert simulated["noise"][0] == 40.0 and simulated["iip3"][0] == 5.0
+    report = budget.comparison(result, values)
+    assert "noise: predicted 30 at slow_hot, simulated 40 at" in report and "FINDING" in report
+    assert "power: predicted 35 at tt, no simulated figure" in report
 
 
 def test_quantization_floor_of_a_channel_on_the_code_grid():
@@ -40,51 +122,3 @@ def test_losses_add_as_powers():
     assert budget.total_loss_db([-30.0, -30.0]) == pytest.approx(30 - 10 * math.log10(2))
     assert budget.total_loss_db([-20.0]) == pytest.approx(20.0)
     assert budget.total_loss_db([-40.0, -20.0]) == budget.total_loss_db([-20.0, -40.0])
-
-
-def test_noise_parts_add_in_power():
-    rows = devices.read()
-    hot = budget.Devices(rows, "slow_hot")
-    line = budget.stage(budget.POINT, hot)
-    tap_table = budget.taps(budget.POINT, hot, budget.levels(budget.POINT, line))
-    parts, total = budget.isum_noise(budget.POINT, hot, line, tap_table, (1, 1, 1, 1))
-    assert total == pytest.approx(math.sqrt(sum(value ** 2 for value in parts.values())))
-    worst = budget.worst_noise(budget.POINT, hot, line, tap_table)
-    assert worst["worst_pa"] >= worst["all_positive_pa"]
-
-
-def test_risks_are_sorted_whatever_the_order():
-    fake = {"power": {"power_mw": 30.0}, "noise": {"worst_pa": 50.0, "all_positive_pa": 40.0},
-            "iip3": {"total_dbm": 12.0}, "cancel": {"transistor_db": 25.0, "model_db": 27.0}}
-    names = [name for name, *_ in budget.risks(fake)]
-    assert names[0] == "noise (worst sign pattern)"
-    fake["power"]["power_mw"] = 80.0
-    assert budget.risks(fake)[0][0] == "power"
-
-
-def test_device_interpolation_and_its_range():
-    table = budget.Devices(devices.read(), "tt")
-    low, high = table.at("nmos", 0.35, 8.0, "id_ua_per_um"), table.at("nmos", 0.35, 12.0, "id_ua_per_um")
-    assert low > high > 0
-    with pytest.raises(ValueError):
-        table.at("nmos", 0.35, 60.0, "id_ua_per_um")
-
-
-def test_garbled_device_table_fails(tmp_path):
-    good = devices.TABLE.read_text().split("\n")
-    bad = tmp_path / "bad.csv"
-    bad.write_text("\n".join(good[:3] + [good[3].replace(",", ",x", 1)] + good[4:]))
-    with pytest.raises(ValueError):
-        devices.read(bad)
-    columns = tmp_path / "columns.csv"
-    columns.write_text("\n".join([good[0], good[1].replace("gamma", "noise")] + good[2:]))
-    with pytest.raises(ValueError):
-        devices.read(columns)
-    with pytest.raises(FileNotFoundError):
-        devices.read(tmp_path / "missing.csv")
-
-
-def test_device_parser_rejects_an_incomplete_point():
-    log = "point = 0.5\n@n.xm.nsg13_lv_nmos[ids] = 1e-4\n"
-    with pytest.raises(Exception):
-        devices.parse(log, "nmos", 0.35, "tt")

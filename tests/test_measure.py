@@ -114,3 +114,17 @@ def test_phase_margin_of_one_and_two_pole_loops():
     assert measure.phase_margin(frequencies, -one_pole) < 1
     with pytest.raises(ValueError):
         measure.phase_margin(frequencies, 0.5 / (1 + s))
+
+
+def test_core_lag_of_a_core_at_and_off_omega_tau_one():
+    s = 2j * np.pi * 2e9
+    for omega_tau, lag in ((1.0, 90.0), (0.5, 2 * math.degrees(math.atan(0.5))), (2.0, 2 * math.degrees(math.atan(2.0)))):
+        tau = omega_tau / (2 * np.pi * 2e9)
+        assert measure.core_lag_deg(-0.7 * (1 - s * tau) / (1 + s * tau)) == pytest.approx(lag, abs=1e-6)
+    # a core without its inversion lags by half a turn more, so it never reads near 90 degrees
+    tau = 1 / (2 * np.pi * 2e9)
+    assert measure.core_lag_deg((1 - s * tau) / (1 + s * tau)) == pytest.approx(270.0)
+    with pytest.raises(ValueError):
+        measure.core_lag_deg(0)
+    with pytest.raises(ValueError):
+        measure.core_lag_deg(complex("nan"))

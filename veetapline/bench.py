@@ -197,6 +197,10 @@ def ac_states(context, states, analysis, probes, name, leakage=False, circuit=No
 
 
 TRANSADMITTANCE = {"y": "i(vsense)/v(rfin)"}
+# With rfin quiet and 1 A injected into isum, whatever does not reach the load flows into the canceller.
+INJECTION = "iinject 0 isum dc 0 ac 1"
+OWN_ADMITTANCE = {"y": "(1-i(vsense))/v(isum)"}
+TRANSADMITTANCE_LONE = {"y": "i(vsense)"}
 
 
 def report(name, value):
@@ -237,6 +241,7 @@ def tone_responses(context, tunes, codes, frequency, name):
 
     One transient serves both: the codes switch after the first window with 100 ps edges.
     """
+    progress(f"tone at {frequency / 1e9:g} GHz")
     amplitude = source_amplitude(TONE_DBM)
     settle, window = 3 / frequency, 6 / frequency
     switch = settle + window
@@ -265,6 +270,7 @@ def refine(context, tunes, zero, weights, rounds=3):
     codes, _ = fit.fit_codes(zero, weights)
     tried = {}
     for round_index in range(rounds):
+        progress(f"refinement {round_index + 1}")
         state = f"fit{round_index}"
         actual = ac_states(context, [(state, Setting(codes, tunes))], analysis, TRANSADMITTANCE, state, leakage=True)[state]["y"]
         tried[tuple(codes)] = fit.cancellation_db(zero, actual).min()
@@ -277,8 +283,10 @@ def refine(context, tunes, zero, weights, rounds=3):
 
 
 def cancel(context):
-    tunes = best_tunes(context)
+    tunes = tuned_state(context)
+    progress("bit weights")
     zero, weights = bit_weights(context, tunes)
+    progress("code fit and refinement")
     codes, checked = refine(context, tunes, zero, weights)
     for tap, code in enumerate(codes):
         report(f"code_tap{tap}", code)
@@ -291,41 +299,115 @@ def cancel(context):
     report("min_db", measure.worst(results, largest=False))
 
 
-# GROUP DELAY AND TUNE
+# TUNED STATE
 STAGE_PROBES = {"in": "v(xdut.xcore.buf)", "o1": "v(xdut.xcore.o1p)-v(xdut.xcore.o1n)",
                 "o2": "v(xdut.xcore.o2p)-v(xdut.xcore.o2n)", "o3": "v(xdut.xcore.o3p)-v(xdut.xcore.o3n)"}
-NEAR = [CENTER - 5e6, CENTER, CENTER + 5e6]
+CORE_PROBES = {f"{end}{stage}": f"v(xdut.xcore.xline.x{stage}.{end}p)-v(xdut.xcore.xline.x{stage}.{end}n)"
+               for stage in range(1, STAGES + 1) for end in ("g", "d")}
+STEP = 5e6
+BAND = {"low": 1.75e9, "high": 2.15e9}
+GAIN_EDGES = {"low": 1.75e9, "high": 2.25e9}
 
 
-def stage_sweep(context):
-    """Each stage's response at 2 GHz +-5 MHz for every tune code (all stages on the same code)."""
+def near(frequency):
+    return [frequency - STEP, frequency, frequency + STEP]
+
+
+NEAR = near(CENTER)
+
+
+def progress(text):
+    """One line a phase on standard error, so that a long bench shows where it is."""
+    print(f"[{os.environ.get('SIGNOFF_CORNER', '?')}] {text}", file=sys.stderr, flush=True)
+
+
+def tune_sweep(context, frequency=CENTER):
+    """Every stage's response and core response at frequency +-5 MHz for every tune code, all stages on one code.
+
+    Returns {code: {"stage": [gate-to-gate response of stage 1, 2, 3], "core": [gate-to-own-drain response, ...]}}.
+    """
+    progress(f"tune sweep at {frequency / 1e9:g} GHz")
     states = [(f"code{code}", Setting(tunes=(code,) * STAGES)) for code in range(16)]
-    return stage_responses(ac_states(context, states, f"ac lin 3 {NEAR[0]} {NEAR[-1]}", STAGE_PROBES, "tune"))
+    result = ac_states(context, states, f"ac lin 3 {frequency - STEP} {frequency + STEP}", STAGE_PROBES | CORE_PROBES,
+                       f"tune_{frequency / 1e9:g}")
+    return responses(result)
 
 
-def stage_responses(result):
-    """{code: [response of stage 1, 2, 3]}, each from its input node to its output, from the probes of the tune sweep."""
-    stages = {}
+def sweep_log(log):
+    """A tune sweep read back from its ngspice log."""
+    labels = [f"code{code}.{probe}" for code in range(16) for probe in STAGE_PROBES | CORE_PROBES]
+    values = complex_echoes(log, labels)
+    return responses({f"code{code}": {probe: values[f"code{code}.{probe}"] for probe in STAGE_PROBES | CORE_PROBES}
+                      for code in range(16)})
+
+
+def responses(result):
+    found = {}
     for code in range(16):
-        nodes = [result[f"code{code}"][probe] for probe in STAGE_PROBES]
-        stages[code] = [nodes[stage + 1] / nodes[stage] for stage in range(STAGES)]
-    return stages
+        probes = result[f"code{code}"]
+        nodes = [probes[name] for name in STAGE_PROBES]
+        found[code] = {"stage": [nodes[stage + 1] / nodes[stage] for stage in range(STAGES)],
+                       "core": [probes[f"d{stage}"] / probes[f"g{stage}"] for stage in range(1, STAGES + 1)]}
+    return found
 
 
-def best_tunes(context, stages=None):
-    stages = stages or stage_sweep(context)
-    return tuple(max(range(16), key=lambda code: measure.group_delay(NEAR, stages[code][stage])) for stage in range(STAGES))
+def tuned_codes(sweep):
+    """Each stage's code whose core phase at the middle frequency lies nearest 90 degrees (tau nearest 1/omega)."""
+    return tuple(min(range(16), key=lambda code: abs(measure.core_lag_deg(sweep[code]["core"][stage][1]) - 90))
+                 for stage in range(STAGES))
+
+
+def tuned_state(context):
+    """The tune codes that every bench runs the line at, chosen at this corner."""
+    tunes = tuned_codes(tune_sweep(context))
+    progress(f"tuned codes {tunes}")
+    return tunes
 
 
 def gd(context):
-    stages = stage_sweep(context)
-    tunes = best_tunes(context, stages)
+    sweep = tune_sweep(context)
+    tunes = tuned_codes(sweep)
+    progress(f"tuned codes {tunes}")
     for stage in range(STAGES):
-        report("stage_ps", measure.group_delay(NEAR, stages[tunes[stage]][stage]) * 1e12)
-        report(f"tune_stage{stage + 1}", tunes[stage])
+        delays = [measure.group_delay(NEAR, sweep[code]["stage"][stage]) * 1e12 for code in range(16)]
+        gains = [abs(sweep[code]["stage"][stage][1]) for code in range(16)]
+        tuned = tunes[stage]
+        report("stage_ps", delays[tuned])
+        report("tuned_code", tuned)
+        print(f"stage {stage + 1}: tuned code {tuned}, {delays[tuned]:.1f} ps at {gains[tuned]:.3f}")
+        report("tuned_gain", gains[tuned])
+        report(f"stage{stage + 1}_core_lag_deg", measure.core_lag_deg(sweep[tuned]["core"][stage][1]))
+        peak = int(np.argmax(delays))
+        report(f"stage{stage + 1}_peak_ps", delays[peak])
+        report(f"stage{stage + 1}_peak_code", peak)
+        report(f"stage{stage + 1}_peak_gain", gains[peak])
+        nearest = min(range(16), key=lambda code: abs(measure.omega_tau(sweep[code]["stage"][stage][1]) - 1))
+        report(f"stage{stage + 1}_inverse_omega_code", nearest)
+        report(f"stage{stage + 1}_inverse_omega_ps", delays[nearest])
+        report(f"stage{stage + 1}_inverse_omega_gain", gains[nearest])
+        report("omega_tau_code0", min(measure.omega_tau(sweep[0]["stage"][stage][1]), 99.0))
+        report("omega_tau_code15", min(measure.omega_tau(sweep[15]["stage"][stage][1]), 99.0))
+
+    # BAND EDGES
+    for edge, frequency in BAND.items():
+        edge_sweep = tune_sweep(context, frequency)
+        edge_tunes = tuned_codes(edge_sweep)
+        for stage in range(STAGES):
+            code = edge_tunes[stage]
+            report(f"phase_err_{edge}_deg", abs(measure.core_lag_deg(edge_sweep[code]["core"][stage][1]) - 90))
+            report(f"stage{stage + 1}_{edge}_code", code)
+            report(f"stage{stage + 1}_{edge}_ps", measure.group_delay(near(frequency), edge_sweep[code]["stage"][stage]) * 1e12)
+    progress("gain over the band")
+    edges = [GAIN_EDGES["low"], CENTER, GAIN_EDGES["high"]]
+    flat = ac_states(context, [("tuned", Setting(tunes=tunes))], f"ac lin 3 {edges[0]} {edges[-1]}", STAGE_PROBES, "band")
+    nodes = [flat["tuned"][name] for name in STAGE_PROBES]
     for stage in range(STAGES):
-        report("omega_tau_code0", min(measure.omega_tau(stages[0][stage][1]), 99.0))
-        report("omega_tau_code15", min(measure.omega_tau(stages[15][stage][1]), 99.0))
+        response = nodes[stage + 1] / nodes[stage]
+        for index in (0, 2):
+            report("band_gain_db", 20 * math.log10(abs(response[index]) / abs(response[1])))
+
+    # TAP DELAYS
+    progress("tap delays")
     states = []
     for tap in range(TAPS):
         codes = [0] * TAPS
@@ -397,7 +479,7 @@ def gm(context):
     The line's loading by the tap and the other taps' share of the current at isum are left out of the sweep, so the
     lone tap's full scale is printed against the whole canceller's.
     """
-    tunes = (8,) * STAGES
+    tunes = tuned_state(context)
     wiring = tap_wiring()
     driven = sorted({node for inputs, biases, _ in wiring.values() for node in inputs + biases if whole_node(node)})
     probes = dict(TRANSADMITTANCE, **{node: f"v({whole_node(node)})/v(rfin)" for node in driven})
@@ -407,7 +489,11 @@ def gm(context):
             codes = [0] * TAPS
             codes[tap] = sign * fit.FULL_SCALE
             states.append((f"t{tap}s{int(sign < 0)}", Setting(codes, tunes)))
-    whole = ac_states(context, states, f"ac lin 1 {CENTER} {CENTER}", probes, "whole")
+    progress("full scale on the whole canceller")
+    point = f"ac lin 1 {CENTER} {CENTER}"
+    whole = ac_states(context, states, point, probes, "whole")
+    own = ac_states(context, states, point, OWN_ADMITTANCE, "whole_isum",
+                    circuit=fixture(context, states[0][1], source="dc 0 ac 0") + [INJECTION])
     zero = whole["zero"]["y"][0]
     report("zero_code_ms", abs(zero) * 1e3)
     if abs(context.operating["isum"]) > 1e-3:
@@ -419,23 +505,33 @@ def gm(context):
     order = [index ^ (index >> 1) for index in range(1, fit.FULL_SCALE + 1)]
     codes = order + [-magnitude for magnitude in reversed(order)]
 
-    def sweep(tap):
-        circuit, pins = lone_tap(context, tap, drives)
-        circuit += nodeset_cards(operating_point(context, circuit, f"tap{tap}_op"))
+    def sweep(job):
+        tap, kind = job
+        circuit, pins = lone_tap(context, tap, drives if kind == "codes" else {})
+        circuit += nodeset_cards(operating_point(context, circuit, f"tap{tap}_{kind}_op"))
+        if kind == "isum":
+            circuit.append(INJECTION)
         states = [("c0", Setting(tunes=tunes))]
         for code in codes:
             taps = [0] * TAPS
             taps[tap] = code
             states.append((f"c{code}", Setting(taps, tunes)))
-        return ac_states(context, states, f"ac lin 1 {CENTER} {CENTER}", {"y": "i(vsense)"}, f"tap{tap}_codes",
-                         circuit=circuit, pins=pins)
+        probe = TRANSADMITTANCE_LONE if kind == "codes" else OWN_ADMITTANCE
+        return ac_states(context, states, point, probe, f"tap{tap}_{kind}", circuit=circuit, pins=pins)
 
-    steps, ratios = 0, []
-    for tap, result in enumerate(side_by_side(sweep, range(TAPS))):
+    progress("code sweeps of the lone taps")
+    jobs = [(tap, kind) for tap in range(TAPS) for kind in ("codes", "isum")]
+    results = dict(zip(jobs, side_by_side(sweep, jobs)))
+    steps, ratios, loads = 0, [], [own[label]["y"][0] for label, _ in states]
+    for tap in range(TAPS):
+        result, isum = results[tap, "codes"], results[tap, "isum"]
+        # a lone tap's own change added to the whole canceller at code zero
+        loads += [own["zero"]["y"][0] + isum[label]["y"][0] - isum["c0"]["y"][0] for label in isum]
         for sign in (1, -1):
             gains = [result["c0"]["y"][0]] + [result[f"c{sign * code}"]["y"][0] for code in range(1, fit.FULL_SCALE + 1)]
             full = whole[f"t{tap}s{int(sign < 0)}"]["y"][0]
             report("full_scale_ms", abs(full) * 1e3)
+            report(f"tap{tap}_{'neg' if sign < 0 else 'pos'}_ms", abs(full) * 1e3)
             ratios.append(lone_to_whole(gains[-1], gains[0], full, zero))
             steps += measure.nonmonotonic_steps(gains)
     report("nonmonotonic_steps", steps)
@@ -445,11 +541,15 @@ def gm(context):
     if not 0.5 < min(ratios) <= max(ratios) < 2:
         raise spice.SimulationError(f"the lone taps' full scale is {min(ratios):.3g} to {max(ratios):.3g} times the "
                                     "whole canceller's, so the sweep does not describe the taps")
+    worst_load = max(loads, key=abs)
+    report("isum_ms", abs(worst_load) * 1e3)
+    report("isum_ff", worst_load.imag / (2 * math.pi * CENTER) * 1e15)
+    report("isum_ff_code0", own["zero"]["y"][0].imag / (2 * math.pi * CENTER) * 1e15)
 
 
 # NOISE
 def noise(context):
-    tunes = (8,) * STAGES
+    tunes = tuned_state(context)
     patterns = [[fit.FULL_SCALE * (-1 if (pattern >> tap) & 1 else 1) for tap in range(TAPS)] for pattern in range(16)]
     lines = fixture(context, Setting(patterns[0], tunes), noisy_load=False)
     lines += ["hsense noise_out 0 vsense 1", ".control"]
@@ -474,11 +574,13 @@ LOOPS = ["cm1", "cm2", "cm3", "rp"]
 
 def loops(context):
     """Tian's loop gain at each CMFB loop and at the replica loop, each broken at its own port pair."""
+    tunes = tuned_state(context)
     for loop in LOOPS:
+        progress(f"loop {loop}")
         breaks = []
         for other in LOOPS:
             breaks += ["loop_return loop_forward"] if other == loop else [f"{other}_joined {other}_joined"]
-        lines = fixture(context, Setting(), top="veetapline_open", breaks=" ".join(breaks))
+        lines = fixture(context, Setting(tunes=tunes), top="veetapline_open", breaks=" ".join(breaks))
         lines += ["vprobe loop_forward loop_return dc 0 ac 1", "iprobe 0 loop_forward dc 0 ac 0", ".control",
                   "ac dec 20 1k 100g", "let tv = -v(loop_return)/v(loop_forward)", "wrdata voltage_run tv",
                   "alter vprobe ac = 0", "alter iprobe ac = 1",
@@ -494,13 +596,14 @@ def loops(context):
 
 
 # LINEARITY
-def two_tone(context, tap, level):
+def two_tone(context, tunes, tap, level):
     """Weaker fundamental and larger IM3 product at isum with one tap at full scale, 20 ns window after 5 ns."""
     low, high, start, stop = 1.95e9, 2.05e9, 5e-9, 25e-9
     amplitude = source_amplitude(level)
     codes = [0] * TAPS
     codes[tap] = fit.FULL_SCALE
-    lines = fixture(context, Setting(codes), source=f"dc 0 sin(0 {amplitude} {low})", second_tone=f"dc 0 sin(0 {amplitude} {high})")
+    lines = fixture(context, Setting(codes, tunes), source=f"dc 0 sin(0 {amplitude} {low})",
+                    second_tone=f"dc 0 sin(0 {amplitude} {high})")
     name = f"iip3_tap{tap}_{level:+.0f}dbm"
     lines += [f".tran 4p {stop} 0 4p", ".control", "run", f"wrdata {name} i(vsense)", ".endc", ".end"]
     context.run("\n".join(lines), name)
@@ -513,10 +616,12 @@ def two_tone(context, tap, level):
     return min(fundamentals), max(products)
 
 
-def iip3(context, level=TONE_DBM):
+def iip3(context, level=TONE_DBM, tunes=None):
     """Two tones at 1.95 and 2.05 GHz, -10 dBm each, every tap in turn at full scale; the worst tap is the figure."""
+    tunes = tunes or tuned_state(context)
+    progress(f"two tones at {level:g} dBm")
     intercepts = []
-    for tap, (fundamental, product) in enumerate(side_by_side(lambda tap: two_tone(context, tap, level), range(TAPS))):
+    for tap, (fundamental, product) in enumerate(side_by_side(lambda tap: two_tone(context, tunes, tap, level), range(TAPS))):
         intercepts.append(measure.iip3_dbm(level, fundamental, product))
         report(f"tap{tap}_iip3_dbm", intercepts[-1])
         report(f"tap{tap}_im3_ua", product * 1e6)
@@ -535,7 +640,8 @@ def startup(context):
 
     Both ramps are held against the operating point with the supplies on and against each other.
     """
-    lines = fixture(context, Setting(), nodesets=False) + [".control", "op"]
+    tunes = tuned_state(context)
+    lines = fixture(context, Setting(tunes=tunes), nodesets=False) + [".control", "op"]
     lines += [f"let op_{name} = {expression}" for name, expression in WATCHED.items()]
     lines += ["let op_supply = -i(vsup)"] + [f"echo \"op {name} $&op_{name}\"" for name in [*WATCHED, "supply"]]
     lines += [".endc", ".end"]
@@ -550,7 +656,7 @@ def startup(context):
     def ramp(case, delay):
         reference = f"dc 0 pwl(0 0 {delay + 1e-6} {REFERENCE_UA}u)" if not delay else \
             f"dc 0 pwl(0 0 {delay} 0 {delay + 1e-6} {REFERENCE_UA}u)"
-        lines = fixture(context, Setting(), supply="dc 0 pwl(0 0 1u {vdd})", reference=reference, nodesets=False)
+        lines = fixture(context, Setting(tunes=tunes), supply="dc 0 pwl(0 0 1u {vdd})", reference=reference, nodesets=False)
         lines += [".tran 10n 10u uic", ".control", "run"]
         lines += [f"let end_{name} = {expression}[length({expression})-1]" for name, expression in WATCHED.items()]
         lines += ["let supply_wave = -i(vsup)", "let end_supply = supply_wave[length(supply_wave)-1]"]
@@ -562,6 +668,7 @@ def startup(context):
             raise spice.SimulationError(f"startup: the {case} ramp lacks {', '.join(missing)}")
         return {name: float(value[0]) for name, value in end.items()}
 
+    progress("supply ramps")
     cases = (("on_time", 0.0), ("late", 1e-6))
     results = dict(zip([case for case, _ in cases], side_by_side(lambda case: ramp(*case), cases)))
 
@@ -575,7 +682,8 @@ def startup(context):
 
     devices = signal_devices(context.netlist)
     cases = (("two_tone", TONE_DBM, True), ("full_power", 0.0, False))
-    for (case, _, _), margins in zip(cases, side_by_side(lambda case: signal_margins(context, devices, *case), cases)):
+    progress("margins under signal")
+    for (case, _, _), margins in zip(cases, side_by_side(lambda case: signal_margins(context, tunes, devices, *case), cases)):
         device = min(margins, key=margins.get)
         print(f"least margin under {case.replace('_', ' ')}: {device}")
         report(f"{case}_margin_v", margins[device])
@@ -604,14 +712,14 @@ def signal_devices(netlist):
     return {f"{path}.x{name}": models[cell, name] for path, cell in SIGNAL_CELLS.items() for name in SIGNAL_DEVICES[cell]}
 
 
-def signal_margins(context, devices, case, level, two_tones):
+def signal_margins(context, tunes, devices, case, level, two_tones):
     """Least |Vds| - |Vdsat| of every signal device over 10 ns of input tones, after 3 ns."""
     amplitude = source_amplitude(level)
     if two_tones:
         source, second = f"dc 0 sin(0 {amplitude} 1.95e9)", f"dc 0 sin(0 {amplitude} 2.05e9)"
     else:
         source, second = f"dc 0 sin(0 {amplitude} {CENTER})", None
-    lines = fixture(context, Setting(), source=source, second_tone=second)
+    lines = fixture(context, Setting(tunes=tunes), source=source, second_tone=second)
     instances = [f"@n.xdut.xcore.{path}.n{model}" for path, model in devices.items()]
     lines += [".tran 4p 13n 0 4p", ".control", "save " + " ".join(f"{device}[vds] {device}[vdss]" for device in instances), "run"]
     lines += [f"let margin{index} = abs({device}[vds]) - abs({device}[vdss])" for index, device in enumerate(instances)]
@@ -632,20 +740,23 @@ def least_margins(data, paths, start):
 
 # LONG SWEEPS
 def tune_curves(context):
-    """Group delay and omega*tau of every stage at every tune code."""
-    stages = stage_sweep(context)
-    for code in range(16):
-        for stage in range(STAGES):
-            response = stages[code][stage]
-            report(f"code{code}_stage{stage + 1}_ps", measure.group_delay(NEAR, response) * 1e12)
-            report(f"code{code}_stage{stage + 1}_omega_tau", min(measure.omega_tau(response[1]), 99.0))
+    """Group delay and omega*tau of every stage at every tune code, at the centre and at both band edges."""
+    for frequency in (BAND["low"], CENTER, BAND["high"]):
+        sweep = tune_sweep(context, frequency)
+        for code in range(16):
+            for stage in range(STAGES):
+                response = sweep[code]["stage"][stage]
+                name = f"f{frequency / 1e9:g}_code{code}_stage{stage + 1}"
+                report(f"{name}_ps", measure.group_delay(near(frequency), response) * 1e12)
+                report(f"{name}_omega_tau", min(measure.omega_tau(response[1]), 99.0))
 
 
 def iip3_sweep(context):
     """IIP3 of the tap 3 path at input levels from -20 to 0 dBm per tone."""
+    tunes = tuned_state(context)
     for level in (-20.0, -15.0, -10.0, -5.0, 0.0):
         print(f"level_dbm = {level:g}")
-        iip3(context, level)
+        iip3(context, level, tunes)
 
 
 BENCHES = {"cancel": cancel, "tune_curves": tune_curves, "iip3_sweep": iip3_sweep, "gd": gd, "gm": gm, "iip3": iip3, "loops": loops, "noise": noise, "startup": startup}

@@ -1,11 +1,13 @@
 import argparse
 import cmath
+import csv
 import itertools
 import math
+from pathlib import Path
 
 import numpy as np
 
-from . import devices, fit
+from . import blocks, fit
 
 BOLTZMANN = 1.380649e-23
 FREQUENCY = 2e9
@@ -13,183 +15,175 @@ OMEGA = 2 * math.pi * FREQUENCY
 TONES = np.linspace(1.98e9, 2.02e9, 5)
 WIDE = np.linspace(1.98e9, 2.02e9, 41)
 LEAKAGE = [(120e-12, 0.8e-3), (200e-12, 0.4e-3)]
+LIMITS = {"power_mw": 36.0, "noise_pa": 35.0, "iip3_dbm": 10.0, "full_scale_ms": 2.0, "cancel_db": 20.0,
+          "model_cancel_db": 25.0, "delay_min_ps": 72.0, "delay_max_ps": 88.0, "isum_ms": 2.5}
 
 # DESIGN POINT
-POINT = {
-    "vdd": 1.2,
-    "attenuation": 0.89,           # R_A2/(R_A1 + R_A2)
-    "buffer_ma": 2.5,
-    "buffer_gm_id": 8.0,
-    "core_ma": 0.8,                # per side
-    "core_gm_id": 10.0,
-    "follower_ma": 1.5,            # per side, stages 1 and 2
-    "follower3_ma": 0.9,
-    "follower_gm_id": 9.0,
-    "follower_body": True,         # body tied to source: no gmb
-    "coupling_ff": 1200.0,
-    "parasitic_ff": 20.0,          # C_p at each core drain
-    "tap_input_ff": 150.0,         # per input, after degeneration
-    "tap_loop_gain": 1.5,          # T = gm R_S / 2
-    "tap_target_ms": 2.6,          # from rfin, each tap, typical
-    "cmfb_ma": 0.15,
-    "bias_ma": 0.8,
-}
-LIMITS = {"power_mw": 36.0, "noise_pa": 35.0, "iip3_dbm": 10.0, "full_scale_ms": 2.0, "cancel_db": 20.0, "model_cancel_db": 25.0}
+VDD = 1.2
+TARGET_MS = 2.0 * 1.15          # each tap from rfin at slow_hot, with 15 % over the row
+IIP3_TARGET_DBM = 12.0          # tap 0 alone at rfin, so that the whole path holds +10 dBm
+BIAS_MA = 0.8                   # biasgen, where its bench prints no current
+LOAD_FF, WIRE_ISUM_FF = 100.0, 60.0
+TAP_BENCH_SCALE = 1.9           # the tap bench's slice scale
+IDEAL_DELAY_PS = 1e12 / OMEGA   # a first-order all-pass at omega tau = 1
 
 
-class Devices:
-    """Interpolation of the device table by gm/Id at one corner."""
+class Corner:
+    """The block benches' figures at one corner."""
 
     def __init__(self, rows, corner):
-        self.rows, self.corner = rows, corner
+        self.corner = corner
+        self.values = {}
+        for row in rows:
+            if row["corner"] == corner:
+                self.values.setdefault((row["bench"], row["figure"]), {})[row["index"]] = row["value"]
+        if not self.values:
+            raise ValueError(f"budget: the block table has no figures at {corner}")
 
-    def at(self, device, length, gm_id, column):
-        points = sorted((row["gm_id"], row[column]) for row in self.rows
-                        if row["device"] == device and row["l_um"] == length and row["corner"] == self.corner)
-        if len(points) < 2:
-            raise ValueError(f"no {device} L={length} rows at {self.corner}")
-        x, y = zip(*points)
-        if not x[0] <= gm_id <= x[-1]:
-            raise ValueError(f"{device} L={length} at {self.corner} cannot reach gm/Id {gm_id:.1f} (range {x[0]:.1f} to {x[-1]:.1f})")
-        return float(np.interp(gm_id, x, y))
+    def get(self, bench, figure, index=0, default=None):
+        found = self.values.get((bench, figure), {})
+        if index in found:
+            return found[index]
+        if default is not None:
+            return default
+        raise KeyError(f"budget: {bench} printed no {figure} at {self.corner}")
 
-
-def allpass_response(omega_tau):
-    """Inverting first-order all-pass at one point."""
-    return -(1 - 1j * omega_tau) / (1 + 1j * omega_tau)
-
-
-def group_delay_ps(tau, frequency=FREQUENCY):
-    omega = 2 * math.pi * frequency
-    return 2 * tau / (1 + (omega * tau) ** 2) * 1e12
+    def has(self, bench, figure):
+        return (bench, figure) in self.values
 
 
-# LINE
-def stage(point, table):
-    """Core, follower and coupling of one stage at 2 GHz with its real load."""
-    parasitic = point["parasitic_ff"] * 1e-15
-    feed_forward = 10 * parasitic                     # A = C_F/(C_F + C_p) = 0.91
-    ratio = feed_forward / (feed_forward + parasitic)
-    g = OMEGA * feed_forward                          # omega tau = C_F omega / g = 1
-    load_ohms = ratio / g
-    gm = point["core_gm_id"] * point["core_ma"] * 1e-3
-    loop = gm / g - 1
-    # next core's input at omega tau = 1: conductance g A beside C_F
-    next_input = g * ratio + 1j * OMEGA * feed_forward
-    coupling = 1j * OMEGA * point["coupling_ff"] * 1e-15
-    through = coupling * next_input / (coupling + next_input)
-    follower_gm = point["follower_gm_id"] * point["follower_ma"] * 1e-3
-    body = 0.0 if point["follower_body"] else table.at("nmos", 0.35, point["follower_gm_id"], "gmb_gm") * follower_gm
-    tap_load = 1j * OMEGA * point["tap_input_ff"] * 1e-15
-    follower = follower_gm / (follower_gm + body + through + tap_load)
-    coupled = coupling / (coupling + next_input)
-    gain = ratio * abs(follower) * abs(coupled)
-    phase = cmath.phase(follower * coupled)
-    return {"ratio": ratio, "feed_forward_ff": feed_forward * 1e15, "g_ms": g * 1e3, "load_ohms": load_ohms,
-            "loop_gain": loop, "follower": abs(follower), "coupling": abs(coupled), "gain": gain,
-            "excess_phase_deg": math.degrees(phase), "tau_ps": feed_forward / g * 1e12,
-            "delay_ps": group_delay_ps(feed_forward / g)}
-
-
-def levels(point, line):
-    """Differential voltage at each tap input per volt at rfin."""
-    buffer_gain = point["attenuation"] * 0.95 * line["coupling"]
-    return [buffer_gain * line["gain"] ** tap for tap in range(4)]
-
-
-def taps(point, table, tap_levels):
-    """Transadmittance from the tap input, gm and tail current of each tap at slow_hot gm/Id."""
-    found = []
-    for level in tap_levels:
-        target = point["tap_target_ms"] * 1e-3 / level
-        gm = 2 * target * (1 + point["tap_loop_gain"])
-        gm_id = min(14.0, table.at("pmos", 0.35, 14.0, "gm_id"))
-        found.append({"level": level, "transadmittance_ms": target * 1e3, "gm_ms": gm * 1e3, "tail_ma": gm / gm_id * 1e3,
-                      "gm_id": gm_id})
-    return found
-
-
-# POWER
-def power(point, tap_table):
-    line = 2 * 2 * (point["core_ma"] + point["follower_ma"]) + 2 * (point["core_ma"] + point["follower3_ma"]) + 3 * point["cmfb_ma"]
-    tap_current = sum(2 * tap["tail_ma"] for tap in tap_table)
-    total = point["bias_ma"] + point["buffer_ma"] + line + tap_current
-    return {"line_ma": line, "taps_ma": tap_current, "total_ma": total, "power_mw": total * point["vdd"]}
-
-
-# NOISE
-def kt4(temperature):
+def four_kt(temperature):
     return 4 * BOLTZMANN * (273.15 + temperature)
 
 
-def stage_noise(point, table, line, temperature=85.0):
-    """Differential noise voltage density at a stage output (V^2/Hz): loads, pair, degeneration, tails, followers."""
-    four_kt = kt4(temperature)
-    gamma_n = table.at("nmos", 0.35, point["core_gm_id"], "gamma")
-    gm = point["core_gm_id"] * point["core_ma"] * 1e-3
-    loop = line["loop_gain"]
-    impedance = line["load_ohms"] / math.sqrt(2)     # R_L against C_F + C_p at omega tau = 1
-    load = 2 * four_kt / line["load_ohms"] * impedance ** 2
-    pair = 2 * four_kt * gamma_n * gm / (1 + loop) ** 2 * impedance ** 2
-    degeneration = 2 * four_kt * gm * loop / (2 * (1 + loop) ** 2) * impedance ** 2
-    tail_gm = 6.0 * point["core_ma"] * 1e-3
-    tails = 2 * four_kt * gamma_n * tail_gm * (loop / (1 + loop)) ** 2 * impedance ** 2 / 4
-    follower_gm = point["follower_gm_id"] * point["follower_ma"] * 1e-3
-    followers = 2 * four_kt * gamma_n / follower_gm
-    parts = {"loads": load, "pair": pair, "degeneration": degeneration, "tails": tails, "followers": followers}
-    return parts, sum(parts.values()) * line["coupling"] ** 2
+TEMPERATURES = {"tt": 27.0, "slow_cold": -20.0, "slow_hot": 85.0, "fast_cold": -20.0}
 
 
-def tap_noise(table, tap, temperature=85.0):
-    """Own noise current density of one tap at full scale (A^2/Hz): pair, degeneration and tails at one drain."""
-    gamma_p = table.at("pmos", 0.35, tap["gm_id"], "gamma")
-    four_kt = kt4(temperature)
-    pair = four_kt * gamma_p * 2 * tap["transadmittance_ms"] * 1e-3
-    tails = 2 * four_kt * gamma_p * 6.0 * tap["tail_ma"] * 1e-3 * 0.83 ** 2 / 4
-    return pair + tails
+def dbm(amplitude):
+    """Power into 50 ohm of a peak amplitude."""
+    return 10 * math.log10(amplitude ** 2 / (2 * 50) / 1e-3)
 
 
-def isum_noise(point, table, line, tap_table, signs, temperature=85.0):
-    """Noise current at isum (pA/rtHz) for one sign pattern, in power sums of uncorrelated sources."""
-    four_kt = kt4(temperature)
-    response = line["gain"] * allpass_response(1.0) * cmath.exp(1j * math.radians(line["excess_phase_deg"]))
-    weights = [sign * tap["transadmittance_ms"] * 1e-3 for sign, tap in zip(signs, tap_table)]
+def amplitude(power_dbm):
+    return math.sqrt(2 * 50 * 1e-3 * 10 ** (power_dbm / 10))
 
-    def reach(first):
-        return abs(sum(weights[tap] * response ** (tap - first) for tap in range(first, 4)))
 
-    _, stage_density = stage_noise(point, table, line, temperature)
-    parts = {"taps": sum(tap_noise(table, tap, temperature) for tap in tap_table),
-             "line": sum(stage_density * reach(first) ** 2 for first in (1, 2, 3))}
-    buffer_gm = point["buffer_gm_id"] * point["buffer_ma"] * 1e-3
-    gamma_p = table.at("pmos", 0.35, min(point["buffer_gm_id"], 20.0), "gamma")
-    attenuator_ohms = 50 * point["attenuation"] * (1 - point["attenuation"]) + 25 * point["attenuation"] ** 2
-    buffer_density = (four_kt * gamma_p / buffer_gm + four_kt * attenuator_ohms * 0.5) * line["coupling"] ** 2
-    parts["buffer"] = buffer_density * reach(0) ** 2
-    transadmittance_rfin = abs(sum(weights[tap] * tap_table[tap]["level"] * response ** tap for tap in range(4)))
-    parts["source"] = four_kt * 50 / 4 * transadmittance_rfin ** 2
+# LINE
+def line(corner):
+    """The stage predicted from its measured admittances: core at the all-pass ratio, then the buffer."""
+    cp, cf = corner.get("allpass_block", "cp_ff"), corner.get("allpass_block", "cf_ff")
+    core = cf / (cf + cp)
+    buffer = corner.get("allpass_block", "buffer_gain")
+    buffer_ps = corner.get("allpass_block", "buffer_delay_ps")
+    return {"cp_ff": cp, "cf_ff": cf, "core": core, "buffer": buffer, "gain": core * buffer,
+            "delay_ps": IDEAL_DELAY_PS + buffer_ps, "buffer_ps": buffer_ps,
+            "response": 1j * cmath.exp(-1j * OMEGA * buffer_ps * 1e-12),
+            "simulated_gain": corner.get("allpass_block", "stage_gain"),
+            "simulated_delay_ps": corner.get("allpass_block", "stage_ps"),
+            "noise_nv": corner.get("allpass_block", "noise_in_nv"), "stage_ma": corner.get("allpass_block", "stage_ma")}
+
+
+def levels(corner, stage):
+    """Differential voltage at each tap input per volt at rfin."""
+    first = corner.get("inbuf_block", "gain")
+    return [first * stage["gain"] ** tap for tap in range(4)]
+
+
+def output_share(corner):
+    """Share of a tap's current that reaches the load beside the other three taps and the wire at isum."""
+    load = 1 / 50 + 1j * OMEGA * LOAD_FF * 1e-15
+    others = 1j * OMEGA * (3 * corner.get("tap_block", "isum_ff") + WIRE_ISUM_FF) * 1e-15
+    return abs(load / (load + others))
+
+
+# TAPS
+def tap_per_ms(corner):
+    """Transadmittance at the gate, supply current and noise of the tap bench, per mS of its own full scale."""
+    gate = min(corner.get("tap_block", "gate_ms_pos"), corner.get("tap_block", "gate_ms_neg"))
+    return {"gate_ms": gate, "ma_per_ms": corner.get("tap_block", "tap_ma") / gate,
+            "noise_ratio": corner.get("tap_block", "noise_ratio"),
+            "cin_ff_per_ms": corner.get("tap_block", "cin_ff") / gate}
+
+
+def design_taps(hot, stage):
+    """Gate transadmittance and current each tap needs for TARGET_MS from rfin at slow_hot.
+
+    Current follows the tap bench's own mA per mS at 85 C; tap 0 takes at least the tail current of its IIP3 share,
+    since a degenerated pair holds about 3 I/G of input amplitude.
+    """
+    tap_levels, share, per_ms = levels(hot, stage), output_share(hot), tap_per_ms(hot)
+    found = []
+    for tap, level in enumerate(tap_levels):
+        gate_ms = TARGET_MS / (level * share)
+        current = gate_ms * per_ms["ma_per_ms"]
+        floor = 0.0
+        if tap == 0:
+            # two tails, each carrying I for a swing of 3 I / G at the pair
+            floor = 2 * gate_ms * 1e-3 * amplitude(IIP3_TARGET_DBM) * level / 3 * 1e3
+        found.append({"level": level, "gate_ms": gate_ms, "current_ma": max(current, floor), "iip3_floor_ma": floor})
+    return found
+
+
+def built_taps(corner, stage, scales):
+    """The taps as the top level scales them, from the tap bench at its own scale."""
+    tap_levels, share, per_ms = levels(corner, stage), output_share(corner), tap_per_ms(corner)
+    return [{"level": level, "gate_ms": per_ms["gate_ms"] * scale / TAP_BENCH_SCALE,
+             "current_ma": corner.get("tap_block", "tap_ma") * scale / TAP_BENCH_SCALE,
+             "full_scale_ms": per_ms["gate_ms"] * scale / TAP_BENCH_SCALE * level * share}
+            for level, scale in zip(tap_levels, scales)]
+
+
+# POWER
+def power(typical, tap_table):
+    bias = typical.get("biasgen_block", "biasgen_ma", default=BIAS_MA)
+    parts = {"inbuf": typical.get("inbuf_block", "inbuf_ma"), "line": 3 * typical.get("allpass_block", "stage_ma"),
+             "bias": bias, "taps": sum(tap["current_ma"] for tap in tap_table)}
+    return parts, sum(parts.values()) * VDD
+
+
+# NOISE
+def isum_noise(corner, stage, tap_table, signs, line_scale=1.0):
+    """Noise current at isum (pA/rtHz) for one sign pattern, as power sums of the taps, the line and the source.
+
+    Stage k's input-referred noise is divided by the level at its own input and reaches every tap it feeds, with
+    each tap's transadmittance from rfin and its sign (design review R26).
+    """
+    kt = four_kt(TEMPERATURES[corner.corner])
+    per_ms = tap_per_ms(corner)
+    share = output_share(corner)
+    reach = [sign * tap["gate_ms"] * 1e-3 * tap["level"] * share * stage["response"] ** index
+             for index, (sign, tap) in enumerate(zip(signs, tap_table))]
+    parts = {"taps": sum(per_ms["noise_ratio"] * kt * tap["gate_ms"] * 1e-3 for tap in tap_table)}
+    density = (stage["noise_nv"] * 1e-9) ** 2 * line_scale
+    parts["line"] = sum(density / tap_table[first - 1]["level"] ** 2 * abs(sum(reach[first:])) ** 2 for first in (1, 2, 3))
+    # the 50 ohm source, matched, puts half its open-circuit noise at rfin
+    parts["source"] = kt * 50 / 4 * abs(sum(reach)) ** 2
     parts["bias"] = (4e-12) ** 2
     total = math.sqrt(sum(parts.values())) * 1e12
     return {name: math.sqrt(value) * 1e12 for name, value in parts.items()}, total
 
 
-def worst_noise(point, table, line, tap_table):
-    """Noise at every sign pattern of full scale; the largest and the all-positive one."""
+def worst_noise(corner, stage, tap_table, line_scale=1.0):
     patterns = list(itertools.product((1, -1), repeat=4))
-    totals = [isum_noise(point, table, line, tap_table, signs)[1] for signs in patterns]
-    return {"all_positive_pa": totals[0], "worst_pa": max(totals), "worst_pattern": patterns[int(np.argmax(totals))]}
+    results = [isum_noise(corner, stage, tap_table, signs, line_scale) for signs in patterns]
+    worst = int(np.argmax([total for _, total in results]))
+    return {"all_positive_pa": results[0][1], "worst_pa": results[worst][1], "worst_pattern": patterns[worst],
+            "parts": results[worst][0]}
 
 
 # LINEARITY
-def iip3(point, tap_table, line, shares=(0.30, 0.45, 0.25)):
-    """IIP3 at rfin (dBm): the tap's own from its tail current, the follower and stages from their shares."""
-    tap = tap_table[3]
-    amplitude_tap = 3 * tap["tail_ma"] * 1e-3 / (tap["transadmittance_ms"] * 1e-3)
-    amplitude_rfin = amplitude_tap / tap["level"]
-    tap_dbm = 10 * math.log10(amplitude_rfin ** 2 / (2 * 50) / 1e-3)
-    # the tap holds its share; the whole follows from 1/IIP3^2 adding up
-    total_amplitude = amplitude_rfin * math.sqrt(shares[2])
-    return {"tap_dbm": tap_dbm, "total_dbm": 10 * math.log10(total_amplitude ** 2 / (2 * 50) / 1e-3)}
+def iip3(corner, tap_table):
+    """IIP3 at rfin of the tap 0 path: tap 0's own from its tail current, and the input buffer's, added as 1/A^2."""
+    tap = tap_table[0]
+    tail = tap["current_ma"] / 2 * 1e-3
+    own = 3 * tail / (tap["gate_ms"] * 1e-3) / tap["level"]
+    found = {"tap_dbm": dbm(own)}
+    total = own ** -2
+    if corner.has("inbuf_block", "iip3_dbm"):
+        found["inbuf_dbm"] = corner.get("inbuf_block", "iip3_dbm")
+        total += amplitude(found["inbuf_dbm"]) ** -2
+    found["total_dbm"] = dbm(total ** -0.5)
+    return found
 
 
 # CANCELLATION
@@ -247,107 +241,168 @@ def cancellation(noise_pa, iip3_dbm, full_scale_ms, tone_dbm=-10.0, bandwidth=40
 
 
 # REPORT
-def evaluate(point=POINT, rows=None):
-    rows = rows or devices.read()
-    typical, hot = Devices(rows, "tt"), Devices(rows, "slow_hot")
-    line = stage(point, typical)
-    tap_levels = levels(point, line)
-    tap_table = taps(point, hot, tap_levels)
-    budget = {"line": line, "levels": tap_levels, "taps": tap_table, "power": power(point, tap_table)}
-    budget["noise"] = worst_noise(point, hot, stage(point, hot), tap_table)
-    budget["iip3"] = iip3(point, tap_table, line)
-    transistor, transistor_db, model, model_db = cancellation(budget["noise"]["worst_pa"], LIMITS["iip3_dbm"],
-                                                             point["tap_target_ms"])
-    budget["cancel"] = {"transistor": transistor, "transistor_db": transistor_db, "model": model, "model_db": model_db}
-    budget["risks"] = risks(budget)
-    return budget
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
 
 
-def risks(budget):
-    """Rows at risk, with the margin that the budget leaves (negative: expected to fail)."""
-    found = [("power", LIMITS["power_mw"] - budget["power"]["power_mw"], "mW"),
-             ("noise (worst sign pattern)", LIMITS["noise_pa"] - budget["noise"]["worst_pa"], "pA/rtHz"),
-             ("noise (all positive)", LIMITS["noise_pa"] - budget["noise"]["all_positive_pa"], "pA/rtHz"),
-             ("iip3", budget["iip3"]["total_dbm"] - LIMITS["iip3_dbm"], "dB"),
-             ("cancel", budget["cancel"]["transistor_db"] - LIMITS["cancel_db"], "dB"),
-             ("model_cancel", budget["cancel"]["model_db"] - LIMITS["model_cancel_db"], "dB")]
-    return sorted(found, key=lambda row: row[1])
+def tap_scales():
+    """Slice scales of the four taps, as the top level sets them."""
+    from .bench import tap_wiring
+    return [float(scale) for _, _, scale in (tap_wiring()[tap] for tap in range(4))]
 
 
-def text(budget):
-    line, power_table = budget["line"], budget["power"]
-    out = ["STAGE (typical, 2 GHz)",
-           f"  C_F {line['feed_forward_ff']:.0f} fF, g {line['g_ms']:.2f} mS, R_L {line['load_ohms']:.0f} ohm, T {line['loop_gain']:.2f}",
-           f"  core {line['ratio']:.3f}, follower {line['follower']:.3f}, coupling {line['coupling']:.3f}, gate to gate {line['gain']:.3f}",
-           f"  group delay {line['delay_ps']:.1f} ps, follower and coupling phase {line['excess_phase_deg']:.1f} deg",
-           "TAPS (slow_hot gm/Id)"]
-    for index, tap in enumerate(budget["taps"]):
-        out.append(f"  tap {index}: level {tap['level']:.3f}, {tap['transadmittance_ms']:.2f} mS at its input, gm {tap['gm_ms']:.1f} mS, "
-                   f"tail {tap['tail_ma']:.2f} mA per side")
-    out += ["POWER (typical, 1.2 V)",
-            f"  line {power_table['line_ma']:.1f} mA, taps {power_table['taps_ma']:.1f} mA, total {power_table['total_ma']:.1f} mA, "
-            f"{power_table['power_mw']:.1f} mW",
+def evaluate(rows=None, scales=None):
+    rows = rows or blocks.read()
+    scales = scales or tap_scales()
+    corners = {name: Corner(rows, name) for name in CORNERS}
+    hot, typical = corners["slow_hot"], corners["tt"]
+    design_line = line(hot)
+    design = design_taps(hot, design_line)
+    parts, design_power = power(typical, design)
+    result = {"design": {"line": design_line, "taps": design, "power_parts": parts, "power_mw": design_power,
+                         "noise": worst_noise(hot, design_line, design), "iip3": iip3(hot, design)}}
+
+    # what the built circuit should read at each corner
+    predicted = {}
+    for name, corner in corners.items():
+        stage = line(corner)
+        built = built_taps(corner, stage, scales)
+        predicted[name] = {"line": stage, "taps": built, "noise": worst_noise(corner, stage, built),
+                           "iip3": iip3(corner, built),
+                           "isum_ms": OMEGA * (4 * corner.get("tap_block", "isum_ff") + WIRE_ISUM_FF) * 1e-15 * 1e3}
+    predicted["tt"]["power_mw"] = power(typical, predicted["tt"]["taps"])[1]
+    result["predicted"] = predicted
+
+    # noise with every spare mW moved into the cores, whose noise power falls as their current rises
+    core_ma = 3 * typical.get("allpass_block", "stage_ma")
+    spare_ma = max(0.0, (LIMITS["power_mw"] - design_power) / VDD)
+    best = worst_noise(hot, design_line, design, line_scale=core_ma / (core_ma + spare_ma))
+    quiet_line = worst_noise(hot, design_line, design, line_scale=0.0)
+    result["reach"] = {"spare_ma": spare_ma, "best_noise_pa": best["worst_pa"], "taps_only_pa": quiet_line["worst_pa"]}
+    noise_worst = result["design"]["noise"]["worst_pa"]
+    transistor, transistor_db, model, model_db = cancellation(noise_worst, result["design"]["iip3"]["total_dbm"], TARGET_MS)
+    result["cancel"] = {"transistor": transistor, "transistor_db": transistor_db, "model": model, "model_db": model_db}
+    result["rows"] = row_predictions(result)
+    return result
+
+
+def row_predictions(result):
+    """{row: (worst predicted figure, where)} for the rows that the budget predicts, on the built circuit."""
+    predicted = result["predicted"]
+
+    def worst(key, largest):
+        values = {name: key(entry) for name, entry in predicted.items()}
+        where = (max if largest else min)(values, key=values.get)
+        return values[where], where
+
+    rows = {
+        "group_delay": worst(lambda entry: entry["line"]["delay_ps"], True),
+        "tap_full_scale": worst(lambda entry: min(tap["full_scale_ms"] for tap in entry["taps"]), False),
+        "noise": worst(lambda entry: entry["noise"]["worst_pa"], True),
+        "iip3": worst(lambda entry: entry["iip3"]["total_dbm"], False),
+        "isum_admittance": worst(lambda entry: entry["isum_ms"], True),
+        "power": (predicted["tt"]["power_mw"], "tt"),
+        "stage_gain": worst(lambda entry: entry["line"]["gain"], False),
+    }
+    return rows
+
+
+# rows compared with a sign-off run: its figure, and whether the worst is the largest
+COMPARED = {"group_delay": True, "tap_full_scale": False, "noise": True, "iip3": False, "isum_admittance": True,
+            "power": True}
+
+
+def simulated(values_csv):
+    """{row: (worst figure, where)} from a sign-off run's values.csv, schematic or extracted."""
+    found = {}
+    with open(values_csv) as handle:
+        for entry in csv.DictReader(handle):
+            if entry["row"] in COMPARED and "sample" not in entry["where"]:
+                found.setdefault(entry["row"], []).append((float(entry["value"]), entry["where"]))
+    return {row: (max if COMPARED[row] else min)(values) for row, values in found.items()}
+
+
+def comparison(result, values_csv):
+    out = ["PREDICTION AGAINST SIMULATION (worst over the corners)"]
+    runs = simulated(values_csv)
+    for row in COMPARED:
+        value, where = result["rows"][row]
+        if row not in runs:
+            out.append(f"  {row}: predicted {value:.3g} at {where}, no simulated figure in {values_csv}")
+            continue
+        figure, place = runs[row]
+        gap = (value - figure) / abs(figure) * 100
+        out.append(f"  {row}: predicted {value:.3g} at {where}, simulated {figure:.3g} at {place}, gap {gap:+.0f} %"
+                   + ("  FINDING: more than 10 %" if abs(gap) > 10 else ""))
+    return "\n".join(out)
+
+
+def text(result):
+    design = result["design"]
+    stage = design["line"]
+    out = ["STAGE AT SLOW_HOT (from the allpass block bench's admittances)",
+           f"  C_F {stage['cf_ff']:.0f} fF, C_p {stage['cp_ff']:.0f} fF, core {stage['core']:.3f}, buffer {stage['buffer']:.3f}, "
+           f"{stage['buffer_ps']:.1f} ps",
+           f"  gate to gate {stage['gain']:.3f} (block bench {stage['simulated_gain']:.3f}), "
+           f"delay {stage['delay_ps']:.1f} ps (block bench {stage['simulated_delay_ps']:.1f} ps)",
+           f"TAP DESIGN ({TARGET_MS:.2f} mS from rfin at slow_hot, current per mS of the tap bench at 85 C)"]
+    for index, tap in enumerate(design["taps"]):
+        out.append(f"  tap {index}: level {tap['level']:.3f}, {tap['gate_ms']:.2f} mS at the gate, {tap['current_ma']:.2f} mA"
+                   + (f" (IIP3 floor {tap['iip3_floor_ma']:.2f} mA)" if index == 0 else ""))
+    parts = design["power_parts"]
+    out += ["POWER AT TT, 1.2 V",
+            "  " + ", ".join(f"{name} {value:.2f} mA" for name, value in parts.items()) + f", {design['power_mw']:.1f} mW",
             "NOISE AT ISUM (slow_hot, 2 GHz, full scale)",
-            f"  all positive {budget['noise']['all_positive_pa']:.1f} pA/rtHz, worst pattern {budget['noise']['worst_pattern']} "
-            f"{budget['noise']['worst_pa']:.1f} pA/rtHz",
-            f"IIP3: tap 3 alone {budget['iip3']['tap_dbm']:.1f} dBm, whole path {budget['iip3']['total_dbm']:.1f} dBm",
+            f"  all positive {design['noise']['all_positive_pa']:.1f} pA/rtHz, worst pattern {design['noise']['worst_pattern']} "
+            f"{design['noise']['worst_pa']:.1f} pA/rtHz ("
+            + ", ".join(f"{name} {value:.1f}" for name, value in design["noise"]["parts"].items()) + ")",
+            "IIP3 AT RFIN, TAP 0 PATH (slow_hot): "
+            + ", ".join(f"{name} {value:+.1f} dBm" for name, value in design["iip3"].items()),
             "CANCELLATION LOSS (dB of leakage power)"]
-    for name, parts in (("transistor", budget["cancel"]["transistor"]), ("model", budget["cancel"]["model"])):
-        out.append(f"  {name}: " + ", ".join(f"{key} {value:.1f}" for key, value in parts.items())
-                   + f", total {budget['cancel'][name + '_db']:.1f} dB")
-    out.append("ROWS AT RISK (margin left by the budget)")
-    for name, margin, unit in budget["risks"]:
-        out.append(f"  {name}: {margin:+.1f} {unit}" + ("  EXPECTED TO FAIL" if margin < 0 else ""))
+    for name in ("transistor", "model"):
+        out.append(f"  {name}: " + ", ".join(f"{key} {value:.1f}" for key, value in result["cancel"][name].items())
+                   + f", total {result['cancel'][name + '_db']:.1f} dB")
+    out.append("BUILT CIRCUIT, PREDICTED (taps at their top-level scales)")
+    for name, entry in result["predicted"].items():
+        out.append(f"  {name}: stage {entry['line']['gain']:.3f}, delay {entry['line']['delay_ps']:.1f} ps, full scale "
+                   + "/".join(f"{tap['full_scale_ms']:.2f}" for tap in entry["taps"]) + " mS, "
+                   f"noise {entry['noise']['worst_pa']:.1f} pA/rtHz, IIP3 {entry['iip3']['total_dbm']:+.1f} dBm, "
+                   f"isum {entry['isum_ms']:.2f} mS")
+    out.append("OUT OF REACH WITHIN 36 mW")
+    reach, noise_worst = result["reach"], design["noise"]["worst_pa"]
+    missed = []
+    if design["power_mw"] > LIMITS["power_mw"]:
+        missed.append(f"  power: the design point needs {design['power_mw']:.1f} mW against {LIMITS['power_mw']:.0f}")
+    if reach["best_noise_pa"] > LIMITS["noise_pa"]:
+        missed.append(f"  noise: {noise_worst:.1f} pA/rtHz at the design point; {reach['best_noise_pa']:.1f} with every spare mA "
+                      f"({reach['spare_ma']:.1f} mA) in the cores; {reach['taps_only_pa']:.1f} with a noiseless line")
+    if design["iip3"]["total_dbm"] < LIMITS["iip3_dbm"]:
+        missed.append(f"  iip3: {design['iip3']['total_dbm']:+.1f} dBm at the design point")
+    out += missed or ["  none"]
     return "\n".join(out)
 
 
-# DESIGN POINT SEARCH
-GRID = {"coupling_ff": [1200.0, 3000.0], "follower_ma": [1.0, 1.5, 2.0], "tap_loop_gain": [1.0, 1.5, 2.5],
-        "tap_target_ms": [2.2, 2.6], "core_gm_id": [8.0, 12.0]}
-
-
-def search(rows=None):
-    """Every point of the grid; the one of least worst-pattern noise within power and IIP3, or None."""
-    rows = rows or devices.read()
-    typical, hot = Devices(rows, "tt"), Devices(rows, "slow_hot")
-    found = []
-    for values in itertools.product(*GRID.values()):
-        point = POINT | dict(zip(GRID, values))
-        line = stage(point, typical)
-        tap_table = taps(point, hot, levels(point, line))
-        found.append({"point": point, "power_mw": power(point, tap_table)["power_mw"],
-                      "noise_pa": worst_noise(point, hot, stage(point, hot), tap_table)["worst_pa"],
-                      "iip3_dbm": iip3(point, tap_table, line)["total_dbm"]})
-    legal = [entry for entry in found if entry["power_mw"] <= LIMITS["power_mw"] and entry["iip3_dbm"] >= LIMITS["iip3_dbm"]]
-    best = min(legal, key=lambda entry: entry["noise_pa"]) if legal else None
-    quietest = min(found, key=lambda entry: entry["noise_pa"])
-    return best, quietest, len(found)
-
-
-def search_text(best, quietest, count):
-    out = [f"DESIGN POINT SEARCH ({count} points)"]
-    if best is None:
-        out.append("  no point of the grid stays within 36 mW and +10 dBm")
-    else:
-        meets = best["noise_pa"] <= LIMITS["noise_pa"]
-        out.append(f"  least noise within 36 mW and +10 dBm: {best['noise_pa']:.1f} pA/rtHz at {best['power_mw']:.1f} mW "
-                   "(" + ", ".join(f"{key} {best['point'][key]:g}" for key in GRID) + ")")
-        if not meets:
-            out.append("  no point within 36 mW meets the noise limit and IIP3 together: noise stays out of reach on this plan")
-    out.append(f"  quietest point at any power: {quietest['noise_pa']:.1f} pA/rtHz at {quietest['power_mw']:.1f} mW")
-    return "\n".join(out)
+def stage_agreement(rows=None, corners=("tt", "slow_hot")):
+    """Budget stage gain over the block bench's, at the corners where they must agree within 10 %."""
+    rows = rows or blocks.read()
+    found = {}
+    for name in corners:
+        stage = line(Corner(rows, name))
+        found[name] = stage["gain"] / stage["simulated_gain"]
+    return found
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Print the error budget and its design-point search.")
-    parser.add_argument("--no-search", action="store_true", help="skip the design point search")
+    parser = argparse.ArgumentParser(description="Print the error budget from the block benches' table.")
+    parser.add_argument("--table", default=str(blocks.TABLE))
+    parser.add_argument("--compare", help="values.csv of a sign-off run, to print prediction beside simulation")
     arguments = parser.parse_args()
-    if arguments.no_search:
-        print(text(evaluate()))
-        return
-    best, quietest, count = search()
-    print(text(evaluate(best["point"] if best else POINT)))
-    print(search_text(best, quietest, count))
+    rows = blocks.read(arguments.table)
+    result = evaluate(rows)
+    print(text(result))
+    for name, ratio in stage_agreement(rows).items():
+        print(f"STAGE GAIN, budget over block bench at {name}: {ratio:.3f}" + ("" if abs(ratio - 1) <= 0.1 else "  FINDING"))
+    if arguments.compare:
+        print(comparison(result, arguments.compare))
 
 
 if __name__ == "__main__":

@@ -39,6 +39,14 @@ def omega_tau(response):
     return math.inf if lag >= np.pi else math.tan(lag / 2)
 
 
+def core_lag_deg(response):
+    """Phase lag of an inverting core beyond its inversion, in degrees from 0 to 360: 90 at omega*tau = 1."""
+    response = complex(response)
+    if response == 0 or not math.isfinite(abs(response)):
+        raise ValueError("core_lag_deg: needs a finite, non-zero response")
+    return math.degrees((math.pi - np.angle(response)) % (2 * math.pi))
+
+
 def iip3_dbm(input_dbm, fundamental, product):
     """Input intercept point from the input power per tone and the amplitudes of a fundamental and its IM3 product."""
     if fundamental <= 0 or product <= 0:

@@ -71,17 +71,13 @@ def transadmittance(folder, output):
 
 
 def tuning(folder, output):
-    log = (folder / "tune.log").read_text()
-    labels = [f"code{code}.{probe}" for code in range(16) for probe in bench.STAGE_PROBES]
-    values = bench.complex_echoes(log, labels)
-    stages = bench.stage_responses({f"code{code}": {probe: values[f"code{code}.{probe}"] for probe in bench.STAGE_PROBES}
-                                    for code in range(16)})
     plot.figure(figsize=(5, 3.2))
-    for stage in range(3):
-        delays = [measure.group_delay(bench.NEAR, stages[code][stage]) * 1e12 for code in range(16)]
-        plot.plot(range(16), delays, "o-", label=f"stage {stage + 1}")
-    plot.axhspan(72, 88, color="grey", alpha=0.2, label="limit")
-    save(output, "tune code", "group delay at 2 GHz (ps)")
+    for frequency in (bench.BAND["low"], bench.CENTER, bench.BAND["high"]):
+        sweep = bench.sweep_log((folder / f"tune_{frequency / 1e9:g}.log").read_text())
+        delays = [measure.group_delay(bench.near(frequency), sweep[code]["stage"][1]) * 1e12 for code in range(16)]
+        plot.plot(range(16), delays, "o-", label=f"stage 2, {frequency / 1e9:g} GHz")
+    plot.axhspan(72, 88, color="grey", alpha=0.2, label="limit at 2 GHz")
+    save(output, "tune code", "group delay (ps)")
 
 
 def main():
