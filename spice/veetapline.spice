@@ -1,5 +1,5 @@
 * veetapline: the whole canceller
-.include delay_line.spice
+* delay_line comes from the sign-off netlist, as the schematic or the extracted layout.
 
 * OPEN LOOPS
 * The three CMFB loops and the replica loop are closed by veetapline below. The stability bench breaks them here.

@@ -568,6 +568,25 @@ def noise(context):
     report("isum_pa", measure.worst(currents))
 
 
+# POWER
+def power(context):
+    """Mean supply power over 3 ns of a 2 GHz tone, every tap at +21, tuned line.
+
+    A command and not a deck: the deck would instantiate the canceller alone, and the sign-off command then
+    could not see the stages inside the drawn line that the power row holds.
+    """
+    tunes = tuned_state(context)
+    lines = fixture(context, Setting((21,) * TAPS, tunes), source=f"dc 0 sin(0 0.2 {CENTER})")
+    lines += [".tran 5p 4n", ".control", "run", "meas tran supply_avg avg i(vsup) from=1n to=4n",
+              "echo \"power supply_avg $&supply_avg\"", ".endc", ".end"]
+    found = echoed(context.run("\n".join(lines), "power"), "power")
+    if "supply_avg" not in found:
+        raise spice.SimulationError("power: the log lacks the mean supply current")
+    current = -float(found["supply_avg"][0])
+    report("supply_ma", current * 1e3)
+    report("total_mw", current * context.vdd * 1e3)
+
+
 # LOOP STABILITY
 LOOPS = ["cm1", "cm2", "cm3", "rp"]
 
@@ -759,7 +778,7 @@ def iip3_sweep(context):
         iip3(context, level, tunes)
 
 
-BENCHES = {"cancel": cancel, "tune_curves": tune_curves, "iip3_sweep": iip3_sweep, "gd": gd, "gm": gm, "iip3": iip3, "loops": loops, "noise": noise, "startup": startup}
+BENCHES = {"cancel": cancel, "power": power, "tune_curves": tune_curves, "iip3_sweep": iip3_sweep, "gd": gd, "gm": gm, "iip3": iip3, "loops": loops, "noise": noise, "startup": startup}
 
 
 def main():
