@@ -117,6 +117,31 @@ if cm_ms_neg > cm_ms_pos
 end
 alter vinn acphase = 180
 
+* SINGLE-ENDED DRIVE AT FULL SCALE
+* inn is held at AC ground as at tap 0, so half of the drive is common mode.
+alter vinn ac = 0
+alter vsign dc = 0
+ac lin 1 2e9 2e9
+let current = i(vsense)
+set work = $curplot
+setplot $home
+let single_positive = {$work}.current
+destroy $work
+alter vsign dc = $&vhigh
+ac lin 1 2e9 2e9
+let current = i(vsense)
+set work = $curplot
+setplot $home
+let single_negative = {$work}.current
+destroy $work
+let se_ratio = abs(single_negative)/abs(single_positive)
+if se_ratio > 1
+  let se_ratio = 1/se_ratio
+end
+let se_angle_deg = (180/pi)*cph(-single_negative/single_positive)
+alter vsign dc = 0
+alter vinn ac = 0.5
+
 * NOISE AT FULL SCALE
 noise v(load) vinp lin 1 2e9 2e9
 let density = onoise_spectrum
@@ -213,6 +238,8 @@ echo "noise_pa = $&noise_pa"
 echo "noise_ratio = $&noise_ratio"
 echo "tap_ma = $&tap_ma"
 echo "ma_per_ms = $&ma_per_ms"
+echo "se_ratio = $&se_ratio"
+echo "se_angle_deg = $&se_angle_deg"
 echo "isum_ms = $&isum_ms"
 echo "isum_ff = $&isum_ff"
 echo "isum_ff_code0 = $&isum_ff_code0"
