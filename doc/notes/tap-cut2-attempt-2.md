@@ -9,7 +9,7 @@ The rest of the slice:
 - cascode 0.9 µm per unit, gate at vss, body at its source;
 - static decode as in the first cut.
 
-The `degen` parameter lengthens every R_S. At `tt` and scale 1.9 the gate transadmittance is 6.59, 6.14 and 5.62 mS at `degen` = 1, 2 and 4, with noise ratios of 2.54, 2.63 and 2.75 (scratch copy of the block testbench without the code sweep). The current does not change, so tap 0 can buy linearity with it.
+The `degen` parameter lengthens every R_S. At `tt` and scale 1.9 the gate transadmittance is 6.59, 6.14 and 5.62 mS at `degen` = 1, 2 and 4, with noise ratios of 2.54, 2.63 and 2.75 (scratch copy of the block testbench without the code sweep). The current does not change, so tap 0 can trade transadmittance for linearity at no cost in current. IIP3 itself was not simulated.
 
 The lower tail drop freed about 0.2 V for the pair, which let the cascode run at a higher density. The cascode width was then taken as low as the pair margin at `slow_hot` allows.
 
