@@ -68,8 +68,8 @@ def test_the_top_level_wires_four_taps_in_order_of_slice_scale():
     wiring = bench.tap_wiring()
     assert sorted(wiring) == [0, 1, 2, 3]
     assert wiring[0][0] == ["buf", "vss"] and wiring[3][0] == ["o3p", "o3n"]
-    assert all(biases == ["vbp", "vbt"] for _, biases, _ in wiring.values())
-    scales = [float(wiring[tap][2]) for tap in range(4)]
+    assert all(biases == ["vbp"] for _, biases, _ in wiring.values())
+    scales = [float(wiring[tap][2]["scale"]) for tap in range(4)]
     assert scales == sorted(scales) and scales[0] < scales[3]
 
 
@@ -80,16 +80,17 @@ def test_lone_tap_drives_its_pins_with_the_canceller_signal():
     assert sources["vport0"][4:7] == ["4.7000000000e-01", "ac", "5.0000000000e-02"] and float(sources["vport0"][7]) == 90
     assert float(sources["vport1"][6]) == pytest.approx(0.08) and abs(float(sources["vport1"][7])) == 180
     assert float(sources["vport2"][6]) == pytest.approx(0.01 * 2 ** 0.5) and float(sources["vport2"][7]) == 45
-    assert sources["vport3"][6:8] == ["0.0000000000e+00", "0.000000"]
+    assert "vport3" not in sources
     assert pins == [f"tap3_{name}" for name in ["sign"] + [f"mag{bit}" for bit in range(6)]]
-    assert lines[-1].startswith("xtap vdd 0 port0 port1 isum port2 port3 tap3_sign") and lines[-1].endswith("scale=1.9")
+    assert lines[-1].startswith("xtap vdd 0 port0 port1 isum port2 tap3_sign")
+    assert lines[-1].endswith("tap " + " ".join(f"{key}={value}" for key, value in bench.tap_wiring()[3][2].items()))
 
 
 def test_lone_tap_zero_grounds_its_second_input_and_needs_every_bias():
     lines, _ = bench.lone_tap(FakeContext(), 0, {"buf": 0.7})
-    assert lines[-1].startswith("xtap vdd 0 port0 0 isum port2 port3 tap0_sign")
+    assert lines[-1].startswith("xtap vdd 0 port0 0 isum port2 tap0_sign")
     context = FakeContext()
-    del context.operating["xdut.xcore.vbt"]
+    del context.operating["xdut.xcore.vbp"]
     with pytest.raises(spice.SimulationError):
         bench.lone_tap(context, 0, {})
 

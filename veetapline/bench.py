@@ -423,12 +423,18 @@ def gd(context):
 
 # TRANSADMITTANCE OVER CODES
 def tap_wiring():
-    """{tap: (input nodes, bias nodes, slice scale)} as the top level wires the four taps."""
+    """{tap: (input nodes, bias nodes, parameters)} as the top level wires the four taps.
+
+    The tap's pins are vdd vss inp inn isum, its bias lines, then sign and six magnitude bits.
+    """
     text = (ROOT / "spice/veetapline.spice").read_text()
     found = {}
-    for tap, nodes, scale in re.findall(r"(?m)^xtap(\d) (.+?) tap scale=(\S+)$", text):
+    for tap, nodes, parameters in re.findall(r"(?m)^xtap(\d) (.+?) tap((?: \w+=\S+)+)$", text):
         nodes = nodes.split()
-        found.setdefault(int(tap), (nodes[2:4], nodes[5:7], scale))
+        values = dict(word.split("=") for word in parameters.split())
+        if "scale" not in values:
+            raise spice.SimulationError(f"tap {tap} has no scale")
+        found.setdefault(int(tap), (nodes[2:4], nodes[5:-7], values))
     if sorted(found) != list(range(TAPS)):
         raise spice.SimulationError("the top level does not wire four taps")
     return found
@@ -443,7 +449,7 @@ def lone_tap(context, tap, drives):
     """Deck lines of one tap alone, every input and bias pin driven with the canceller's own node voltage: its
     operating point, and its 2 GHz signal per volt at rfin. The bias lines carry a few percent of the signal, which
     the tails turn into common-mode current."""
-    inputs, biases, scale = tap_wiring()[tap]
+    inputs, biases, parameters = tap_wiring()[tap]
     operating = context.operating
     lines = deck_start(context, f"tap {tap} alone") + [
         "vsup vdd 0 dc {vdd}", "vsense isum isum_load 0", "rload isum_load 0 50", "cload isum_load 0 100f"]
@@ -462,7 +468,8 @@ def lone_tap(context, tap, drives):
     pins = [pin for pin in PINS if pin.startswith(f"tap{tap}_")]
     for pin in pins:
         lines += code_pin(pin, 0)
-    lines.append(f"xtap vdd 0 {ports[0]} {ports[1]} isum {ports[2]} {ports[3]} {' '.join(pins)} tap scale={scale}")
+    settings = " ".join(f"{key}={value}" for key, value in parameters.items())
+    lines.append(f"xtap vdd 0 {ports[0]} {ports[1]} isum {' '.join(ports[2:])} {' '.join(pins)} tap {settings}")
     return lines, pins
 
 

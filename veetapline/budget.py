@@ -247,7 +247,7 @@ CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
 def tap_scales():
     """Slice scales of the four taps, as the top level sets them."""
     from .bench import tap_wiring
-    return [float(scale) for _, _, scale in (tap_wiring()[tap] for tap in range(4))]
+    return [float(parameters["scale"]) for _, _, parameters in (tap_wiring()[tap] for tap in range(4))]
 
 
 def evaluate(rows=None, scales=None):
