@@ -208,3 +208,17 @@ def test_tuned_code_is_the_core_phase_nearest_ninety_degrees():
 def test_tuned_code_ignores_a_larger_delay_elsewhere():
     lags = [90.0 if code == 3 else 150.0 for code in range(16)]
     assert bench.tuned_codes(sweep_of(lags, [0.5] * 16)) == (3, 3, 3)
+
+
+def test_core_probes_follow_the_line_netlist(tmp_path):
+    stages = tmp_path / "stages.spice"
+    stages.write_text(".subckt delay_line vdd vss inp inn\nx1 vdd vss inp inn o1p o1n allpass\n.ends\n")
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt delay_line vdd vss inp inn\nXM1 x1_dp x1_gp x1_sp vss sg13_lv_nmos w=1u l=1u\n.ends\n")
+    assert not bench.flat_line(stages) and bench.flat_line(flat)
+    assert bench.core_probes(True)["d2"] == "v(xdut.xcore.xline.x2_dp)-v(xdut.xcore.xline.x2_dn)"
+    assert bench.core_probes(False)["g1"] == "v(xdut.xcore.xline.x1.gp)-v(xdut.xcore.xline.x1.gn)"
+    missing = tmp_path / "missing.spice"
+    missing.write_text(".subckt allpass a b\n.ends\n")
+    with pytest.raises(spice.SimulationError):
+        bench.flat_line(missing)

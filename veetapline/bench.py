@@ -302,8 +302,25 @@ def cancel(context):
 # TUNED STATE
 STAGE_PROBES = {"in": "v(xdut.xcore.buf)", "o1": "v(xdut.xcore.o1p)-v(xdut.xcore.o1n)",
                 "o2": "v(xdut.xcore.o2p)-v(xdut.xcore.o2n)", "o3": "v(xdut.xcore.o3p)-v(xdut.xcore.o3n)"}
-CORE_PROBES = {f"{end}{stage}": f"v(xdut.xcore.xline.x{stage}.{end}p)-v(xdut.xcore.xline.x{stage}.{end}n)"
-               for stage in range(1, STAGES + 1) for end in ("g", "d")}
+
+
+def flat_line(netlist):
+    """True where the sign-off netlist holds the line extracted and flat (x1/n named x1_n), not as three stages."""
+    text = Path(netlist).read_text()
+    body = re.search(r"(?ims)^\.subckt delay_line\b(.*?)^\.ends", text)
+    if not body:
+        raise spice.SimulationError(f"{netlist} holds no delay_line")
+    return not re.search(r"(?im)^x1\s.*\ballpass\b", body.group(1))
+
+
+def core_probes(flat):
+    """Each stage's core gate and drain, differential, as ngspice names them in the whole-canceller bench."""
+    join = "_" if flat else "."
+    return {f"{end}{stage}": f"v(xdut.xcore.xline.x{stage}{join}{end}p)-v(xdut.xcore.xline.x{stage}{join}{end}n)"
+            for stage in range(1, STAGES + 1) for end in ("g", "d")}
+
+
+CORE_PROBES = core_probes(False)
 STEP = 5e6
 BAND = {"low": 1.75e9, "high": 2.15e9}
 GAIN_EDGES = {"low": 1.75e9, "high": 2.25e9}
@@ -328,7 +345,8 @@ def tune_sweep(context, frequency=CENTER):
     """
     progress(f"tune sweep at {frequency / 1e9:g} GHz")
     states = [(f"code{code}", Setting(tunes=(code,) * STAGES)) for code in range(16)]
-    result = ac_states(context, states, f"ac lin 3 {frequency - STEP} {frequency + STEP}", STAGE_PROBES | CORE_PROBES,
+    probes = STAGE_PROBES | core_probes(flat_line(context.netlist))
+    result = ac_states(context, states, f"ac lin 3 {frequency - STEP} {frequency + STEP}", probes,
                        f"tune_{frequency / 1e9:g}")
     return responses(result)
 

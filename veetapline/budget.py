@@ -85,7 +85,8 @@ def line(corner):
 
 def levels(corner, stage):
     """Differential voltage at each tap input per volt at rfin."""
-    first = corner.get("inbuf_block", "gain")
+    # a differential drive hands tap 0 and stage 1 its differential gain
+    first = corner.get("inbuf_block", "gain_diff") if corner.has("inbuf_block", "gain_diff") else corner.get("inbuf_block", "gain")
     return [first * stage["gain"] ** tap for tap in range(4)]
 
 
@@ -135,7 +136,7 @@ def built_taps(corner, stage, scales):
 
 # POWER
 def power(typical, tap_table):
-    bias = typical.get("biasgen_block", "biasgen_ma", default=BIAS_MA)
+    bias = typical.get("biasgen_block", "supply_ua", default=BIAS_MA * 1e3) / 1e3
     parts = {"inbuf": typical.get("inbuf_block", "inbuf_ma"), "line": 3 * typical.get("allpass_block", "stage_ma"),
              "bias": bias, "taps": sum(tap["current_ma"] for tap in tap_table)}
     return parts, sum(parts.values()) * VDD
@@ -158,6 +159,8 @@ def isum_noise(corner, stage, tap_table, signs, line_scale=1.0):
     parts["line"] = sum(density / tap_table[first - 1]["level"] ** 2 * abs(sum(reach[first:])) ** 2 for first in (1, 2, 3))
     # the 50 ohm source, matched, puts half its open-circuit noise at rfin
     parts["source"] = kt * 50 / 4 * abs(sum(reach)) ** 2
+    if corner.has("inbuf_block", "noise_out_nv"):
+        parts["buffer"] = (corner.get("inbuf_block", "noise_out_nv") * 1e-9 / tap_table[0]["level"]) ** 2 * abs(sum(reach)) ** 2
     parts["bias"] = (4e-12) ** 2
     total = math.sqrt(sum(parts.values())) * 1e12
     return {name: math.sqrt(value) * 1e12 for name, value in parts.items()}, total
