@@ -8,8 +8,7 @@ C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -560 0 0 {name=p3 lab=iref}
 C {iopin.sym} -400 -540 0 0 {name=p4 lab=vbn}
-C {iopin.sym} -400 -520 0 0 {name=p5 lab=vbs}
-C {iopin.sym} -400 -500 0 0 {name=p6 lab=vbs3}
+C {iopin.sym} -400 -520 0 0 {name=p5 lab=vbf}
 C {iopin.sym} -400 -480 0 0 {name=p7 lab=vbg}
 C {iopin.sym} -400 -460 0 0 {name=p8 lab=vcm}
 C {iopin.sym} -400 -440 0 0 {name=p9 lab=vbp}
@@ -46,18 +45,6 @@ C {lab_pin.sym} 380 0 0 1 {name=l18 sig_type=std_logic lab=pr}
 C {lab_pin.sym} 420 30 0 0 {name=l19 sig_type=std_logic lab=pr}
 C {lab_pin.sym} 420 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {vbp reference, 20 uA} 460 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MP1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 170 0 0 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 200 0 1 {name=l22 sig_type=std_logic lab=pr}
-C {lab_pin.sym} 420 230 0 0 {name=l23 sig_type=std_logic lab=sr}
-C {lab_pin.sym} 420 200 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {20 uA} 460 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MP2 l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 370 0 0 {name=l25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 400 0 1 {name=l26 sig_type=std_logic lab=pr}
-C {lab_pin.sym} 420 430 0 0 {name=l27 sig_type=std_logic lab=s3r}
-C {lab_pin.sym} 420 400 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {12 uA} 460 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MP4 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 800 0 1 {name=l30 sig_type=std_logic lab=pv}
@@ -82,18 +69,6 @@ C {lab_pin.sym} 380 1000 0 1 {name=l42 sig_type=std_logic lab=pr}
 C {lab_pin.sym} 420 1030 0 0 {name=l43 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 420 1000 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {10 uA into the gate string} 460 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l45 sig_type=std_logic lab=sr}
-C {lab_pin.sym} 780 0 0 1 {name=l46 sig_type=std_logic lab=sr}
-C {lab_pin.sym} 820 30 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 0 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {vbs reference, 20 uA} 860 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MN2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 170 0 0 {name=l49 sig_type=std_logic lab=s3r}
-C {lab_pin.sym} 780 200 0 1 {name=l50 sig_type=std_logic lab=s3r}
-C {lab_pin.sym} 820 230 0 0 {name=l51 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 200 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {vbs3 reference, 12 uA} 860 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=RT w=0.5u l=28.53u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1170 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 1230 0 0 {name=l54 sig_type=std_logic lab=ts}
@@ -122,7 +97,7 @@ C {lab_pin.sym} 1160 1700 0 1 {name=l68 sig_type=std_logic lab=nt}
 C {lab_pin.sym} 1200 1730 0 0 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1200 1700 0 0 {name=l70 sig_type=std_logic lab=vss}
 T {20 uA sink, saturated down to 0.2 V} 1240 1680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MG1 l=0.35u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MG1 l=0.35u w=0.625u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l71 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 1180 0 0 1 {name=l72 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 1220 30 0 0 {name=l73 sig_type=std_logic lab=vbgs}
@@ -154,19 +129,19 @@ C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=RL2 w=1u l=10.87u model=rppd body=vss sp
 C {lab_pin.sym} 2400 -30 0 0 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2400 30 0 0 {name=l88 sig_type=std_logic lab=dn}
 T {8 x R_L (360)} 2430 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 200 0 0 {name=MR1 l=0.35u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 200 0 0 {name=MR1 l=0.35u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2000 170 0 0 {name=l89 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1960 200 0 1 {name=l90 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 2000 230 0 0 {name=l91 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 2000 200 0 0 {name=l92 sig_type=std_logic lab=vss}
 T {core pair 40u/0.35u ng=8 over 8} 2040 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2380 200 0 0 {name=MR2 l=0.35u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 200 0 0 {name=MR2 l=0.35u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 170 0 0 {name=l93 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 2360 200 0 1 {name=l94 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 2400 230 0 0 {name=l95 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 2400 200 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {core pair over 8} 2440 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 300 0 0 {name=RS w=1u l=5.92u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 300 0 0 {name=RS w=1u l=9.02u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 270 0 0 {name=l97 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 2200 330 0 0 {name=l98 sig_type=std_logic lab=sn}
 T {8 x R_S (200)} 2230 280 0 0 0.2 0.2 {}
@@ -182,19 +157,19 @@ C {lab_pin.sym} 2360 500 0 1 {name=l104 sig_type=std_logic lab=rpg}
 C {lab_pin.sym} 2400 530 0 0 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2400 500 0 0 {name=l106 sig_type=std_logic lab=vss}
 T {core tail 80u over 8} 2440 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 0 0 0 {name=RX1 w=0.5u l=220.23u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 0 0 0 {name=RX1 w=0.5u l=184.40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -30 0 0 {name=l107 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 2800 30 0 0 {name=l108 sig_type=std_logic lab=x}
 T {R_1} 2830 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 200 0 0 {name=RX2 w=0.5u l=181.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 200 0 0 {name=RX2 w=0.5u l=216.94u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 170 0 0 {name=l109 sig_type=std_logic lab=x}
 C {lab_pin.sym} 2800 230 0 0 {name=l110 sig_type=std_logic lab=gn}
 T {R_2, R_1/R_2 = 1.216 puts the core at gR_L = 1.27} 2830 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3000 0 0 0 {name=RY1 w=0.5u l=220.23u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3000 0 0 0 {name=RY1 w=0.5u l=184.40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 -30 0 0 {name=l111 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 3000 30 0 0 {name=l112 sig_type=std_logic lab=y}
 T {R_1} 3030 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3000 200 0 0 {name=RY2 w=0.5u l=181.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3000 200 0 0 {name=RY2 w=0.5u l=216.94u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 170 0 0 {name=l113 sig_type=std_logic lab=y}
 C {lab_pin.sym} 3000 230 0 0 {name=l114 sig_type=std_logic lab=gp}
 T {R_2} 3030 180 0 0 0.2 0.2 {}
@@ -352,22 +327,6 @@ C {sg13g2_pr/cap_cmim.sym} 6600 200 0 0 {name=CFN model=cap_cmim w=36.51e-6 l=36
 C {lab_pin.sym} 6600 170 0 0 {name=l211 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 6600 230 0 0 {name=l212 sig_type=std_logic lab=vss}
 T {2p to vss} 6630 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 6900 0 0 0 {name=RFS w=0.5u l=13.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6900 -30 0 0 {name=l213 sig_type=std_logic lab=sr}
-C {lab_pin.sym} 6900 30 0 0 {name=l214 sig_type=std_logic lab=vbs}
-T {40k} 6930 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6900 200 0 0 {name=CFS model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6900 170 0 0 {name=l215 sig_type=std_logic lab=vbs}
-C {lab_pin.sym} 6900 230 0 0 {name=l216 sig_type=std_logic lab=vss}
-T {2p to vss} 6930 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 7200 0 0 0 {name=RFS3 w=0.5u l=13.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7200 -30 0 0 {name=l217 sig_type=std_logic lab=s3r}
-C {lab_pin.sym} 7200 30 0 0 {name=l218 sig_type=std_logic lab=vbs3}
-T {40k} 7230 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 7200 200 0 0 {name=CFS3 model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7200 170 0 0 {name=l219 sig_type=std_logic lab=vbs3}
-C {lab_pin.sym} 7200 230 0 0 {name=l220 sig_type=std_logic lab=vss}
-T {2p to vss} 7230 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 7500 0 0 0 {name=RFP w=0.5u l=13.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 7500 -30 0 0 {name=l221 sig_type=std_logic lab=pr}
 C {lab_pin.sym} 7500 30 0 0 {name=l222 sig_type=std_logic lab=vbp}
@@ -379,12 +338,6 @@ T {2p to vdd, where the tap tail sources sit} 7530 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 8000 0 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 8000 -30 0 0 {name=l225 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 8000 30 0 0 {name=l226 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 8100 0 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 8100 -30 0 0 {name=l227 sig_type=std_logic lab=vbs}
-C {lab_pin.sym} 8100 30 0 0 {name=l228 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 8200 0 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 8200 -30 0 0 {name=l229 sig_type=std_logic lab=vbs3}
-C {lab_pin.sym} 8200 30 0 0 {name=l230 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 8300 0 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 8300 -30 0 0 {name=l231 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 8300 30 0 0 {name=l232 sig_type=std_logic lab=vss}
@@ -436,12 +389,6 @@ C {lab_pin.sym} 9800 30 0 0 {name=l262 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 9900 0 0 0 {name=CW20 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 9900 -30 0 0 {name=l263 sig_type=std_logic lab=pr}
 C {lab_pin.sym} 9900 30 0 0 {name=l264 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 10000 0 0 0 {name=CW21 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 10000 -30 0 0 {name=l265 sig_type=std_logic lab=sr}
-C {lab_pin.sym} 10000 30 0 0 {name=l266 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 10100 0 0 0 {name=CW22 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 10100 -30 0 0 {name=l267 sig_type=std_logic lab=s3r}
-C {lab_pin.sym} 10100 30 0 0 {name=l268 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 10200 0 0 0 {name=CW23 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 10200 -30 0 0 {name=l269 sig_type=std_logic lab=ts}
 C {lab_pin.sym} 10200 30 0 0 {name=l270 sig_type=std_logic lab=vss}
@@ -451,3 +398,30 @@ C {lab_pin.sym} 10300 30 0 0 {name=l272 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 10400 0 0 0 {name=CW25 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 10400 -30 0 0 {name=l273 sig_type=std_logic lab=nt}
 C {lab_pin.sym} 10400 30 0 0 {name=l274 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MI4 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 170 0 0 {name=l275 sig_type=std_logic lab=fr}
+C {lab_pin.sym} 380 200 0 1 {name=l276 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 420 230 0 0 {name=l277 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 200 0 0 {name=l278 sig_type=std_logic lab=vss}
+T {40 uA into the vbf diode} 460 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MPF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 370 0 0 {name=l279 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 400 0 1 {name=l280 sig_type=std_logic lab=fr}
+C {lab_pin.sym} 420 430 0 0 {name=l281 sig_type=std_logic lab=fr}
+C {lab_pin.sym} 420 400 0 0 {name=l282 sig_type=std_logic lab=vdd}
+T {vbf diode, same L as the follower sources} 460 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 6900 0 0 0 {name=RFF w=0.5u l=13.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6900 -30 0 0 {name=l283 sig_type=std_logic lab=fr}
+C {lab_pin.sym} 6900 30 0 0 {name=l284 sig_type=std_logic lab=vbf}
+T {vbf filter} 6940 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6900 200 0 0 {name=CFF model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 6900 170 0 0 {name=l285 sig_type=std_logic lab=vbf}
+C {lab_pin.sym} 6900 230 0 0 {name=l286 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 8100 0 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 8100 -30 0 0 {name=l287 sig_type=std_logic lab=vbf}
+C {lab_pin.sym} 8100 30 0 0 {name=l288 sig_type=std_logic lab=vss}
+T {wire load} 8140 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 10000 0 0 0 {name=CW21 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 10000 -30 0 0 {name=l289 sig_type=std_logic lab=fr}
+C {lab_pin.sym} 10000 30 0 0 {name=l290 sig_type=std_logic lab=vss}
+T {wire load} 10040 -20 0 0 0.2 0.2 {}

@@ -7,12 +7,11 @@ vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 iin 0 iref dc 50u pwl(0 0 {late * 1u + 1n} 0 {late * 1u + 1u} 50u)
 
 * DUT, LOOP PROBE AND LINE LOADS
-x1 vdd 0 iref vbn vbs vbs3 vbg vcm vbp vbt rpo rpg biasgen
+x1 vdd 0 iref vbn vbf vbg vcm vbp vbt rpo rpg biasgen
 vprobe rpo rpg dc 0 ac 0
 iprobe 0 rpg dc 0 ac 0
 cvbn vbn 0 3p
-cvbs vbs 0 3p
-cvbs3 vbs3 0 1p
+cvbf vbf vdd 2p
 cvbg vbg 0 1p
 cvcm vcm 0 1p
 cvbp vbp vdd 3p
@@ -27,9 +26,9 @@ xmlp cdp ccg vddc vddc sg13_lv_pmos w=8u l=0.5u ng=2
 xmln cdn ccg vddc vddc sg13_lv_pmos w=8u l=0.5u ng=2
 xrsp cdp ccm 0 rhigh w=0.5u l=6.656u
 xrsn cdn ccm 0 rhigh w=0.5u l=6.656u
-xmcp cdp cgp csp 0 sg13_lv_nmos w=40u l=0.35u ng=8
-xmcn cdn cgn csn 0 sg13_lv_nmos w=40u l=0.35u ng=8
-xrcs csp csn 0 rppd w=2u l=1.273u
+xmcp cdp cgp csp 0 sg13_lv_nmos w=20u l=0.35u ng=4
+xmcn cdn cgn csn 0 sg13_lv_nmos w=20u l=0.35u ng=4
+xrcs csp csn 0 rppd w=2u l=2.04u
 xmtp csp vbn ctp 0 sg13_lv_nmos w=80u l=0.5u ng=40
 xmtn csn vbn 0 0 sg13_lv_nmos w=80u l=0.5u ng=40
 vtail ctp 0 0
@@ -49,8 +48,7 @@ option method=gear reltol=1e-4
 * OPERATING POINT, CHECKED AGAINST THE RAMPS BELOW
 op
 set op_vbn = "$&v(vbn)"
-set op_vbs = "$&v(vbs)"
-set op_vbs3 = "$&v(vbs3)"
+set op_vbf = "$&v(vbf)"
 set op_vbg = "$&v(vbg)"
 set op_vcm = "$&v(vcm)"
 set op_vbp = "$&v(vbp)"
@@ -60,8 +58,7 @@ set op_vbt = "$&v(vbt)"
 tran 10n 10u
 let last = length(time) - 1
 let vbn = v(vbn)[last]
-let vbs = v(vbs)[last]
-let vbs3 = v(vbs3)[last]
+let vbf = v(vbf)[last]
 let vbg = v(vbg)[last]
 let vcm = v(vcm)[last]
 let vbp = v(vbp)[last]
@@ -69,8 +66,7 @@ let vbt = v(vbt)[last]
 let supply_ua = (50u - i(vdd)[last]) * 1e6
 let tail_ua = i(vtail)[last] * 1e6
 echo "vbn = $&vbn"
-echo "vbs = $&vbs"
-echo "vbs3 = $&vbs3"
+echo "vbf = $&vbf"
 echo "vbg = $&vbg"
 echo "vcm = $&vcm"
 echo "vbp = $&vbp"
@@ -79,8 +75,7 @@ echo "supply_ua = $&supply_ua"
 echo "tail_ua = $&tail_ua"
 let error_on_time = 0
 let error_on_time = max(error_on_time, 100 * abs(vbn / $op_vbn - 1))
-let error_on_time = max(error_on_time, 100 * abs(vbs / $op_vbs - 1))
-let error_on_time = max(error_on_time, 100 * abs(vbs3 / $op_vbs3 - 1))
+let error_on_time = max(error_on_time, 100 * abs(vbf / $op_vbf - 1))
 let error_on_time = max(error_on_time, 100 * abs(vbg / $op_vbg - 1))
 let error_on_time = max(error_on_time, 100 * abs(vcm / $op_vcm - 1))
 let error_on_time = max(error_on_time, 100 * abs(vbp / $op_vbp - 1))
@@ -94,8 +89,7 @@ tran 10n 10u
 let last = length(time) - 1
 let error_late = 0
 let error_late = max(error_late, 100 * abs(v(vbn)[last] / $op_vbn - 1))
-let error_late = max(error_late, 100 * abs(v(vbs)[last] / $op_vbs - 1))
-let error_late = max(error_late, 100 * abs(v(vbs3)[last] / $op_vbs3 - 1))
+let error_late = max(error_late, 100 * abs(v(vbf)[last] / $op_vbf - 1))
 let error_late = max(error_late, 100 * abs(v(vbg)[last] / $op_vbg - 1))
 let error_late = max(error_late, 100 * abs(v(vcm)[last] / $op_vcm - 1))
 let error_late = max(error_late, 100 * abs(v(vbp)[last] / $op_vbp - 1))
@@ -103,11 +97,18 @@ let error_late = max(error_late, 100 * abs(v(vbt)[last] / $op_vbt - 1))
 let startup_error_pct = max($error_on_time, error_late)
 echo "startup_error_pct = $&startup_error_pct"
 
+* HELD RATIO
+* The replica's own DC gain at the operating point, which the loop holds at the stage's all-pass ratio.
+op
+let replica_ratio = (v(x1.dn) - v(x1.dp)) / (v(x1.gp) - v(x1.gn))
+echo "replica_ratio = $&replica_ratio"
+
 * CORE GAIN ON THESE LINES
 ac lin 1 10k 10k
 let grl_core = mag(v(cdn) - v(cdp))
 let grl_replica = mag(v(x1.dn) - v(x1.dp)) / mag(v(x1.gp) - v(x1.gn))
 echo "grl_core = $&grl_core"
+echo "grl_replica = $&grl_replica"
 
 * LOOP GAIN, TIAN PROBE BETWEEN RPO AND RPG
 alter vcgp acmag = 0
