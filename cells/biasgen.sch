@@ -9,6 +9,7 @@ C {iopin.sym} -400 -580 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -560 0 0 {name=p3 lab=iref}
 C {iopin.sym} -400 -540 0 0 {name=p4 lab=vbn}
 C {iopin.sym} -400 -520 0 0 {name=p5 lab=vbf}
+C {iopin.sym} -400 -500 0 0 {name=p13 lab=vbb}
 C {iopin.sym} -400 -480 0 0 {name=p7 lab=vbg}
 C {iopin.sym} -400 -460 0 0 {name=p8 lab=vcm}
 C {iopin.sym} -400 -440 0 0 {name=p9 lab=vbp}
@@ -141,7 +142,7 @@ C {lab_pin.sym} 2360 200 0 1 {name=l94 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 2400 230 0 0 {name=l95 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 2400 200 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {core pair over 8} 2440 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 300 0 0 {name=RS w=1u l=9.02u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 300 0 0 {name=RS w=1u l=6.54u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 270 0 0 {name=l97 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 2200 330 0 0 {name=l98 sig_type=std_logic lab=sn}
 T {8 x R_S (200)} 2230 280 0 0 0.2 0.2 {}
@@ -425,3 +426,27 @@ C {sg13g2_pr/cap_cpara.sym} 10000 0 0 0 {name=CW21 model=cparasitic C=5f spicepr
 C {lab_pin.sym} 10000 -30 0 0 {name=l289 sig_type=std_logic lab=fr}
 C {lab_pin.sym} 10000 30 0 0 {name=l290 sig_type=std_logic lab=vss}
 T {wire load} 10040 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 11000 0 0 0 {name=MPB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 11020 -30 0 0 {name=l291 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 10980 0 0 1 {name=l292 sig_type=std_logic lab=fr}
+C {lab_pin.sym} 11020 30 0 0 {name=l293 sig_type=std_logic lab=vbb}
+C {lab_pin.sym} 11020 0 0 0 {name=l294 sig_type=std_logic lab=vdd}
+T {follower input bias current} 11060 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11200 0 0 0 {name=MFB l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11220 -30 0 0 {name=l295 sig_type=std_logic lab=vbb}
+C {lab_pin.sym} 11180 0 0 1 {name=l296 sig_type=std_logic lab=vbb}
+C {lab_pin.sym} 11220 30 0 0 {name=l297 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 11220 0 0 0 {name=l298 sig_type=std_logic lab=fb}
+T {follower input copy, body on source} 11260 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 11400 0 0 0 {name=RFB w=0.5u l=26.0u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 11400 -30 0 0 {name=l299 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 11400 30 0 0 {name=l300 sig_type=std_logic lab=vss}
+T {sets the follower output level} 11440 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 11600 0 0 0 {name=CFB model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 11600 -30 0 0 {name=l301 sig_type=std_logic lab=vbb}
+C {lab_pin.sym} 11600 30 0 0 {name=l302 sig_type=std_logic lab=vss}
+T {vbb filter} 11640 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 8200 0 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 8200 -30 0 0 {name=l303 sig_type=std_logic lab=vbb}
+C {lab_pin.sym} 8200 30 0 0 {name=l304 sig_type=std_logic lab=vss}
+T {wire load} 8240 -20 0 0 0.2 0.2 {}

@@ -11,12 +11,12 @@
 + tune1_0 tune1_1 tune1_2 tune1_3 tune2_0 tune2_1 tune2_2 tune2_3 tune3_0 tune3_1 tune3_2 tune3_3
 + cm1o cm1g cm2o cm2g cm3o cm3g rpo rpg
 
-xbias vdd vss iref vbn vbf vbg vcm vbp vbt rpo rpg biasgen
+xbias vdd vss iref vbn vbf vbb vbg vcm vbp vbt rpo rpg biasgen
 xin vdd vss rfin buf vbp inbuf
 
 * DELAY LINE
 * Stage 1 and tap 0 take an AC ground on their inn inputs.
-xline vdd vss buf vss o1p o1n o2p o2n o3p o3n vbn vbf vbg vcm cm1o cm1g cm2o cm2g cm3o cm3g
+xline vdd vss buf vss o1p o1n o2p o2n o3p o3n vbn vbf vbb vbg vcm cm1o cm1g cm2o cm2g cm3o cm3g
 + tune1_0 tune1_1 tune1_2 tune1_3 tune2_0 tune2_1 tune2_2 tune2_3 tune3_0 tune3_1 tune3_2 tune3_3 delay_line
 
 * TAPS
@@ -31,6 +31,7 @@ xwbuf buf vss cparasitic c=20f
 xwsum isum vss cparasitic c=60f
 xwvbn vbn vss cparasitic c=20f
 xwvbf vbf vss cparasitic c=20f
+xwvbb vbb vss cparasitic c=20f
 xwvbp vbp vss cparasitic c=30f
 xwvbt vbt vss cparasitic c=20f
 .ends veetapline_open

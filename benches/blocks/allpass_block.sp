@@ -7,9 +7,10 @@ vdd3 vdd3 0 {vdd}
 vddb vddb 0 {vdd}
 vddt vddt 0 {vdd}
 iref 0 iref dc 50u
-xbias vddb 0 iref vbn vbf vbg vcm vbp vbt rp rp biasgen
+xbias vddb 0 iref vbn vbf vbb vbg vcm vbp vbt rp rp biasgen
 xwvbn vbn 0 cparasitic c=20f
 xwvbf vbf 0 cparasitic c=20f
+xwvbb vbb 0 cparasitic c=20f
 xwvbp vbp 0 cparasitic c=30f
 xwvbt vbt 0 cparasitic c=20f
 
@@ -38,9 +39,9 @@ vin src 0 dc 0.6 ac 1
 rin src in1 40
 
 * LINE
-x1 vdd1 0 in1 0 o1p o1n vbn vbf vbg vcm c1 c1 a10 a11 a12 a13 allpass
-x2 vdd2 0 o1p o1n o2p o2n vbn vbf vbg vcm c2o c2g a20 a21 a22 a23 allpass
-x3 vdd3 0 l2p l2n o3p o3n vbn vbf vbg vcm c3 c3 a30 a31 a32 a33 allpass
+x1 vdd1 0 in1 0 o1p o1n vbn vbf vbb vbg vcm c1 c1 a10 a11 a12 a13 allpass
+x2 vdd2 0 o1p o1n o2p o2n vbn vbf vbb vbg vcm c2o c2g a20 a21 a22 a23 allpass
+x3 vdd3 0 l2p l2n o3p o3n vbn vbf vbb vbg vcm c3 c3 a30 a31 a32 a33 allpass
 xw1p o1p 0 cparasitic c=15f
 xw1n o1n 0 cparasitic c=15f
 xw2p l2p 0 cparasitic c=15f
@@ -232,6 +233,16 @@ set noise_down = "$&spot"
 setplot const
 let noise_in_nv = sqrt($noise_down^2 - ($noise_up*$gain_text)^2)/$gain_text*1e9
 echo "noise_in_nv = $&noise_in_nv"
+
+* TRIM NOISE
+* Noise power of both trims against both R_L at the differential drains of stage 2.
+set sqrnoise
+noise v(x2.dp,x2.dn) vin lin 1 2e9 2e9 1
+let load_noise = "onoise_n.x2.xrlp.nr1" + "onoise_n.x2.xrln.nr1"
+let trim_noise = "onoise_n.x2.xmcp.nsg13_lv_pmos" + "onoise_n.x2.xmcn.nsg13_lv_pmos"
+let trim_noise_ratio = trim_noise/load_noise
+echo "trim_noise_ratio = $&trim_noise_ratio"
+unset sqrnoise
 
 * CMFB LOOP GAIN
 * Double injection at the cmo to cmg joint of stage 2, with the line input silent.

@@ -7,11 +7,12 @@ vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 iin 0 iref dc 50u pwl(0 0 {late * 1u + 1n} 0 {late * 1u + 1u} 50u)
 
 * DUT, LOOP PROBE AND LINE LOADS
-x1 vdd 0 iref vbn vbf vbg vcm vbp vbt rpo rpg biasgen
+x1 vdd 0 iref vbn vbf vbb vbg vcm vbp vbt rpo rpg biasgen
 vprobe rpo rpg dc 0 ac 0
 iprobe 0 rpg dc 0 ac 0
 cvbn vbn 0 3p
 cvbf vbf vdd 2p
+cvbb vbb 0 1p
 cvbg vbg 0 1p
 cvcm vcm 0 1p
 cvbp vbp vdd 3p
@@ -49,6 +50,7 @@ option method=gear reltol=1e-4
 op
 set op_vbn = "$&v(vbn)"
 set op_vbf = "$&v(vbf)"
+set op_vbb = "$&v(vbb)"
 set op_vbg = "$&v(vbg)"
 set op_vcm = "$&v(vcm)"
 set op_vbp = "$&v(vbp)"
@@ -59,6 +61,7 @@ tran 10n 10u
 let last = length(time) - 1
 let vbn = v(vbn)[last]
 let vbf = v(vbf)[last]
+let vbb = v(vbb)[last]
 let vbg = v(vbg)[last]
 let vcm = v(vcm)[last]
 let vbp = v(vbp)[last]
@@ -67,6 +70,7 @@ let supply_ua = (50u - i(vdd)[last]) * 1e6
 let tail_ua = i(vtail)[last] * 1e6
 echo "vbn = $&vbn"
 echo "vbf = $&vbf"
+echo "vbb = $&vbb"
 echo "vbg = $&vbg"
 echo "vcm = $&vcm"
 echo "vbp = $&vbp"
@@ -76,6 +80,7 @@ echo "tail_ua = $&tail_ua"
 let error_on_time = 0
 let error_on_time = max(error_on_time, 100 * abs(vbn / $op_vbn - 1))
 let error_on_time = max(error_on_time, 100 * abs(vbf / $op_vbf - 1))
+let error_on_time = max(error_on_time, 100 * abs(vbb / $op_vbb - 1))
 let error_on_time = max(error_on_time, 100 * abs(vbg / $op_vbg - 1))
 let error_on_time = max(error_on_time, 100 * abs(vcm / $op_vcm - 1))
 let error_on_time = max(error_on_time, 100 * abs(vbp / $op_vbp - 1))
@@ -90,6 +95,7 @@ let last = length(time) - 1
 let error_late = 0
 let error_late = max(error_late, 100 * abs(v(vbn)[last] / $op_vbn - 1))
 let error_late = max(error_late, 100 * abs(v(vbf)[last] / $op_vbf - 1))
+let error_late = max(error_late, 100 * abs(v(vbb)[last] / $op_vbb - 1))
 let error_late = max(error_late, 100 * abs(v(vbg)[last] / $op_vbg - 1))
 let error_late = max(error_late, 100 * abs(v(vcm)[last] / $op_vcm - 1))
 let error_late = max(error_late, 100 * abs(v(vbp)[last] / $op_vbp - 1))

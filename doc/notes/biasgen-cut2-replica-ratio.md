@@ -1,0 +1,16 @@
+# biasgen, second cut: replica ratio and follower lines
+
+The replica loop compares the replica's drain swing with its gate swing through the RX and RY dividers, so it holds the replica's g·R_L at RX1/RX2. The first cut held 1.22, a DC gain. The second cut scales the replica with the new core (pair 2.5 µm, R_L and R_S eight times the core's) and holds 0.85.
+
+The core is exactly all-pass when its g at 2 GHz over its drain conductance G equals C_F/(C_F + C_p) at the tuned code. Two things part the core from the replica. The core's g at 2 GHz is about 10 % above its DC value, because the tail's overlap and junction bypass R_S, and G is about 12 % above 1/R_L (trim device, CM sense resistors, follower coupling). We measured the core in the block testbench at `tt`:
+
+| Replica g·R_L | Core g/G at 2 GHz | C_F/(C_F + C_p) at the tuned code | Core gain | Gate to gate | Gain at 1.75 and 2.25 GHz against 2 GHz (dB) |
+|---|---|---|---|---|---|
+| 0.85 | 0.84 | 0.74 | 0.79 | 0.67 | +0.12, -0.10 |
+| 0.75 | 0.78 | 0.71 | 0.75 | 0.62 | +0.09, -0.08 |
+
+Holding 0.75 puts the zero on the pole within a few percent and costs 0.05 of gain gate to gate, which takes the stage below 0.65. We hold 0.85, so the zero sits about 13 % above the pole at the tuned code, and the gain stays within 0.2 dB of its 2 GHz value across 1.75 to 2.25 GHz at every corner we ran. This is a departure from the all-pass ratio of the tuned code, and it is listed as open.
+
+## Follower lines
+
+The follower current sources take their gate from `vbf`, a PMOS diode at the same L as the sources (1 µm at 40 µA from an iref mirror), filtered by rhigh and a MIM capacitor to vdd. The follower gates are biased from `vbb`, made by a copy of the follower input device (0.8 µm, body on its source) at 20 µA from a PMOS mirror of the vbf diode, standing on a 13.5 kΩ rppd resistor. The vbs and vbs3 lines of the first cut are gone.
