@@ -114,7 +114,6 @@ ac lin 1 10k 10k
 let grl_core = mag(v(cdn) - v(cdp))
 let grl_replica = mag(v(x1.dn) - v(x1.dp)) / mag(v(x1.gp) - v(x1.gn))
 echo "grl_core = $&grl_core"
-echo "grl_replica = $&grl_replica"
 
 * LOOP GAIN, TIAN PROBE BETWEEN RPO AND RPG
 alter vcgp acmag = 0
