@@ -432,13 +432,13 @@ C {lab_pin.sym} 10980 0 0 1 {name=l292 sig_type=std_logic lab=fr}
 C {lab_pin.sym} 11020 30 0 0 {name=l293 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 11020 0 0 0 {name=l294 sig_type=std_logic lab=vdd}
 T {follower input bias current} 11060 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11200 0 0 0 {name=MFB l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11200 0 0 0 {name=MFB l=0.13u w=0.52u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 11220 -30 0 0 {name=l295 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 11180 0 0 1 {name=l296 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 11220 30 0 0 {name=l297 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 11220 0 0 0 {name=l298 sig_type=std_logic lab=fb}
 T {follower input copy, body on source} 11260 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 11400 0 0 0 {name=RFB w=0.5u l=26.0u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 11400 0 0 0 {name=RFB w=0.5u l=35.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 11400 -30 0 0 {name=l299 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 11400 30 0 0 {name=l300 sig_type=std_logic lab=vss}
 T {sets the follower output level} 11440 -20 0 0 0.2 0.2 {}
