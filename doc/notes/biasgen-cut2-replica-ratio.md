@@ -9,8 +9,8 @@ The core is exactly all-pass when its g at 2 GHz over its drain conductance G eq
 | 0.85 | 0.84 | 0.74 | 0.79 | 0.67 | +0.12, -0.10 |
 | 0.75 | 0.78 | 0.71 | 0.75 | 0.62 | +0.09, -0.08 |
 
-A divider of 0.75 brings the zero to within 10 % of the pole and costs 0.05 of gain gate to gate, which takes the stage below 0.65. We keep 0.85. In the cell as handed back the core's g/G at 2 GHz is 0.78 to 0.90 against a C_F/(C_F + C_p) of 0.70 to 0.75, so the zero sits 4 % (`fast_cold`) to 30 % (`slow_cold`) above the pole at the tuned code, and the gain stays within 0.2 dB of its 2 GHz value across 1.75 to 2.25 GHz at every corner we ran. This is a departure from the all-pass ratio of the tuned code, and it is listed as open.
+A divider of 0.75 brings the zero to within 10 % of the pole and costs 0.05 of gain gate to gate, which takes the stage below 0.65. We keep 0.85. In the cell as handed back the core's g/G at 2 GHz is 0.78 to 0.87 against a C_F/(C_F + C_p) of 0.70 to 0.76, so the zero sits 3 % (`fast_cold`) to 23 % (`slow_hot`) above the pole at the tuned code, and the gain stays within 0.2 dB of its 2 GHz value across 1.75 to 2.25 GHz at every corner we ran. This is a departure from the all-pass ratio of the tuned code, and it is listed as open.
 
 ## Follower lines
 
-The follower current sources take their gate from `vbf`, a PMOS diode at the same L as the sources (1 µm at 40 µA from an iref mirror), filtered by rhigh and a MIM capacitor to vdd. The follower gates are biased from `vbb`, made by a copy of the follower input device (0.8 µm, body on its source) at 20 µA from a PMOS mirror of the vbf diode, standing on a 13.5 kΩ rppd resistor. The vbs and vbs3 lines of the first cut are gone.
+The follower current sources take their gate from `vbf`, a PMOS diode at the same L as the sources (1 µm at 40 µA from an iref mirror), filtered by rhigh and a MIM capacitor to vdd. The follower gates are biased from `vbb`, made by a copy of the follower input device (0.52 µm, body on its source, at the follower's current density) at 20 µA from a PMOS mirror of the vbf diode, standing on an 18.5 kΩ rppd resistor. The follower output then sits at 0.23 to 0.28 V, where both follower devices saturate. The vbs and vbs3 lines of the first cut are gone.
