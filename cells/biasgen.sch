@@ -104,7 +104,7 @@ C {lab_pin.sym} 1180 0 0 1 {name=l72 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 1220 30 0 0 {name=l73 sig_type=std_logic lab=vbgs}
 C {lab_pin.sym} 1220 0 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {pair copy, 20 uA/um as the core} 1260 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1220 200 0 0 {name=RG w=0.5u l=15.30u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 200 0 0 {name=RG w=0.5u l=20.0u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 170 0 0 {name=l75 sig_type=std_logic lab=vbgs}
 C {lab_pin.sym} 1220 230 0 0 {name=l76 sig_type=std_logic lab=vbgt}
 T {8k, tail headroom} 1250 180 0 0 0.2 0.2 {}
@@ -438,7 +438,7 @@ C {lab_pin.sym} 11180 0 0 1 {name=l296 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 11220 30 0 0 {name=l297 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 11220 0 0 0 {name=l298 sig_type=std_logic lab=fb}
 T {follower input copy, body on source} 11260 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 11400 0 0 0 {name=RFB w=0.5u l=35.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 11400 0 0 0 {name=RFB w=0.5u l=39.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 11400 -30 0 0 {name=l299 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 11400 30 0 0 {name=l300 sig_type=std_logic lab=vss}
 T {sets the follower output level} 11440 -20 0 0 0.2 0.2 {}
