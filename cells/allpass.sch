@@ -43,7 +43,7 @@ m=1
 }
 C {lab_pin.sym} 260 -30 0 0 {name=l3 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 260 30 0 0 {name=l4 sig_type=std_logic lab=vbg}
-T {gate bias, HP corner near 2 MHz} 300 40 0 0 0.2 0.2 {}
+T {gate bias, HP corner near 1.5 MHz} 300 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MP
 l=0.35u
 w=20u
@@ -491,7 +491,7 @@ m=1
 }
 C {lab_pin.sym} 520 770 0 0 {name=l121 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 520 830 0 0 {name=l122 sig_type=std_logic lab=vbg}
-T {gate bias, HP corner near 2 MHz} 560 840 0 0 0.2 0.2 {}
+T {gate bias, HP corner near 1.5 MHz} 560 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 800 0 0 {name=MN
 l=0.35u
 w=20u
@@ -1004,7 +1004,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2080 1570 0 0 {name=l259 sig_type=std_logic lab=cmo}
 C {lab_pin.sym} 2080 1630 0 0 {name=l260 sig_type=std_logic lab=cb}
-T {Miller, loop crossing near 7 MHz} 2120 1640 0 0 0.2 0.2 {}
+T {Miller, loop crossing near 5 MHz} 2120 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2340 1600 0 0 {name=MO
 l=1u
 w=80u

@@ -103,11 +103,11 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l71 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 1180 0 0 1 {name=l72 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 1220 30 0 0 {name=l73 sig_type=std_logic lab=vbgs}
 C {lab_pin.sym} 1220 0 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {pair copy, 20 uA/um as the core} 1260 -20 0 0 0.2 0.2 {}
+T {pair copy, at the core pair's current density} 1260 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1220 200 0 0 {name=RG w=0.5u l=20.0u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 170 0 0 {name=l75 sig_type=std_logic lab=vbgs}
 C {lab_pin.sym} 1220 230 0 0 {name=l76 sig_type=std_logic lab=vbgt}
-T {8k, tail headroom} 1250 180 0 0 0.2 0.2 {}
+T {10k, tail headroom} 1250 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MG2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=l77 sig_type=std_logic lab=vbgt}
 C {lab_pin.sym} 1180 400 0 1 {name=l78 sig_type=std_logic lab=rpg}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 2000 170 0 0 {name=l89 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1960 200 0 1 {name=l90 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 2000 230 0 0 {name=l91 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 2000 200 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {core pair 40u/0.35u ng=8 over 8} 2040 180 0 0 0.2 0.2 {}
+T {core pair 20u/0.35u over 8} 2040 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2380 200 0 0 {name=MR2 l=0.35u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 170 0 0 {name=l93 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 2360 200 0 1 {name=l94 sig_type=std_logic lab=gn}
@@ -145,7 +145,7 @@ T {core pair over 8} 2440 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2200 300 0 0 {name=RS w=1u l=6.54u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 270 0 0 {name=l97 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 2200 330 0 0 {name=l98 sig_type=std_logic lab=sn}
-T {8 x R_S (200)} 2230 280 0 0 0.2 0.2 {}
+T {8 x R_S (220)} 2230 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1980 500 0 0 {name=MT1 l=0.5u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2000 470 0 0 {name=l99 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1960 500 0 1 {name=l100 sig_type=std_logic lab=rpg}
@@ -165,7 +165,7 @@ T {R_1} 2830 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2800 200 0 0 {name=RX2 w=0.5u l=216.94u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 170 0 0 {name=l109 sig_type=std_logic lab=x}
 C {lab_pin.sym} 2800 230 0 0 {name=l110 sig_type=std_logic lab=gn}
-T {R_2, R_1/R_2 = 1.216 puts the core at gR_L = 1.27} 2830 180 0 0 0.2 0.2 {}
+T {R_2, R_1/R_2 = 0.85} 2830 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3000 0 0 0 {name=RY1 w=0.5u l=184.40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 -30 0 0 {name=l111 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 3000 30 0 0 {name=l112 sig_type=std_logic lab=y}
