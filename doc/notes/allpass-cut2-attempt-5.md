@@ -32,3 +32,5 @@ Least V_DS - Vdsat of stage 2 at its operating point, from operating-point runs 
 The gain meets 0.65 at every corner, the tuned code lies in 4 to 11, ωτ meets both tune rows, and at 1.75 and 2.15 GHz a code brings the core within 2° of 90° at every corner. The follower gain meets 0.85. The stage delay misses 88 ps by 7 to 12 ps, C_p misses 50 fF by 20 to 23 fF, and the follower delay misses 8 ps by 3.5 to 9.5 ps. The shunt device and the tail keep only 32 to 35 mV of margin at rest at `slow_hot`, so the margins under two -10 dBm tones may fail there. The trim devices (`MCP`, `MCN`) sit in triode at every corner. Note that ωτ at code 15 is 1.48 at `fast_cold`, close to its 1.47 limit. A 21 fF step raised it to 1.54 there but took the gain at `fast_cold` to 0.649, so the step stays at 20 fF.
 
 We also ran the follower at twice the current (2.44 mA a side, every follower device doubled, DC-bias fix not yet in) at `tt`. Its delay fell to 10.0 ps, the stage to 92.9 ps, and the gain to 0.633 because the larger `MF` raised C_p to 90 fF. The follower's load is about 530 fF, of which the first-cut tap is 212 fF and the next core about 200 fF. No follower within the stage's power can drive that in 8 ps, so the delay row stays out of reach until the tap input shrinks.
+
+In the whole canceller at `tt` (schematic, `gd` bench) the three stages take tune codes 8, 7 and 8 and read 96.1, 96.7 and 91.3 ps. ωτ is 0.55 to 0.58 at code 0 and 1.80 to 1.99 at code 15, and the delay steps between neighbouring taps are 94.6, 79.6 and 93.9 ps, inside 60 to 100 ps. The other corners of that bench were not run.
