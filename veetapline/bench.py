@@ -673,7 +673,7 @@ def iip3(context, level=TONE_DBM, tunes=None):
 
 
 # START-UP
-WATCHED = {"vbn": "v(xdut.xcore.vbn)", "vbs": "v(xdut.xcore.vbs)", "vbs3": "v(xdut.xcore.vbs3)",
+WATCHED = {"vbn": "v(xdut.xcore.vbn)", "vbf": "v(xdut.xcore.vbf)", "vbb": "v(xdut.xcore.vbb)",
            "vbg": "v(xdut.xcore.vbg)", "vcm": "v(xdut.xcore.vcm)", "vbp": "v(xdut.xcore.vbp)",
            "vbt": "v(xdut.xcore.vbt)", "o1p": "v(xdut.xcore.o1p)", "o2p": "v(xdut.xcore.o2p)",
            "o3p": "v(xdut.xcore.o3p)", "buf": "v(xdut.xcore.buf)"}
@@ -736,7 +736,7 @@ def startup(context):
 # SATURATION MARGINS UNDER SIGNAL
 # The bank switches work in triode, and so do the CMFB trim devices (MCP, MCN), which sit 0.25 V below vdd and act
 # as conductances that the loop sets.
-SIGNAL_DEVICES = {"allpass": ["mp", "mn", "mtp", "mtn", "mfp", "mfn", "msp", "msn"], "inbuf": ["m1", "m2"]}
+SIGNAL_DEVICES = {"allpass": ["mp", "mn", "mtp", "mtn", "mfp", "mfn", "mip", "min", "msp", "msn"], "inbuf": ["m1", "m2"]}
 SIGNAL_CELLS = {"xline.x1": "allpass", "xline.x2": "allpass", "xline.x3": "allpass", "xin": "inbuf"}  # paths below the core
 
 
