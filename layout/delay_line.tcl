@@ -1,0 +1,445 @@
+# GEOMETRY HELPERS
+proc snap {value} { return [expr {round($value * 200) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+  set left [snap [expr {min($x1, $x2)}]]
+  set right [snap [expr {max($x1, $x2)}]]
+  set bottom [snap [expr {min($y1, $y2)}]]
+  set top [snap [expr {max($y1, $y2)}]]
+  box values ${left}um ${bottom}um ${right}um ${top}um
+  paint $layer
+}
+
+proc square {layer x y size} {
+  set half [expr {$size / 2.0}]
+  rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# metal pads and cuts from metal$from up to metal$to
+proc stack {x y from to {narrow 0}} {
+  for {set level $from} {$level < $to} {incr level} {
+    if {$narrow} {
+      rect metal$level [expr {$x - 0.15}] [expr {$y - 0.4}] [expr {$x + 0.15}] [expr {$y + 0.4}]
+      rect metal[expr {$level + 1}] [expr {$x - 0.15}] [expr {$y - 0.4}] [expr {$x + 0.15}] [expr {$y + 0.4}]
+      rect via$level [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    } elseif {$level == 5} {
+      square metal5 $x $y 1.1
+      square metal6 $x $y 1.8
+      square via5 $x $y 0.9
+    } else {
+      square metal$level $x $y 0.44
+      square metal[expr {$level + 1}] $x $y 0.44
+      square via$level $x $y 0.3
+    }
+  }
+}
+
+proc pin {name layer x y} {
+  box values [snap [expr {$x - 0.05}]]um [snap [expr {$y - 0.05}]]um [snap [expr {$x + 0.05}]]um [snap [expr {$y + 0.05}]]um
+  label $name c $layer
+  select area label
+  port make
+  select clear
+}
+
+# PLACEMENT
+# A device is generated at the origin and then moved, so that its full extent (wells included) starts at left and its
+# wiring footprint starts at bottom.
+proc place {name left bottom lift generator args} {
+  global extent
+  box values 0 0 0 0
+  magic::gencell sg13g2::$generator $name {*}$args
+  select cell $name
+  lassign [select bbox] x1 y1 x2 y2
+  set dx [expr {$left - $x1}]
+  set dy [expr {$bottom + $lift - $y1}]
+  if {$dx > 0} { move e ${dx}um } elseif {$dx < 0} { move w [expr {-$dx}]um }
+  if {$dy > 0} { move n ${dy}um } elseif {$dy < 0} { move s [expr {-$dy}]um }
+  select cell $name
+  set extent($name) [select bbox]
+  puts "EXTENT $name $extent($name)"
+  select clear
+  return [lindex $extent($name) 2]
+}
+
+proc unit_of {text} {
+  if {[regexp {magscale (\d+) (\d+)} $text -> numerator denominator]} {
+    return [expr {0.01 * $numerator / $denominator}]
+  }
+  return 0.01
+}
+
+# labels of every placed device in the parent's um, and the x of each guard ring's right side
+proc terminals {top} {
+  global term ring
+  array unset term
+  array unset ring
+  writeall force
+  set handle [open $top.mag]
+  set text [read $handle]
+  close $handle
+  set outer [unit_of $text]
+  foreach {all def inst a b c d e f} [regexp -all -inline {use (\S+)\s+(\S+)\n(?:timestamp \d+\n)?transform (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $text] {
+    set handle [open $def.mag]
+    set body [read $handle]
+    close $handle
+    set inner [unit_of $body]
+    foreach {line layer x1 y1 x2 y2 name} [regexp -all -inline {rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $body] {
+      set x [expr {($x1 + $x2) / 2.0 * $inner}]
+      set y [expr {($y1 + $y2) / 2.0 * $inner}]
+      set spot [list [expr {$a * $x + $b * $y + $c * $outer}] [expr {$d * $x + $e * $y + $f * $outer}]]
+      lappend term($inst.$name) $spot
+      if {[regexp {^[DS]\d*$} $name]} { lappend term($inst.contacts) $spot }
+    }
+    if {[regexp {<< (?:psubdiffcont|nsubdiffcont) >>\n((?:rect[^\n]*\n)+)} $body -> rects]} {
+      set side -1e9
+      foreach {line x1 y1 x2 y2} [regexp -all -inline {rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $rects] {
+        set side [expr {max($side, ($x1 + $x2) / 2.0 * $inner)}]
+      }
+      set ring($inst) [expr {$a * $side + $c * $outer}]
+    }
+  }
+}
+
+# WIRING CHANNEL
+# Every net has its own metal3 track in the channel. Device terminals come down to it on metal4, capacitor plates
+# come up on metal5 or metal6, and every metal4 piece is recorded so that no two of them touch.
+set verticals {}
+
+proc track {net} {
+  global tracks
+  return [lindex $tracks($net) 0]
+}
+
+proc reach {net x} {
+  global reach
+  lappend reach($net) $x
+}
+
+proc clear {x low high} {
+  global verticals
+  foreach piece $verticals {
+    lassign $piece px plow phigh
+    if {abs($px - $x) < 0.62 && $plow < $high + 0.5 && $low < $phigh + 0.5} { return 0 }
+  }
+  return 1
+}
+
+proc claim {x low high} {
+  global verticals
+  if {![clear $x $low $high]} { puts "OVERLAP metal4 at x $x from $low to $high" }
+  lappend verticals [list $x [expr {min($low, $high)}] [expr {max($low, $high)}]]
+}
+
+proc drop {net x y layer {narrow 0}} {
+  set level [track $net]
+  rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $level
+  stack $x $y $layer 4 $narrow
+  stack $x $level 3 4
+  claim $x [expr {min($y, $level)}] [expr {max($y, $level)}]
+  reach $net $x
+}
+
+# A capacitor plate joins its track at the first of its candidate x that is free, with a jog at height bend.
+proc rise {net start candidates y bend plate} {
+  set level [track $net]
+  set x ""
+  foreach candidate $candidates {
+    if {[clear $candidate $level $level]} {
+      set x $candidate
+      break
+    }
+  }
+  if {$x eq ""} { error "no free place for the $plate plate of $net" }
+  set half [expr {$plate eq "top" ? 0.9 : 0.3}]
+  set layer [expr {$plate eq "top" ? "metal6" : "metal5"}]
+  rect $layer [expr {$start - $half}] $y [expr {$start + $half}] [expr {$bend + $half}]
+  rect $layer [expr {min($start, $x) - $half}] [expr {$bend - $half}] [expr {max($start, $x) + $half}] [expr {$bend + $half}]
+  rect $layer [expr {$x - $half}] [expr {$bend - $half}] [expr {$x + $half}] $level
+  stack $x $level 3 [expr {$plate eq "top" ? 6 : 5}]
+  claim $x $level $level
+  reach $net $x
+  return $x
+}
+
+proc draw_tracks {ports} {
+  global tracks reach
+  foreach net [array names tracks] {
+    if {![info exists reach($net)]} continue
+    lassign $tracks($net) level width
+    set xs $reach($net)
+    if {$net in $ports} { lappend xs 0 }
+    set low [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+    set high [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+    rect metal3 $low [expr {$level - $width / 2.0}] $high [expr {$level + $width / 2.0}]
+    if {$net in $ports} { pin $net metal3 0.2 $level }
+  }
+}
+
+# DEVICE WIRING
+# Devices are drawn in metal1 only. Drains rise on metal3 to a bar above the device, sources fall on metal2 to a bar
+# below, and the top gate strip is carried out to the left on metal2. The stubs sit outside the device: gate on the
+# left, drain and source on the right, the body on the guard ring's right side.
+proc mos {name fingers width drain gate source body {isolated 0}} {
+  global term ring extent
+  lassign $extent($name) left bottom right top
+  set contacts [lsort -real -index 0 $term($name.contacts)]
+  set first [lindex $contacts 0 0]
+  set pitch [expr {[lindex $contacts 1 0] - $first}]
+  set middle [lindex $contacts 0 1]
+  lassign [lindex $term($name.G) 0] gatex gatey
+  if {$gatey < $middle} { set gatey [expr {2 * $middle - $gatey}] }
+  set shift 0
+  set above [expr {$middle + $width / 2.0 + 1.3}]
+  set below [expr {$middle - $width / 2.0 - 1.3}]
+  set drains {}
+  set sources {}
+  for {set index 0} {$index <= $fingers} {incr index} {
+    set x [expr {$first + $index * $pitch}]
+    if {$index % 2 == 0} {
+      set y [expr {$middle + $shift}]
+      rect metal2 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
+      rect metal3 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] $above
+      rect via1 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] $y
+      rect via2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y + 0.2}]
+      lappend drains $x
+    } else {
+      set y [expr {$middle - $shift}]
+      rect metal2 [expr {$x - 0.13}] [expr {$y + 0.25}] [expr {$x + 0.13}] $below
+      rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+      lappend sources $x
+    }
+  }
+  rect metal1 [expr {$gatex - 0.15}] [expr {$gatey - 0.105}] [expr {$gatex + 0.15}] [expr {$gatey + 0.105}]
+  rect metal2 [expr {$gatex - 0.15}] [expr {$gatey - 0.105}] [expr {$gatex + 0.15}] [expr {$gatey + 0.105}]
+  rect via1 [expr {$gatex - 0.1}] [expr {$gatey - 0.1}] [expr {$gatex + 0.1}] [expr {$gatey + 0.1}]
+  if {$fingers == 1} {
+    set lower [expr {2 * $middle - $gatey}]
+    rect metal1 [expr {$gatex - 0.22}] [expr {$lower - 0.105}] [expr {$gatex + 0.22}] [expr {$lower + 0.105}]
+  }
+  set margin [expr {$isolated ? 2.6 : 0}]
+  set gatestub [expr {$left - 0.7 - $margin}]
+  set drainx [expr {$right + 0.7 + $margin}]
+  set sourcex [expr {$right + 1.6 + $margin}]
+  rect metal3 [expr {[lindex $drains 0] - 0.13}] [expr {$above - 0.2}] [expr {$drainx + 0.2}] [expr {$above + 0.2}]
+  rect metal2 [expr {[lindex $sources 0] - 0.13}] [expr {$below - 0.2}] [expr {$sourcex + 0.2}] [expr {$below + 0.2}]
+  rect metal2 $gatestub [expr {$gatey - 0.105}] $gatex [expr {$gatey + 0.105}]
+  drop $gate $gatestub $gatey 2
+  drop $drain $drainx $above 3
+  drop $source $sourcex $below 2
+  drop $body $ring($name) $middle 1 1
+  if {$isolated} { isolate $name $left $bottom $right $top }
+}
+
+# The follower's own p-well: an n-well ring on vdd with buried n-layer under the whole of it.
+proc isolate {name left bottom right top} {
+  set x1 [expr {$left - 2.6}]
+  set x2 [expr {$right + 2.6}]
+  set y1 [expr {$bottom - 2.6}]
+  set y2 [expr {$top + 2.6}]
+  foreach {layer inset} {nwell 0 nsubdiff 0.3 nsubdiffcont 0.6} {
+    set a [expr {$x1 + $inset}]
+    set b [expr {$x2 - $inset}]
+    set c [expr {$y1 + $inset}]
+    set d [expr {$y2 - $inset}]
+    set thick [expr {1.6 - 2 * $inset}]
+    rect $layer $a $c $b [expr {$c + $thick}]
+    rect $layer $a [expr {$d - $thick}] $b $d
+    rect $layer $a $c [expr {$a + $thick}] $d
+    rect $layer [expr {$b - $thick}] $c $b $d
+  }
+  rect dnwell [expr {$x1 + 0.8}] [expr {$y1 + 0.8}] [expr {$x2 - 0.8}] [expr {$y2 - 0.8}]
+  drop vdd [expr {$x1 + 0.8}] [expr {($y1 + $y2) / 2.0}] 1
+}
+
+# resistor heads carry metal2; the top one is taken out to the left, the bottom one to the right
+proc resistor {name plus minus} {
+  global term
+  lassign [lindex $term($name.R1) 0] x1 y1
+  lassign [lindex $term($name.R2) 0] x2 y2
+  if {$y1 < $y2} { lassign [list $x1 $y1 $x2 $y2 $minus $plus] x2 y2 x1 y1 plus minus }
+  rect metal2 [expr {$x1 - 0.9}] [expr {$y1 - 0.23}] [expr {$x1 + 0.18}] [expr {$y1 + 0.15}]
+  rect metal2 [expr {$x2 - 0.18}] [expr {$y2 - 0.15}] [expr {$x2 + 0.9}] [expr {$y2 + 0.23}]
+  drop $plus [expr {$x1 - 0.8}] $y1 2
+  drop $minus [expr {$x2 + 0.8}] $y2 2
+}
+
+proc dummy_resistor {name} {
+  global term
+  lassign [lindex $term($name.R1) 0] x1 y1
+  lassign [lindex $term($name.R2) 0] x2 y2
+  set low [expr {min($y1, $y2)}]
+  rect metal2 [expr {$x1 - 0.18}] [expr {$low - 0.15}] [expr {$x1 + 0.18}] [expr {max($y1, $y2) + 0.15}]
+  rect metal2 $x1 [expr {$low - 0.15}] [expr {$x1 + 0.9}] [expr {$low + 0.23}]
+  drop vss [expr {$x1 + 0.8}] $low 2
+}
+
+# C1 is the top plate (metal6 over the contact), C2 the bottom plate's metal5, which is free along the top edge
+proc capacitor {name top bottom width} {
+  global term
+  lassign [lindex $term($name.C1) 0] x y
+  set half [expr {$width / 2.0}]
+  set edge [expr {$y + $half + 0.6}]
+  set candidates {}
+  for {set step 0} {$step * 0.2 <= $half + 0.6} {incr step} {
+    lappend candidates [expr {$x + $step * 0.2}] [expr {$x - $step * 0.2}]
+  }
+  set upper [rise $top $x $candidates $y [expr {$edge + 2.4}] top]
+  set candidates {}
+  for {set shift [expr {$half + 1.2}]} {$shift > -$half - 1.3} {set shift [expr {$shift - 0.2}]} {
+    if {abs($x + $shift - $upper) >= 1.6} { lappend candidates [expr {$x + $shift}] }
+  }
+  set start [expr {$x + $half + 0.1}]
+  rise $bottom $start $candidates [expr {$edge - 0.3}] [expr {$edge + 0.8}] bottom
+}
+
+# ALLPASS
+# Devices stand in one row above the channel and capacitors hang in one row below it. The p side is on the left and
+# the n side mirrors it on the right; the matched groups (core pair, loads with the degeneration resistor, C_F) are
+# common-centroid in the middle.
+proc allpass {} {
+  global tracks reach verticals extent
+  array unset tracks
+  array unset reach
+  set verticals {}
+
+  # TRACKS
+  set ports {vdd vss inp inn outp outn vbn vbf vbg vcm cmo cmg tune0 tune1 tune2 tune3}
+  set inner {gp gn dp dn sp sn fp fn cm ct ca cb}
+  foreach k {0 1 2 3} { lappend inner xp$k yp$k xn$k yn$k }
+  set level 1.5
+  foreach net [concat $ports $inner] {
+    set width [expr {$net in {vdd vss} ? 1.6 : 0.4}]
+    set level [expr {$level + $width / 2.0}]
+    set tracks($net) [list $level $width]
+    set level [expr {$level + $width / 2.0 + 0.6}]
+  }
+  set base [expr {$level + 3.0}]
+
+  # DEVICE ROW
+  set mos_options {topc 1 botc 1 conn_gates 1 viagate 0 viasrc 0 viadrn 0 guard 1}
+  set x 3.0
+  set rows {}
+  foreach side {p n} {
+    set group {}
+    foreach k {3 2 1 0} {
+      lappend group [list rhigh RX$side$k 0.5 33.72]
+      lappend group [list rhigh RY$side$k 0.5 33.72]
+      lappend group [list nmos MSW$side$k [expr {1 << $k}] 0.13 1]
+    }
+    lappend group [list rhigh RG$side 0.5 10.04]
+    lappend group [list pmos MI$side 11 0.13 3]
+    lappend group [list nmos MF$side 4 0.13 8]
+    lappend group [list nmos MS$side 4 0.13 6]
+    lappend group [list pmos MC$side 8 0.5 1]
+    lappend group [list rhigh RSE$side 0.5 6.656]
+    lappend group [list nmos MT$side 2 0.5 40]
+    lappend rows $group
+  }
+  set centre {}
+  lappend centre [list nmos DUMMYL 5 0.35 2] [list nmos MPA 5 0.35 2] [list nmos MNA 5 0.35 2]
+  lappend centre [list nmos MNB 5 0.35 2] [list nmos MPB 5 0.35 2] [list nmos DUMMYR 5 0.35 2]
+  lappend centre [list rppd RDL 1 2.508] [list rppd RLPA 1 2.508] [list rppd RLNA 1 2.508] [list rppd RSA 1 2.04]
+  lappend centre [list rppd RSB 1 2.04] [list rppd RLNB 1 2.508] [list rppd RLPB 1 2.508] [list rppd RDR 1 2.508]
+  lappend centre [list nmos MCT 2 0.5 2] [list nmos MA 2 0.5 2] [list nmos MB 2 0.5 2]
+  lappend centre [list pmos MLA 10 1 4] [list pmos MLB 10 1 4] [list pmos MO 10 1 8] [list nmos MOT 2 0.5 2]
+  set order [concat [lindex $rows 0] $centre [lreverse [lindex $rows 1]]]
+  foreach item $order {
+    lassign $item kind name width length fingers
+    if {$kind eq "rhigh" || $kind eq "rppd"} {
+      set right [place $name $x $base 0 $kind w $width l $length guard 0 bar 0]
+      set x [expr {$right + 2.2}]
+    } else {
+      set isolated [string match MF? $name]
+      set lift [expr {($isolated ? 2.6 : 0) + 0.3}]
+      set gap [expr {$isolated ? 2.6 : 0}]
+      set x [expr {$x + $gap}]
+      set right [place $name $x [expr {$base + $lift}] 0 sg13_lv_$kind w $width l $length nf $fingers {*}$mos_options]
+      set x [expr {$right + 3.6 + $gap}]
+    }
+  }
+  set width_devices $x
+
+  # CAPACITOR ROW
+  set caps {}
+  foreach k {0 1 2 3} { lappend caps [list CCP$k 22.36] }
+  foreach k {3 2 1 0} {
+    lappend caps [list CAP$k [lindex {6 8.485 12 16.97} $k]] [list CBP$k [lindex {4.243 6 8.485 12} $k]]
+  }
+  lappend caps [list CFPA 5.477] [list CFNA 5.477] [list CFNB 5.477] [list CFPB 5.477]
+  foreach k {0 1 2 3} {
+    lappend caps [list CBN$k [lindex {4.243 6 8.485 12} $k]] [list CAN$k [lindex {6 8.485 12 16.97} $k]]
+  }
+  foreach k {0 1 2 3} { lappend caps [list CCN$k 22.36] }
+  lappend caps [list CCM 18.26]
+  set x 3.0
+  foreach item $caps {
+    lassign $item name size
+    set right [place $name $x [expr {-3.0 - $size - 1.2}] 0 cap_cmim w $size l $size]
+    set x [expr {$right + 3.0}]
+  }
+
+  terminals allpass
+
+  # CORE AND TAIL
+  foreach side {p n} {
+    set upper [string toupper $side]
+    foreach piece {A B} { mos M${upper}$piece 2 5 d$side g$side s$side vss }
+    mos MT$side 40 2 s$side vbn vss vss
+    mos MC$side 1 8 d$side cmg vdd vdd
+    mos MI$side 3 11 f$side vbf vdd vdd
+    mos MF$side 8 4 f$side d$side out$side out$side 1
+    mos MS$side 6 4 out$side f$side vss vss
+    resistor RG$side g$side vbg
+    resistor RSE$side d$side cm
+    foreach k {0 1 2 3} {
+      mos MSW$side$k 1 [expr {1 << $k}] x$side$k tune$k y$side$k vss
+      resistor RX$side$k x$side$k vss
+      resistor RY$side$k y$side$k vss
+    }
+  }
+  foreach name {DUMMYL DUMMYR} { mos $name 2 5 vss vss vss vss }
+  foreach piece {A B} {
+    resistor RLP$piece vdd dp
+    resistor RLN$piece vdd dn
+    resistor RS$piece sp sn
+  }
+  foreach name {RDL RDR} { dummy_resistor $name }
+
+  # COMMON-MODE LOOP
+  mos MA 2 2 cb cm ct vss
+  mos MB 2 2 ca vcm ct vss
+  mos MCT 2 2 ct vbn vss vss
+  mos MLA 4 10 ca ca vdd vdd
+  mos MLB 4 10 cb ca vdd vdd
+  mos MO 8 10 cmo cb vdd vdd
+  mos MOT 2 2 cmo vbn vss vss
+
+  # CAPACITORS
+  foreach side {p n} {
+    set upper [string toupper $side]
+    foreach k {0 1 2 3} {
+      capacitor CC$upper$k g$side in$side 22.36
+      capacitor CA$upper$k g$side x$side$k [lindex {6 8.485 12 16.97} $k]
+      capacitor CB$upper$k d$side y$side$k [lindex {4.243 6 8.485 12} $k]
+    }
+    foreach piece {A B} { capacitor CF$upper$piece g$side d$side 5.477 }
+  }
+  capacitor CCM cmo cb 18.26
+
+  draw_tracks $ports
+}
+
+# DELAY LINE
+proc delay_line {} {
+  load allpass
+  allpass
+  save allpass
+}
+
+cellname rename (UNNAMED) allpass
+load allpass
+allpass
+writeall force
+gds write allpass.gds
+quit -noprompt
