@@ -5,7 +5,7 @@ CONFIG = signoff/veetapline.toml
 CELLS = inbuf allpass tap biasgen
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists budget blocks crossed bench check test ci sweeps plots clean
+.PHONY: all netlists budget blocks crossed bench check test ci sweeps plots clean layout layout-png
 
 all: netlists
 
@@ -14,6 +14,29 @@ netlists: $(NETLISTS)
 
 build/netlist/%.spice: cells/%.sch veetapline/netlist.py
 	$(PYTHON) -m veetapline.netlist $< $@
+
+# LAYOUT
+# Magic reads back any stale cell it finds in its folder, so the drawing starts from an empty one.
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/delay_line.gds build/lvs/delay_line.spice
+
+build/layout/delay_line.gds: layout/delay_line.tcl layout/gds_fix.py
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/delay_line.tcl > magic.log 2>&1 < /dev/null
+	@if grep -q "Error" build/layout/magic.log; then grep "Error" build/layout/magic.log; rm -f $@; exit 1; fi
+	$(PYTHON) layout/gds_fix.py $@
+
+# the LVS schematic drops the wire-load estimates, which the drawn wires replace
+build/lvs/delay_line.spice: build/netlist/allpass.spice spice/delay_line.spice
+	mkdir -p build/lvs
+	grep -hv -e cparasitic -e '^\*\*' build/netlist/allpass.spice spice/delay_line.spice > $@
+
+layout-png: doc/plots/layout.png
+
+doc/plots/layout.png: build/layout/delay_line.gds layout/render.py
+	mkdir -p doc/plots
+	$(PYTHON) layout/render.py $< $@ $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # ERROR BUDGET
 # blocks reruns the block benches at every corner and rewrites veetapline/data/blocks.csv, which budget reads.

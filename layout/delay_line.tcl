@@ -127,7 +127,7 @@ proc clear {x low high} {
 
 proc claim {x low high} {
   global verticals
-  if {![clear $x $low $high]} { puts "OVERLAP metal4 at x $x from $low to $high" }
+  if {![clear $x $low $high]} { error "metal4 at x $x from $low to $high touches another piece" }
   lappend verticals [list $x [expr {min($low, $high)}] [expr {max($low, $high)}]]
 }
 
@@ -431,15 +431,79 @@ proc allpass {} {
 }
 
 # DELAY LINE
+# Stage 1 is on top. Every port track of a stage runs out to the left on metal3, to a metal4 spine when the net is
+# shared with another stage, or to its own pin.
 proc delay_line {} {
-  load allpass
-  allpass
-  save allpass
+  global tracks
+  set pitch 120.0
+  set spines {o1p o1n o2p o2n vbn vbf vbg vcm vdd vss}
+  set spinex {}
+  set x -2.0
+  foreach net $spines {
+    set width [expr {$net in {vdd vss} ? 2.0 : 0.4}]
+    set x [expr {$x - $width / 2.0}]
+    dict set spinex $net $x
+    set x [expr {$x - $width / 2.0 - 1.0}]
+  }
+  set far [expr {$x - 1.0}]
+
+  load delay_line
+  set stages {}
+  foreach stage {1 2 3} {
+    set y [expr {-($stage - 1) * $pitch}]
+    box values 0 ${y}um 0 ${y}um
+    getcell allpass child 0 0
+    identify x$stage
+    select clear
+    set names [dict create vdd vdd vss vss vbn vbn vbf vbf vbg vbg vcm vcm outp o${stage}p outn o${stage}n \
+      cmo cm${stage}o cmg cm${stage}g tune0 tune${stage}_0 tune1 tune${stage}_1 tune2 tune${stage}_2 tune3 tune${stage}_3]
+    if {$stage == 1} {
+      dict set names inp inp
+      dict set names inn inn
+    } else {
+      dict set names inp o[expr {$stage - 1}]p
+      dict set names inn o[expr {$stage - 1}]n
+    }
+    dict for {port net} $names {
+      lassign $tracks($port) level width
+      set level [expr {$level + $y}]
+      set half [expr {$width / 2.0}]
+      if {[dict exists $spinex $net]} {
+        set x [dict get $spinex $net]
+        rect metal3 [expr {$x - 0.6}] [expr {$level - $half}] 0 [expr {$level + $half}]
+        lappend reach($net) $level
+        set size [expr {$net in {vdd vss} ? 1.2 : 0.3}]
+        rect metal4 [expr {$x - max($size, 0.44) / 2}] [expr {$level - max($size, 0.44) / 2}] [expr {$x + max($size, 0.44) / 2}] [expr {$level + max($size, 0.44) / 2}]
+        square via3 $x $level $size
+      } else {
+        rect metal3 $far [expr {$level - $half}] 0 [expr {$level + $half}]
+        dict set pins $net [list $far $level]
+      }
+    }
+  }
+  dict for {net x} $spinex {
+    set width [expr {$net in {vdd vss} ? 2.0 : 0.4}]
+    set low [tcl::mathfunc::min {*}$reach($net)]
+    set high [tcl::mathfunc::max {*}$reach($net)]
+    rect metal4 [expr {$x - $width / 2.0}] [expr {$low - 1.0}] [expr {$x + $width / 2.0}] [expr {$high + 1.0}]
+    dict set pins $net [list $x $high]
+  }
+
+  # PINS
+  set order {vdd vss inp inn o1p o1n o2p o2n o3p o3n vbn vbf vbg vcm cm1o cm1g cm2o cm2g cm3o cm3g}
+  foreach stage {1 2 3} { foreach k {0 1 2 3} { lappend order tune${stage}_$k } }
+  foreach net $order {
+    lassign [dict get $pins $net] x y
+    pin $net [expr {[dict exists $spinex $net] ? "metal4" : "metal3"}] [expr {$x + ([dict exists $spinex $net] ? 0 : 0.2)}] $y
+  }
+  save delay_line
 }
 
 cellname rename (UNNAMED) allpass
 load allpass
 allpass
+save allpass
+delay_line
 writeall force
-gds write allpass.gds
+gds write delay_line.gds
 quit -noprompt
