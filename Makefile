@@ -21,7 +21,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/delay_line.gds build/lvs/delay_line.spice
 
-build/layout/delay_line.gds: layout/delay_line.tcl layout/gds_fix.py
+build/layout/delay_line.gds: layout/delay_line.tcl layout/gds_fix.py build/netlist/allpass.spice spice/delay_line.spice
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/delay_line.tcl > magic.log 2>&1 < /dev/null
 	@if grep -q "Error" build/layout/magic.log; then grep "Error" build/layout/magic.log; rm -f $@; exit 1; fi

@@ -293,20 +293,119 @@ proc capacitor {name top bottom width} {
   rise $bottom $start $candidates [expr {$edge - 0.3}] [expr {$edge + 0.8}] bottom
 }
 
+# NETLISTS
+# Sizes and connections are read from the schematic netlists, so a resized device needs no edit here.
+proc microns {text} {
+  if {[regexp {^([-0-9.e+]+)u$} $text -> number]} { return [expr {double($number)}] }
+  return [expr {double($text) * 1e6}]
+}
+
+proc read_netlist {path} {
+  global device subckt
+  set handle [open $path]
+  set text [string map {"\n+" " "} [read $handle]]
+  close $handle
+  foreach line [split $text "\n"] {
+    set words [regexp -all -inline {\S+} [string tolower $line]]
+    if {[lindex $words 0] eq ".subckt"} {
+      set cell [lindex $words 1]
+      set subckt($cell) [lrange $words 2 end]
+      continue
+    }
+    if {![string match x* [lindex $words 0]]} continue
+    set first [lsearch -regexp $words {=}]
+    if {$first < 0} { set first [llength $words] }
+    set model [lindex $words [expr {$first - 1}]]
+    set nets [lrange $words 1 [expr {$first - 2}]]
+    set values [dict create m 1 ng 1]
+    foreach pair [lrange $words $first end] {
+      lassign [split $pair =] key value
+      dict set values $key $value
+    }
+    set name [string range [lindex $words 0] 1 end]
+    set device($cell.$name) [dict create model $model nets $nets values $values]
+  }
+}
+
+proc nets {name} {
+  global device
+  return [dict get $device(allpass.$name) nets]
+}
+
+proc size {name key} {
+  global device
+  return [microns [dict get $device(allpass.$name) values $key]]
+}
+
+proc fingers {name} {
+  global device
+  return [dict get $device(allpass.$name) values ng]
+}
+
 # ALLPASS
 # Devices stand in one row above the channel and capacitors hang in one row below it. The p side is on the left and
 # the n side mirrors it on the right; the matched groups (core pair, loads with the degeneration resistor, C_F) are
-# common-centroid in the middle.
+# common-centroid in the middle. A piece is {name device count}: one of count equal parts of a schematic device.
 proc allpass {} {
-  global tracks reach verticals extent
+  global tracks reach verticals extent device subckt
   array unset tracks
   array unset reach
   set verticals {}
 
+  # DEVICE ROW
+  set row {}
+  foreach side {p n} {
+    set group {}
+    foreach k {3 2 1 0} {
+      lappend group [list rx$side$k rx$side$k 1] [list ry$side$k ry$side$k 1] [list msw$side$k msw$side$k 1]
+    }
+    lappend group [list rg$side rg$side 1]
+    if {[info exists device(allpass.rk$side)]} { lappend group [list rk$side rk$side 1] }
+    lappend group [list mi$side mi$side 1] [list mf$side mf$side 1] [list ms$side ms$side 1]
+    lappend group [list mc$side mc$side 1] [list rse$side rse$side 1] [list mt$side mt$side 1]
+    lappend row $group
+  }
+  set centre {}
+  foreach {piece part} {dummyl mp mpa mp mna mn mnb mn mpb mp dummyr mp} {
+    lappend centre [list $piece $part 2]
+  }
+  foreach {piece part} {rdl rlp rlpa rlp rlna rln rsa rs rsb rs rlnb rln rlpb rlp rdr rlp} {
+    lappend centre [list $piece $part 2]
+  }
+  foreach part {mct ma mb mla mlb mo mot} { lappend centre [list $part $part 1] }
+  set row [concat [lindex $row 0] $centre [lreverse [lindex $row 1]]]
+
+  # CAPACITOR ROW
+  set caps {}
+  foreach side {p n} {
+    set group {}
+    foreach k {0 1 2 3} { lappend group [list cc$side$k cc$side 4] }
+    if {[info exists device(allpass.ck$side)]} {
+      foreach k {0 1} { lappend group [list ck$side$k ck$side 2] }
+    }
+    foreach k {3 2 1 0} { lappend group [list ca$side$k ca$side$k 1] [list cb$side$k cb$side$k 1] }
+    lappend caps $group
+  }
+  set centre [list {cfpa cfp 2} {cfna cfn 2} {cfnb cfn 2} {cfpb cfp 2}]
+  set caps [concat [lindex $caps 0] $centre [lreverse [lindex $caps 1]] [list {ccm ccm 1}]]
+
+  # EVERY DEVICE DRAWN
+  set drawn {}
+  foreach item [concat $row $caps] { lappend drawn [lindex $item 1] }
+  foreach key [array names device allpass.*] {
+    set name [string range $key 8 end]
+    if {[dict get $device($key) model] ne "cparasitic" && $name ni $drawn} { error "allpass device $name is not placed" }
+  }
+
   # TRACKS
-  set ports {vdd vss inp inn outp outn vbn vbf vbg vcm cmo cmg tune0 tune1 tune2 tune3}
-  set inner {gp gn dp dn sp sn fp fn cm ct ca cb}
-  foreach k {0 1 2 3} { lappend inner xp$k yp$k xn$k yn$k }
+  set ports $subckt(allpass)
+  set inner {}
+  foreach item [concat $row $caps] {
+    if {[string match dummy* [lindex $item 0]] || [string match rd? [lindex $item 0]]} continue
+    foreach net [nets [lindex $item 1]] {
+      if {$net ni $ports && $net ni $inner} { lappend inner $net }
+    }
+  }
   set level 1.5
   foreach net [concat $ports $inner] {
     set width [expr {$net in {vdd vss} ? 1.6 : 0.4}]
@@ -316,116 +415,58 @@ proc allpass {} {
   }
   set base [expr {$level + 3.0}]
 
-  # DEVICE ROW
+  # PLACE DEVICES
   set mos_options {topc 1 botc 1 conn_gates 1 viagate 0 viasrc 0 viadrn 0 guard 1}
   set x 3.0
-  set rows {}
-  foreach side {p n} {
-    set group {}
-    foreach k {3 2 1 0} {
-      lappend group [list rhigh RX$side$k 0.5 33.72]
-      lappend group [list rhigh RY$side$k 0.5 33.72]
-      lappend group [list nmos MSW$side$k [expr {1 << $k}] 0.13 1]
-    }
-    lappend group [list rhigh RG$side 0.5 10.04]
-    lappend group [list pmos MI$side 11 0.13 3]
-    lappend group [list nmos MF$side 4 0.13 8]
-    lappend group [list nmos MS$side 4 0.13 6]
-    lappend group [list pmos MC$side 8 0.5 1]
-    lappend group [list rhigh RSE$side 0.5 6.656]
-    lappend group [list nmos MT$side 2 0.5 40]
-    lappend rows $group
-  }
-  set centre {}
-  lappend centre [list nmos DUMMYL 5 0.35 2] [list nmos MPA 5 0.35 2] [list nmos MNA 5 0.35 2]
-  lappend centre [list nmos MNB 5 0.35 2] [list nmos MPB 5 0.35 2] [list nmos DUMMYR 5 0.35 2]
-  lappend centre [list rppd RDL 1 2.508] [list rppd RLPA 1 2.508] [list rppd RLNA 1 2.508] [list rppd RSA 1 2.04]
-  lappend centre [list rppd RSB 1 2.04] [list rppd RLNB 1 2.508] [list rppd RLPB 1 2.508] [list rppd RDR 1 2.508]
-  lappend centre [list nmos MCT 2 0.5 2] [list nmos MA 2 0.5 2] [list nmos MB 2 0.5 2]
-  lappend centre [list pmos MLA 10 1 4] [list pmos MLB 10 1 4] [list pmos MO 10 1 8] [list nmos MOT 2 0.5 2]
-  set order [concat [lindex $rows 0] $centre [lreverse [lindex $rows 1]]]
-  foreach item $order {
-    lassign $item kind name width length fingers
-    if {$kind eq "rhigh" || $kind eq "rppd"} {
-      set right [place $name $x $base 0 $kind w $width l $length guard 0 bar 0]
+  foreach item $row {
+    lassign $item piece part count
+    set model [dict get $device(allpass.$part) model]
+    if {$model in {rhigh rppd}} {
+      set right [place $piece $x $base 0 $model w [expr {[size $part w] / $count}] l [size $part l] guard 0 bar 0]
       set x [expr {$right + 2.2}]
     } else {
-      set isolated [string match MF? $name]
-      set lift [expr {($isolated ? 2.6 : 0) + 0.3}]
+      set isolated [expr {$model eq "sg13_lv_nmos" && [lindex [nets $part] 3] ne "vss"}]
       set gap [expr {$isolated ? 2.6 : 0}]
       set x [expr {$x + $gap}]
-      set right [place $name $x [expr {$base + $lift}] 0 sg13_lv_$kind w $width l $length nf $fingers {*}$mos_options]
+      set count [expr {[fingers $part] / $count}]
+      set width [expr {[size $part w] / [fingers $part]}]
+      set right [place $piece $x [expr {$base + $gap + 0.3}] 0 $model w $width l [size $part l] nf $count {*}$mos_options]
       set x [expr {$right + 3.6 + $gap}]
     }
   }
-  set width_devices $x
 
-  # CAPACITOR ROW
-  set caps {}
-  foreach k {0 1 2 3} { lappend caps [list CCP$k 22.36] }
-  foreach k {3 2 1 0} {
-    lappend caps [list CAP$k [lindex {6 8.485 12 16.97} $k]] [list CBP$k [lindex {4.243 6 8.485 12} $k]]
-  }
-  lappend caps [list CFPA 5.477] [list CFNA 5.477] [list CFNB 5.477] [list CFPB 5.477]
-  foreach k {0 1 2 3} {
-    lappend caps [list CBN$k [lindex {4.243 6 8.485 12} $k]] [list CAN$k [lindex {6 8.485 12 16.97} $k]]
-  }
-  foreach k {0 1 2 3} { lappend caps [list CCN$k 22.36] }
-  lappend caps [list CCM 18.26]
+  # PLACE CAPACITORS
   set x 3.0
   foreach item $caps {
-    lassign $item name size
-    set right [place $name $x [expr {-3.0 - $size - 1.2}] 0 cap_cmim w $size l $size]
+    lassign $item piece part count
+    set side [snap [expr {[size $part w] / sqrt($count)}]]
+    set right [place $piece $x [expr {-3.0 - $side - 1.2}] 0 cap_cmim w $side l $side]
     set x [expr {$right + 3.0}]
   }
 
   terminals allpass
 
-  # CORE AND TAIL
-  foreach side {p n} {
-    set upper [string toupper $side]
-    foreach piece {A B} { mos M${upper}$piece 2 5 d$side g$side s$side vss }
-    mos MT$side 40 2 s$side vbn vss vss
-    mos MC$side 1 8 d$side cmg vdd vdd
-    mos MI$side 3 11 f$side vbf vdd vdd
-    mos MF$side 8 4 f$side d$side out$side out$side 1
-    mos MS$side 6 4 out$side f$side vss vss
-    resistor RG$side g$side vbg
-    resistor RSE$side d$side cm
-    foreach k {0 1 2 3} {
-      mos MSW$side$k 1 [expr {1 << $k}] x$side$k tune$k y$side$k vss
-      resistor RX$side$k x$side$k vss
-      resistor RY$side$k y$side$k vss
+  # WIRE DEVICES
+  foreach item $row {
+    lassign $item piece part count
+    set model [dict get $device(allpass.$part) model]
+    if {[string match dummy* $piece]} {
+      mos $piece [expr {[fingers $part] / $count}] [expr {[size $part w] / [fingers $part]}] vss vss vss vss
+    } elseif {[string match rd? $piece]} {
+      dummy_resistor $piece
+    } elseif {$model in {rhigh rppd}} {
+      resistor $piece {*}[lrange [nets $part] 0 1]
+    } else {
+      set isolated [expr {$model eq "sg13_lv_nmos" && [lindex [nets $part] 3] ne "vss"}]
+      mos $piece [expr {[fingers $part] / $count}] [expr {[size $part w] / [fingers $part]}] {*}[nets $part] $isolated
     }
   }
-  foreach name {DUMMYL DUMMYR} { mos $name 2 5 vss vss vss vss }
-  foreach piece {A B} {
-    resistor RLP$piece vdd dp
-    resistor RLN$piece vdd dn
-    resistor RS$piece sp sn
-  }
-  foreach name {RDL RDR} { dummy_resistor $name }
 
-  # COMMON-MODE LOOP
-  mos MA 2 2 cb cm ct vss
-  mos MB 2 2 ca vcm ct vss
-  mos MCT 2 2 ct vbn vss vss
-  mos MLA 4 10 ca ca vdd vdd
-  mos MLB 4 10 cb ca vdd vdd
-  mos MO 8 10 cmo cb vdd vdd
-  mos MOT 2 2 cmo vbn vss vss
-
-  # CAPACITORS
-  foreach side {p n} {
-    set upper [string toupper $side]
-    foreach k {0 1 2 3} {
-      capacitor CC$upper$k g$side in$side 22.36
-      capacitor CA$upper$k g$side x$side$k [lindex {6 8.485 12 16.97} $k]
-      capacitor CB$upper$k d$side y$side$k [lindex {4.243 6 8.485 12} $k]
-    }
-    foreach piece {A B} { capacitor CF$upper$piece g$side d$side 5.477 }
+  # WIRE CAPACITORS
+  foreach item $caps {
+    lassign $item piece part count
+    capacitor $piece {*}[nets $part] [snap [expr {[size $part w] / sqrt($count)}]]
   }
-  capacitor CCM cmo cb 18.26
 
   draw_tracks $ports
 }
@@ -434,12 +475,20 @@ proc allpass {} {
 # Stage 1 is on top. Every port track of a stage runs out to the left on metal3, to a metal4 spine when the net is
 # shared with another stage, or to its own pin.
 proc delay_line {} {
-  global tracks
+  global tracks device subckt
   set pitch 120.0
-  set spines {o1p o1n o2p o2n vbn vbf vbg vcm vdd vss}
-  set spinex {}
+  set stages {}
+  foreach key [lsort [array names device delay_line.*]] {
+    if {[dict get $device($key) model] eq "allpass"} { lappend stages $key }
+  }
+  set uses [dict create]
+  foreach key $stages {
+    foreach net [dict get $device($key) nets] { dict incr uses $net }
+  }
+  set spinex [dict create]
   set x -2.0
-  foreach net $spines {
+  foreach net $subckt(delay_line) {
+    if {[dict get $uses $net] < 2} continue
     set width [expr {$net in {vdd vss} ? 2.0 : 0.4}]
     set x [expr {$x - $width / 2.0}]
     dict set spinex $net $x
@@ -448,23 +497,15 @@ proc delay_line {} {
   set far [expr {$x - 1.0}]
 
   load delay_line
-  set stages {}
-  foreach stage {1 2 3} {
-    set y [expr {-($stage - 1) * $pitch}]
+  set index 0
+  foreach key $stages {
+    set y [expr {-$index * $pitch}]
+    incr index
     box values 0 ${y}um 0 ${y}um
     getcell allpass child 0 0
-    identify x$stage
+    identify [string range $key 11 end]
     select clear
-    set names [dict create vdd vdd vss vss vbn vbn vbf vbf vbg vbg vcm vcm outp o${stage}p outn o${stage}n \
-      cmo cm${stage}o cmg cm${stage}g tune0 tune${stage}_0 tune1 tune${stage}_1 tune2 tune${stage}_2 tune3 tune${stage}_3]
-    if {$stage == 1} {
-      dict set names inp inp
-      dict set names inn inn
-    } else {
-      dict set names inp o[expr {$stage - 1}]p
-      dict set names inn o[expr {$stage - 1}]n
-    }
-    dict for {port net} $names {
+    foreach port $subckt(allpass) net [dict get $device($key) nets] {
       lassign $tracks($port) level width
       set level [expr {$level + $y}]
       set half [expr {$width / 2.0}]
@@ -473,11 +514,11 @@ proc delay_line {} {
         rect metal3 [expr {$x - 0.6}] [expr {$level - $half}] 0 [expr {$level + $half}]
         lappend reach($net) $level
         set size [expr {$net in {vdd vss} ? 1.2 : 0.3}]
-        rect metal4 [expr {$x - max($size, 0.44) / 2}] [expr {$level - max($size, 0.44) / 2}] [expr {$x + max($size, 0.44) / 2}] [expr {$level + max($size, 0.44) / 2}]
+        square metal4 $x $level [expr {max($size, 0.44)}]
         square via3 $x $level $size
       } else {
         rect metal3 $far [expr {$level - $half}] 0 [expr {$level + $half}]
-        dict set pins $net [list $far $level]
+        dict set pins $net [list [expr {$far + 0.2}] $level metal3]
       }
     }
   }
@@ -486,19 +527,19 @@ proc delay_line {} {
     set low [tcl::mathfunc::min {*}$reach($net)]
     set high [tcl::mathfunc::max {*}$reach($net)]
     rect metal4 [expr {$x - $width / 2.0}] [expr {$low - 1.0}] [expr {$x + $width / 2.0}] [expr {$high + 1.0}]
-    dict set pins $net [list $x $high]
+    dict set pins $net [list $x $high metal4]
   }
 
   # PINS
-  set order {vdd vss inp inn o1p o1n o2p o2n o3p o3n vbn vbf vbg vcm cm1o cm1g cm2o cm2g cm3o cm3g}
-  foreach stage {1 2 3} { foreach k {0 1 2 3} { lappend order tune${stage}_$k } }
-  foreach net $order {
-    lassign [dict get $pins $net] x y
-    pin $net [expr {[dict exists $spinex $net] ? "metal4" : "metal3"}] [expr {$x + ([dict exists $spinex $net] ? 0 : 0.2)}] $y
+  foreach net $subckt(delay_line) {
+    lassign [dict get $pins $net] x y layer
+    pin $net $layer $x $y
   }
   save delay_line
 }
 
+read_netlist ../netlist/allpass.spice
+read_netlist ../../spice/delay_line.spice
 cellname rename (UNNAMED) allpass
 load allpass
 allpass
