@@ -57,7 +57,6 @@ proc place {name left bottom lift generator args} {
   if {$dy > 0} { move n ${dy}um } elseif {$dy < 0} { move s [expr {-$dy}]um }
   select cell $name
   set extent($name) [select bbox]
-  puts "EXTENT $name $extent($name)"
   select clear
   return [lindex $extent($name) 2]
 }
@@ -162,17 +161,24 @@ proc rise {net start candidates y bend plate} {
   return $x
 }
 
-proc draw_tracks {ports} {
+# ports in east leave at the right edge, the other ports at the left one
+proc draw_tracks {ports east edge} {
   global tracks reach
   foreach net [array names tracks] {
     if {![info exists reach($net)]} continue
     lassign $tracks($net) level width
     set xs $reach($net)
-    if {$net in $ports} { lappend xs 0 }
+    set end ""
+    if {$net in $east} {
+      set end $edge
+    } elseif {$net in $ports} {
+      set end 0
+    }
+    if {$end ne ""} { lappend xs $end }
     set low [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
     set high [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
     rect metal3 $low [expr {$level - $width / 2.0}] $high [expr {$level + $width / 2.0}]
-    if {$net in $ports} { pin $net metal3 0.2 $level }
+    if {$end ne ""} { pin $net metal3 [expr {$end == 0 ? 0.2 : $end - 0.2}] $level }
   }
 }
 
@@ -293,6 +299,16 @@ proc capacitor {name top bottom width} {
   rise $bottom $start $candidates [expr {$edge - 0.3}] [expr {$edge + 0.8}] bottom
 }
 
+# a capacitor hung below another in parallel joins it by a metal6 strap at the centre and a metal5 strap at the side
+proc hang {name upper width} {
+  global term
+  lassign [lindex $term($name.C1) 0] x y
+  lassign [lindex $term($upper.C1) 0] top_x top_y
+  set half [expr {$width / 2.0}]
+  rect metal6 [expr {$x - 0.9}] $y [expr {$x + 0.9}] $top_y
+  rect metal5 [expr {$x + $half - 0.2}] $y [expr {$x + $half + 0.4}] $top_y
+}
+
 # NETLISTS
 # Sizes and connections are read from the schematic netlists, so a resized device needs no edit here.
 proc microns {text} {
@@ -347,7 +363,7 @@ proc fingers {name} {
 # the n side mirrors it on the right; the matched groups (core pair, loads with the degeneration resistor, C_F) are
 # common-centroid in the middle. A piece is {name device count}: one of count equal parts of a schematic device.
 proc allpass {} {
-  global tracks reach verticals extent device subckt
+  global tracks reach verticals extent device subckt east_edge
   array unset tracks
   array unset reach
   set verticals {}
@@ -376,18 +392,20 @@ proc allpass {} {
   set row [concat [lindex $row 0] $centre [lreverse [lindex $row 1]]]
 
   # CAPACITOR ROW
+  # The input capacitor and the level-shift capacitor are split into pieces hung in pairs, one under the other, so
+  # that the capacitor row is no wider than the device row. The fourth entry of a piece names the one it hangs under.
   set caps {}
   foreach side {p n} {
-    set group {}
-    foreach k {0 1 2 3} { lappend group [list cc$side$k cc$side 4] }
+    set group [list [list cc${side}0 cc$side 4 ""] [list cc${side}1 cc$side 4 cc${side}0]]
+    lappend group [list cc${side}2 cc$side 4 ""] [list cc${side}3 cc$side 4 cc${side}2]
     if {[info exists device(allpass.ck$side)]} {
-      foreach k {0 1} { lappend group [list ck$side$k ck$side 2] }
+      lappend group [list ck${side}0 ck$side 2 ""] [list ck${side}1 ck$side 2 ck${side}0]
     }
-    foreach k {3 2 1 0} { lappend group [list ca$side$k ca$side$k 1] [list cb$side$k cb$side$k 1] }
+    foreach k {3 2 1 0} { lappend group [list ca$side$k ca$side$k 1 ""] [list cb$side$k cb$side$k 1 ""] }
     lappend caps $group
   }
-  set centre [list {cfpa cfp 2} {cfna cfn 2} {cfnb cfn 2} {cfpb cfp 2}]
-  set caps [concat [lindex $caps 0] $centre [lreverse [lindex $caps 1]] [list {ccm ccm 1}]]
+  set centre [list {cfpa cfp 2 ""} {cfna cfn 2 ""} {ccm ccm 1 ""} {cfnb cfn 2 ""} {cfpb cfp 2 ""}]
+  set caps [concat [lindex $caps 0] $centre [lreverse [lindex $caps 1]]]
 
   # EVERY DEVICE DRAWN
   set drawn {}
@@ -434,15 +452,25 @@ proc allpass {} {
       set x [expr {$right + 3.6 + $gap}]
     }
   }
+  set width_devices $x
 
   # PLACE CAPACITORS
   set x 3.0
   foreach item $caps {
-    lassign $item piece part count
+    lassign $item piece part count upper
+    if {$upper ne ""} continue
     set side [snap [expr {[size $part w] / sqrt($count)}]]
     set right [place $piece $x [expr {-3.0 - $side - 1.2}] 0 cap_cmim w $side l $side]
     set x [expr {$right + 3.0}]
   }
+  foreach item $caps {
+    lassign $item piece part count upper
+    if {$upper eq ""} continue
+    lassign $extent($upper) left bottom
+    set side [snap [expr {[size $part w] / sqrt($count)}]]
+    place $piece $left [expr {$bottom - 4.0 - $side - 1.2}] 0 cap_cmim w $side l $side
+  }
+  set east_edge [expr {max($x, $width_devices)}]
 
   terminals allpass
 
@@ -464,37 +492,54 @@ proc allpass {} {
 
   # WIRE CAPACITORS
   foreach item $caps {
-    lassign $item piece part count
-    capacitor $piece {*}[nets $part] [snap [expr {[size $part w] / sqrt($count)}]]
+    lassign $item piece part count upper
+    set width [snap [expr {[size $part w] / sqrt($count)}]]
+    if {$upper ne ""} {
+      hang $piece $upper $width
+    } else {
+      capacitor $piece {*}[nets $part] $width
+    }
   }
 
-  draw_tracks $ports
+  draw_tracks $ports {inn outn} $east_edge
 }
 
 # DELAY LINE
-# Stage 1 is on top. Every port track of a stage runs out to the left on metal3, to a metal4 spine when the net is
-# shared with another stage, or to its own pin.
+# Stage 1 is on top. Every port track of a stage runs out on metal3, to a metal4 spine when the net is shared with
+# another stage, or to its own pin. The n side of the signal path leaves on the right, everything else on the left.
 proc delay_line {} {
-  global tracks device subckt
+  global tracks device subckt east_edge
   set pitch 120.0
   set stages {}
   foreach key [lsort [array names device delay_line.*]] {
     if {[dict get $device($key) model] eq "allpass"} { lappend stages $key }
   }
   set uses [dict create]
+  set east {}
   foreach key $stages {
-    foreach net [dict get $device($key) nets] { dict incr uses $net }
+    foreach port $subckt(allpass) net [dict get $device($key) nets] {
+      dict incr uses $net
+      if {$port in {inn outn}} { lappend east $net }
+    }
   }
   set spinex [dict create]
-  set x -2.0
+  set west_x -2.0
+  set east_x [expr {$east_edge + 2.0}]
   foreach net $subckt(delay_line) {
     if {[dict get $uses $net] < 2} continue
     set width [expr {$net in {vdd vss} ? 2.0 : 0.4}]
-    set x [expr {$x - $width / 2.0}]
-    dict set spinex $net $x
-    set x [expr {$x - $width / 2.0 - 1.0}]
+    if {$net in $east} {
+      set east_x [expr {$east_x + $width / 2.0}]
+      dict set spinex $net $east_x
+      set east_x [expr {$east_x + $width / 2.0 + 1.0}]
+    } else {
+      set west_x [expr {$west_x - $width / 2.0}]
+      dict set spinex $net $west_x
+      set west_x [expr {$west_x - $width / 2.0 - 1.0}]
+    }
   }
-  set far [expr {$x - 1.0}]
+  set west_x [expr {$west_x - 1.0}]
+  set east_x [expr {$east_x + 1.0}]
 
   load delay_line
   set index 0
@@ -509,23 +554,26 @@ proc delay_line {} {
       lassign $tracks($port) level width
       set level [expr {$level + $y}]
       set half [expr {$width / 2.0}]
+      set start [expr {$net in $east ? $east_edge : 0}]
       if {[dict exists $spinex $net]} {
         set x [dict get $spinex $net]
-        rect metal3 [expr {$x - 0.6}] [expr {$level - $half}] 0 [expr {$level + $half}]
-        lappend reach($net) $level
+        set reach [expr {$x + ($net in $east ? 0.6 : -0.6)}]
+        rect metal3 $reach [expr {$level - $half}] $start [expr {$level + $half}]
+        lappend levels($net) $level
         set size [expr {$net in {vdd vss} ? 1.2 : 0.3}]
         square metal4 $x $level [expr {max($size, 0.44)}]
         square via3 $x $level $size
       } else {
-        rect metal3 $far [expr {$level - $half}] 0 [expr {$level + $half}]
-        dict set pins $net [list [expr {$far + 0.2}] $level metal3]
+        set end [expr {$net in $east ? $east_x : $west_x}]
+        rect metal3 $end [expr {$level - $half}] $start [expr {$level + $half}]
+        dict set pins $net [list [expr {$end + ($net in $east ? -0.2 : 0.2)}] $level metal3]
       }
     }
   }
   dict for {net x} $spinex {
     set width [expr {$net in {vdd vss} ? 2.0 : 0.4}]
-    set low [tcl::mathfunc::min {*}$reach($net)]
-    set high [tcl::mathfunc::max {*}$reach($net)]
+    set low [tcl::mathfunc::min {*}$levels($net)]
+    set high [tcl::mathfunc::max {*}$levels($net)]
     rect metal4 [expr {$x - $width / 2.0}] [expr {$low - 1.0}] [expr {$x + $width / 2.0}] [expr {$high + 1.0}]
     dict set pins $net [list $x $high metal4]
   }
