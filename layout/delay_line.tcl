@@ -507,9 +507,14 @@ proc allpass {} {
 # DELAY LINE
 # Stage 1 is on top. Every port track of a stage runs out on metal3, to a metal4 spine when the net is shared with
 # another stage, or to its own pin. The n side of the signal path leaves on the right, everything else on the left.
+# The inter-stage spines stand nearest the cell with wide spaces around them, to keep their coupling low.
 proc delay_line {} {
   global tracks device subckt east_edge
-  set pitch 120.0
+  load allpass
+  select top cell
+  lassign [select bbox] left bottom right top
+  select clear
+  set pitch [expr {ceil($top - $bottom) + 8.0}]
   set stages {}
   foreach key [lsort [array names device delay_line.*]] {
     if {[dict get $device($key) model] eq "allpass"} { lappend stages $key }
@@ -528,14 +533,15 @@ proc delay_line {} {
   foreach net $subckt(delay_line) {
     if {[dict get $uses $net] < 2} continue
     set width [expr {$net in {vdd vss} ? 2.0 : 0.4}]
+    set space [expr {[regexp {^o\d[pn]$} $net] ? 4.0 : 1.0}]
     if {$net in $east} {
       set east_x [expr {$east_x + $width / 2.0}]
       dict set spinex $net $east_x
-      set east_x [expr {$east_x + $width / 2.0 + 1.0}]
+      set east_x [expr {$east_x + $width / 2.0 + $space}]
     } else {
       set west_x [expr {$west_x - $width / 2.0}]
       dict set spinex $net $west_x
-      set west_x [expr {$west_x - $width / 2.0 - 1.0}]
+      set west_x [expr {$west_x - $width / 2.0 - $space}]
     }
   }
   set west_x [expr {$west_x - 1.0}]
