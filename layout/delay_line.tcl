@@ -371,14 +371,13 @@ proc allpass {} {
   # DEVICE ROW
   set row {}
   foreach side {p n} {
-    set group {}
+    set group [list [list mi$side mi$side 1] [list mf$side mf$side 1] [list ms$side ms$side 1]]
+    if {[info exists device(allpass.rk$side)]} { lappend group [list rk$side rk$side 1] }
+    lappend group [list mc$side mc$side 1] [list rse$side rse$side 1] [list rg$side rg$side 1]
     foreach k {3 2 1 0} {
       lappend group [list rx$side$k rx$side$k 1] [list ry$side$k ry$side$k 1] [list msw$side$k msw$side$k 1]
     }
-    lappend group [list rg$side rg$side 1]
-    if {[info exists device(allpass.rk$side)]} { lappend group [list rk$side rk$side 1] }
-    lappend group [list mi$side mi$side 1] [list mf$side mf$side 1] [list ms$side ms$side 1]
-    lappend group [list mc$side mc$side 1] [list rse$side rse$side 1] [list mt$side mt$side 1]
+    lappend group [list mt$side mt$side 1]
     lappend row $group
   }
   set centre {}
