@@ -423,8 +423,23 @@ proc allpass {} {
       if {$net ni $ports && $net ni $inner} { lappend inner $net }
     }
   }
-  set level 1.5
+  # Every track of the signal path lies between two quiet tracks (supplies, bias, tune, bank and loop nodes), so that
+  # the p and n nodes do not couple to each other or to a neighbour of the other side.
+  set loud {}
+  foreach net {inp inn outp outn gp gn dp dn bp bn fp fn sp sn cm} {
+    if {$net in $ports || $net in $inner} { lappend loud $net }
+  }
+  set quiet {}
   foreach net [concat $ports $inner] {
+    if {$net ni $loud} { lappend quiet $net }
+  }
+  set order [list [lindex $quiet 0]]
+  foreach net $loud other [lrange $quiet 1 end] {
+    if {$net ne ""} { lappend order $net }
+    if {$other ne ""} { lappend order $other }
+  }
+  set level 1.5
+  foreach net $order {
     set width [expr {$net in {vdd vss} ? 1.6 : 0.4}]
     set level [expr {$level + $width / 2.0}]
     set tracks($net) [list $level $width]
