@@ -61,6 +61,21 @@ proc place {name left bottom lift generator args} {
   return [lindex $extent($name) 2]
 }
 
+proc place_top {name left top generator args} {
+  global extent
+  box values 0 0 0 0
+  magic::gencell sg13g2::$generator $name {*}$args
+  select cell $name
+  lassign [select bbox] x1 y1 x2 y2
+  set dx [expr {$left - $x1}]
+  set dy [expr {$top - $y2}]
+  if {$dx > 0} { move e ${dx}um } elseif {$dx < 0} { move w [expr {-$dx}]um }
+  if {$dy > 0} { move n ${dy}um } elseif {$dy < 0} { move s [expr {-$dy}]um }
+  select cell $name
+  set extent($name) [select bbox]
+  select clear
+}
+
 proc unit_of {text} {
   if {[regexp {magscale (\d+) (\d+)} $text -> numerator denominator]} {
     return [expr {0.01 * $numerator / $denominator}]
@@ -115,19 +130,20 @@ proc reach {net x} {
   lappend reach($net) $x
 }
 
-proc clear {x low high} {
+proc clear {x low high {net ""}} {
   global verticals
   foreach piece $verticals {
-    lassign $piece px plow phigh
+    lassign $piece px plow phigh owner
+    if {$owner eq $net && $net ne "" && abs($px - $x) < 0.01} continue
     if {abs($px - $x) < 0.62 && $plow < $high + 0.5 && $low < $phigh + 0.5} { return 0 }
   }
   return 1
 }
 
-proc claim {x low high} {
+proc claim {x low high {net ""}} {
   global verticals
-  if {![clear $x $low $high]} { error "metal4 at x $x from $low to $high touches another piece" }
-  lappend verticals [list $x [expr {min($low, $high)}] [expr {max($low, $high)}]]
+  if {![clear $x $low $high $net]} { error "metal4 at x $x from $low to $high touches another piece" }
+  lappend verticals [list $x [expr {min($low, $high)}] [expr {max($low, $high)}] $net]
 }
 
 proc drop {net x y layer {narrow 0}} {
@@ -135,7 +151,7 @@ proc drop {net x y layer {narrow 0}} {
   rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $level
   stack $x $y $layer 4 $narrow
   stack $x $level 3 4
-  claim $x [expr {min($y, $level)}] [expr {max($y, $level)}]
+  if {[catch {claim $x [expr {min($y, $level)}] [expr {max($y, $level)}] $net} message]} { error "$net: $message" }
   reach $net $x
 }
 
@@ -144,7 +160,7 @@ proc rise {net start candidates y bend plate} {
   set level [track $net]
   set x ""
   foreach candidate $candidates {
-    if {[clear $candidate $level $level]} {
+    if {[clear $candidate $level $level $net]} {
       set x $candidate
       break
     }
@@ -156,7 +172,7 @@ proc rise {net start candidates y bend plate} {
   rect $layer [expr {min($start, $x) - $half}] [expr {$bend - $half}] [expr {max($start, $x) + $half}] [expr {$bend + $half}]
   rect $layer [expr {$x - $half}] [expr {$bend - $half}] [expr {$x + $half}] $level
   stack $x $level 3 [expr {$plate eq "top" ? 6 : 5}]
-  claim $x $level $level
+  claim $x $level $level $net
   reach $net $x
   return $x
 }
@@ -225,6 +241,10 @@ proc mos {name fingers width drain gate source body {isolated 0}} {
   }
   set margin [expr {$isolated ? 2.6 : 0}]
   set gatestub [expr {$left - 0.7 - $margin}]
+  foreach shift {0 -0.2 0.2 -0.4 0.4 -0.6 0.6 -0.8 0.8 -1.0 1.0 -1.2 1.2 -1.4 1.4 -1.6 1.6 -1.8 1.8 -2.0 2.0 -2.2 2.2} {
+    if {[clear [expr {$gatestub + $shift}] $gatey [track $gate] $gate]} break
+  }
+  set gatestub [expr {$gatestub + $shift}]
   set drainx [expr {$right + 0.7 + $margin}]
   set sourcex [expr {$right + 1.6 + $margin}]
   rect metal3 [expr {[lindex $drains 0] - 0.13}] [expr {$above - 0.2}] [expr {$drainx + 0.2}] [expr {$above + 0.2}]
@@ -280,9 +300,26 @@ proc dummy_resistor {name} {
   drop vss [expr {$x1 + 0.8}] $low 2
 }
 
+# A bottom plate whose net has a track under the capacitor row falls to it on metal5 from the plate's lower edge.
+proc fall {net candidates y} {
+  set level [track $net]
+  set x ""
+  foreach candidate $candidates {
+    if {[clear $candidate $level $level $net]} {
+      set x $candidate
+      break
+    }
+  }
+  if {$x eq ""} { error "no free place for the bottom plate of $net" }
+  rect metal5 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $level
+  stack $x $level 3 5
+  claim $x $level $level $net
+  reach $net $x
+}
+
 # C1 is the top plate (metal6 over the contact), C2 the bottom plate's metal5, which is free along the top edge
 proc capacitor {name top bottom width} {
-  global term
+  global term tracks
   lassign [lindex $term($name.C1) 0] x y
   set half [expr {$width / 2.0}]
   set edge [expr {$y + $half + 0.6}]
@@ -291,6 +328,14 @@ proc capacitor {name top bottom width} {
     lappend candidates [expr {$x + $step * 0.2}] [expr {$x - $step * 0.2}]
   }
   set upper [rise $top $x $candidates $y [expr {$edge + 2.4}] top]
+  if {[track $bottom] < $y} {
+    set candidates {}
+    for {set shift [expr {$half + 0.1}]} {$shift > -$half - 0.2} {set shift [expr {$shift - 0.2}]} {
+      lappend candidates [expr {$x + $shift}]
+    }
+    fall $bottom $candidates [expr {$y - $half - 0.3}]
+    return
+  }
   set candidates {}
   for {set shift [expr {$half + 1.2}]} {$shift > -$half - 1.3} {set shift [expr {$shift - 0.2}]} {
     if {abs($x + $shift - $upper) >= 1.6} { lappend candidates [expr {$x + $shift}] }
@@ -374,9 +419,6 @@ proc allpass {} {
     set group [list [list mi$side mi$side 1] [list mf$side mf$side 1] [list ms$side ms$side 1]]
     if {[info exists device(allpass.rk$side)]} { lappend group [list rk$side rk$side 1] }
     lappend group [list mc$side mc$side 1] [list rse$side rse$side 1] [list rg$side rg$side 1]
-    foreach k {3 2 1 0} {
-      lappend group [list rx$side$k rx$side$k 1] [list ry$side$k ry$side$k 1] [list msw$side$k msw$side$k 1]
-    }
     lappend group [list mt$side mt$side 1]
     lappend row $group
   }
@@ -406,9 +448,21 @@ proc allpass {} {
   set centre [list {cfpa cfp 2 ""} {cfna cfn 2 ""} {ccm ccm 1 ""} {cfnb cfn 2 ""} {cfpb cfp 2 ""}]
   set caps [concat [lindex $caps 0] $centre [lreverse [lindex $caps 1]]]
 
+  # TUNE BANK
+  # The switch and the two resistors of every bit stand under the bit's capacitors, below a short channel of their own,
+  # which keeps the bank's middle nodes small.
+  set bank {}
+  foreach side {p n} {
+    foreach k {3 2 1 0} { lappend bank [list $side $k] }
+  }
+
   # EVERY DEVICE DRAWN
   set drawn {}
   foreach item [concat $row $caps] { lappend drawn [lindex $item 1] }
+  foreach item $bank {
+    lassign $item side k
+    lappend drawn rx$side$k ry$side$k msw$side$k
+  }
   foreach key [array names device allpass.*] {
     set name [string range $key 8 end]
     if {[dict get $device($key) model] ne "cparasitic" && $name ni $drawn} { error "allpass device $name is not placed" }
@@ -420,6 +474,7 @@ proc allpass {} {
   foreach item [concat $row $caps] {
     if {[string match dummy* [lindex $item 0]] || [string match rd? [lindex $item 0]]} continue
     foreach net [nets [lindex $item 1]] {
+      if {[regexp {^[xy][pn]\d$} $net]} continue
       if {$net ni $ports && $net ni $inner} { lappend inner $net }
     }
   }
@@ -486,6 +541,34 @@ proc allpass {} {
   }
   set east_edge [expr {max($x, $width_devices)}]
 
+  # BANK CHANNEL AND DEVICES
+  set floor 0
+  foreach item $bank {
+    lassign $item side k
+    set floor [expr {min($floor, [lindex $extent(ca$side$k) 1], [lindex $extent(cb$side$k) 1])}]
+  }
+  set level [expr {$floor - 2.0}]
+  foreach group [list vss_bank {xp3 xn3} {yp3 yn3} {xp2 xn2} {yp2 yn2} {xp1 xn1} {yp1 yn1} {xp0 xn0} {yp0 yn0}] {
+    set level [expr {$level - 0.2}]
+    foreach net $group { set tracks($net) [list $level 0.4] }
+    set level [expr {$level - 0.8}]
+  }
+  set top [expr {$level - 2.5}]
+  set mos_bank {topc 1 botc 1 conn_gates 1 viagate 0 viasrc 0 viadrn 0 guard 1}
+  foreach item $bank {
+    lassign $item side k
+    lassign [lsort -real -index 1 [list [list ca$side$k {*}$extent(ca$side$k)] [list cb$side$k {*}$extent(cb$side$k)]]] first second
+    set gap [expr {([lindex $first 3] + [lindex $second 1]) / 2.0}]
+    set near [expr {[string match ca* [lindex $first 0]] ? "rx" : "ry"}]
+    set far [expr {$near eq "rx" ? "ry" : "rx"}]
+    set width [expr {[size msw$side$k w] / [fingers msw$side$k]}]
+    place_top msw$side$k [expr {$gap + 0.7}] [expr {$top - 0.5}] sg13_lv_nmos w $width l [size msw$side$k l] \
+      nf [fingers msw$side$k] {*}$mos_bank
+    place_top $near$side$k [expr {$gap - 3.5}] $top rhigh w [size $near$side$k w] l [size $near$side$k l] guard 0 bar 0
+    set right [lindex $extent(msw$side$k) 2]
+    place_top $far$side$k [expr {$right + 3.2}] $top rhigh w [size $far$side$k w] l [size $far$side$k l] guard 0 bar 0
+  }
+
   terminals allpass
 
   # WIRE DEVICES
@@ -502,6 +585,23 @@ proc allpass {} {
       set isolated [expr {$model eq "sg13_lv_nmos" && [lindex [nets $part] 3] ne "vss"}]
       mos $piece [expr {[fingers $part] / $count}] [expr {[size $part w] / [fingers $part]}] {*}[nets $part] $isolated
     }
+  }
+
+  # WIRE BANK
+  foreach item $bank {
+    lassign $item side k
+    lassign [nets msw$side$k] drain gate source body
+    resistor rx$side$k [lindex [nets rx$side$k] 0] vss_bank
+    resistor ry$side$k [lindex [nets ry$side$k] 0] vss_bank
+    mos msw$side$k [fingers msw$side$k] [expr {[size msw$side$k w] / [fingers msw$side$k]}] $drain $gate $source vss_bank
+  }
+  foreach side {p n} {
+    lassign $extent(ca${side}3) left bottom right
+    set x [expr {$side eq "p" ? $left - 1.5 : $right + 1.5}]
+    set step [expr {$side eq "p" ? -0.2 : 0.2}]
+    while {![clear $x [track vss_bank] [track vss] vss]} { set x [expr {$x + $step}] }
+    drop vss $x [track vss_bank] 3
+    reach vss_bank $x
   }
 
   # WIRE CAPACITORS
