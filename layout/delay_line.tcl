@@ -495,10 +495,10 @@ proc allpass {} {
   }
   set level 1.5
   foreach net $order {
-    set width [expr {$net in {vdd vss} ? 1.6 : 0.4}]
+    set width [expr {$net in {vdd vss} ? 1.6 : 0.24}]
     set level [expr {$level + $width / 2.0}]
     set tracks($net) [list $level $width]
-    set level [expr {$level + $width / 2.0 + 0.6}]
+    set level [expr {$level + $width / 2.0 + ($width < 1 ? 0.76 : 0.6)}]
   }
   set base [expr {$level + 3.0}]
 
