@@ -1,6 +1,6 @@
 # Layout: extracted loads of the line against the wire-load estimates
 
-The schematic of `allpass` carries `cparasitic` estimates of 10 fF on the gate and drain nodes, 3 to 12 fF on the follower nodes, 35 fF on the output and 0.5 fF on each middle node of the tune bank. The first drawn line put about ten times that on the gate and drain nodes and 30 fF on the bank nodes, and the stage-2 delay of the line bench rose from 78.5 ps to 96 ps at `tt`. We then changed the floorplan in the steps below. Loads are the sums of the extracted capacitances on each net of stage 2 (Magic extraction, `c` only).
+The schematic of `allpass` carries `cparasitic` estimates of 10 fF on the gate and drain nodes, 3 to 12 fF on the follower nodes, 35 fF on the output and 0.5 fF on each middle node of the tune bank. The first drawn line put ten to thirteen times that on the gate and drain nodes and up to 53 fF on the bank nodes, and the stage-2 delay of the line bench rose from 78.5 ps to 95.6 ps at `tt` (bias generator before its last change). We then changed the floorplan in the steps below. Loads are the sums of the extracted capacitances on each net of stage 2 (Magic extraction, `c` only).
 
 | Step | `gp` | `gn` | `dp` | `dn` | `o1p` | `o1n` | `xp3` | wiring (fF) |
 |---|---|---|---|---|---|---|---|---|
