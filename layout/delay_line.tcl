@@ -201,7 +201,8 @@ proc draw_tracks {ports east edge} {
 # DEVICE WIRING
 # Devices are drawn in metal1 only. Drains rise on metal3 to a bar above the device, sources fall on metal2 to a bar
 # below, and the top gate strip is carried out to the left on metal2. The stubs sit outside the device: gate on the
-# left, drain and source on the right, the body on the guard ring's right side.
+# left (moved sideways until its way to the track is free), drain and source on the right, the body on the guard
+# ring's right side.
 proc mos {name fingers width drain gate source body {isolated 0}} {
   global term ring extent
   lassign $extent($name) left bottom right top
@@ -211,7 +212,6 @@ proc mos {name fingers width drain gate source body {isolated 0}} {
   set middle [lindex $contacts 0 1]
   lassign [lindex $term($name.G) 0] gatex gatey
   if {$gatey < $middle} { set gatey [expr {2 * $middle - $gatey}] }
-  set shift 0
   set above [expr {$middle + $width / 2.0 + 1.3}]
   set below [expr {$middle - $width / 2.0 - 1.3}]
   set drains {}
@@ -219,14 +219,14 @@ proc mos {name fingers width drain gate source body {isolated 0}} {
   for {set index 0} {$index <= $fingers} {incr index} {
     set x [expr {$first + $index * $pitch}]
     if {$index % 2 == 0} {
-      set y [expr {$middle + $shift}]
+      set y $middle
       rect metal2 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
       rect metal3 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] $above
       rect via1 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] $y
       rect via2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y + 0.2}]
       lappend drains $x
     } else {
-      set y [expr {$middle - $shift}]
+      set y $middle
       rect metal2 [expr {$x - 0.13}] [expr {$y + 0.25}] [expr {$x + 0.13}] $below
       rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
       lappend sources $x
@@ -241,10 +241,10 @@ proc mos {name fingers width drain gate source body {isolated 0}} {
   }
   set margin [expr {$isolated ? 2.6 : 0}]
   set gatestub [expr {$left - 0.7 - $margin}]
-  foreach shift {0 -0.2 0.2 -0.4 0.4 -0.6 0.6 -0.8 0.8 -1.0 1.0 -1.2 1.2 -1.4 1.4 -1.6 1.6 -1.8 1.8 -2.0 2.0 -2.2 2.2} {
-    if {[clear [expr {$gatestub + $shift}] $gatey [track $gate] $gate]} break
+  foreach offset {0 -0.2 0.2 -0.4 0.4 -0.6 0.6 -0.8 0.8 -1.0 1.0 -1.2 1.2 -1.4 1.4 -1.6 1.6 -1.8 1.8 -2.0 2.0 -2.2 2.2} {
+    if {[clear [expr {$gatestub + $offset}] $gatey [track $gate] $gate]} break
   }
-  set gatestub [expr {$gatestub + $shift}]
+  set gatestub [expr {$gatestub + $offset}]
   set drainx [expr {$right + 0.7 + $margin}]
   set sourcex [expr {$right + 1.6 + $margin}]
   rect metal3 [expr {[lindex $drains 0] - 0.13}] [expr {$above - 0.2}] [expr {$drainx + 0.2}] [expr {$above + 0.2}]
