@@ -45,7 +45,7 @@ The line bench drives the line through 40 Ω a side, loads every output with 150
 | schematic with the estimates | `tt` | 1 | 81.8 | 0.738 |
 | schematic with the estimates | `slow_hot` | 15 | 85.8 | 0.660 |
 
-The row (72 to 88 ps) is met at `tt` and `fast_cold` and missed at `slow_hot` (by 4.1 ps) and `slow_cold` (by 0.5 ps). The drawn loads cost 6 to 6.3 ps and about 0.1 of gain against the estimates. The stage's own block testbench reads 94.7 to 99.8 ps from gate to gate on the schematic at its tuned code, a different measure from this row.
+The row (72 to 88 ps) is met at `tt` and `fast_cold` and missed at `slow_hot` (by 4.1 ps) and `slow_cold` (by 0.5 ps). Because the bench takes its bias from the schematic of `biasgen`, which has no layout, sign-off counts the row as a schematic row. The drawn loads cost 6 to 6.3 ps and about 0.1 of gain against the estimates. The stage's own block testbench reads 94.7 to 99.8 ps from gate to gate on the schematic at its tuned code, a different measure from this row.
 
 Three schematic runs at `tt`, with the bias generator as it stood before its last change (78.5 ps and gain 0.756 at code 0 with the estimates), show where the extra load costs most. We raised one group of wire loads at a time:
 
