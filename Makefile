@@ -42,21 +42,21 @@ doc/plots/layout.png: build/layout/delay_line.gds layout/render.py
 # blocks reruns the block benches at every corner and rewrites veetapline/data/blocks.csv, which budget reads.
 RUN ?= build/signoff/veetapline/spec/values.csv
 
-blocks: netlists
+blocks: netlists layout
 	$(PYTHON) -m veetapline.blocks
 
 budget:
 	$(PYTHON) -m veetapline.budget $(if $(wildcard $(RUN)),--compare $(RUN))
 
 # ONE BENCH AT ONE CORNER
-bench: netlists
+bench: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # TESTS AND THE WHOLE CHECK
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlists
+check: netlists layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
@@ -83,7 +83,7 @@ clean:
 
 # CONTINUOUS INTEGRATION
 # pytest's exit code 5 (no tests ran) is a failure like any other
-ci: netlists
+ci: netlists layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) check
 	@echo "Pending rows (signoff/pending):"
