@@ -117,30 +117,74 @@ def test_side_by_side_keeps_the_order_and_passes_a_failure_on():
         bench.side_by_side(failing, [1, 2, 3])
 
 
-CELLS = """.subckt allpass vdd vss inp inn outp outn
-XMP dp gp sp vss sg13_lv_nmos w=40u l=0.35u ng=8 m=1
-XMN dn gn sn vss sg13_lv_nmos w=40u l=0.35u ng=8 m=1
-XMTP sp vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=40 m=1
-XMTN sn vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=40 m=1
-XMFP vdd dp outp vss sg13_lv_nmos w=60u l=0.2u ng=12 m=1
-XMFN vdd dn outn vss sg13_lv_nmos w=60u l=0.2u ng=12 m=1
-XMSP outp vbs vss vss sg13_lv_nmos w=150u l=0.5u ng=75 m=1
-XMSN outn vbs vss vss sg13_lv_nmos w=150u l=0.5u ng=75 m=1
+ALLPASS = """.subckt allpass vdd vss inp inn outp outn vbn vbf vbb vbg vcm cmo cmg tune0 tune1 tune2 tune3
+XMP dp gp sp vss sg13_lv_nmos w=20u l=0.35u ng=4 m=1
+XMN dn gn sn vss sg13_lv_nmos w=20u l=0.35u ng=4 m=1
+XMTP sp vbn vss vss sg13_lv_nmos w=40u l=0.5u ng=20 m=1
+XMTN sn vbn vss vss sg13_lv_nmos w=40u l=0.5u ng=20 m=1
+XMFP fp bp outp outp sg13_lv_nmos w=32u l=0.13u ng=8 m=1
+XMFN fn bn outn outn sg13_lv_nmos w=32u l=0.13u ng=8 m=1
+XMIP fp vbf vdd vdd sg13_lv_pmos w=33u l=0.13u ng=3 m=1
+XMIN fn vbf vdd vdd sg13_lv_pmos w=33u l=0.13u ng=3 m=1
+XMSP outp fp vss vss sg13_lv_nmos w=32u l=0.13u ng=8 m=1
+XMSN outn fp vss vss sg13_lv_nmos w=32u l=0.13u ng=8 m=1
 .ends
-.subckt inbuf vdd vss rfin out vbp
-XM1 vss gate out out sg13_lv_pmos w=600u l=0.13u ng=120 m=1
-XM2 out vbp vdd vdd sg13_lv_pmos w=500u l=0.5u ng=125 m=1
+.subckt inbuf vdd vss rfin out outn
+XM1 outn gate out vss sg13_lv_nmos w=160u l=0.13u ng=32 m=1
+XM2 vbias vbias replica vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
+.ends
+"""
+STAGES = """.subckt delay_line vdd vss inp inn o1p o1n
+x1 vdd vss inp inn o1p o1n vbn vbf vbb vbg vcm cm1o cm1g tune1_0 tune1_1 tune1_2 tune1_3 allpass
 .ends
 """
 
 
+def flat_line(skip=None):
+    """A flat line as extraction names it: every device of every stage in two fingers, drain and source swapped."""
+    lines, index = [".subckt delay_line vdd vss inp inn o1p o1n o2p o2n o3p o3n"], 0
+    ports = {1: ("inp", "inn", "o1p", "o1n"), 2: ("o1p", "o1n", "o2p", "o2n"), 3: ("o2p", "o2n", "o3p", "o3n")}
+    for stage, (inp, inn, outp, outn) in ports.items():
+        rename = {"inp": inp, "inn": inn, "outp": outp, "outn": outn, "vss": "vss", "vdd": "vdd", "vbn": "vbn",
+                  "vbf": "vbf"}
+        for device in ALLPASS.split("\n")[1:11]:
+            name, drain, gate, source, body, model = device.split()[:6]
+            if (stage, name) == skip:
+                continue
+            net = lambda node: rename.get(node, f"x{stage}_{node}")
+            for finger in range(2):
+                first, last = (net(drain), net(source)) if finger else (net(source), net(drain))
+                lines.append(f"X{index} {first} {net(gate)} {last} {net(body)} {model} w=1u l=0.13u")
+                index += 1
+    return "\n".join(lines + [".ends", ""])
+
+
 def test_signal_devices_of_every_stage_and_the_buffer(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(CELLS)
+    netlist.write_text(ALLPASS + STAGES)
     devices = bench.signal_devices(netlist)
-    assert len(devices) == 3 * 8 + 2
-    assert devices["xline.x2.xmtp"] == "sg13_lv_nmos" and devices["xin.xm2"] == "sg13_lv_pmos"
-    netlist.write_text(CELLS.replace("XMSN", "XMSX"))
+    assert len(devices) == 3 * 10 + 2
+    assert devices["xline.x2.xmtp"] == ("xline.x2.xmtp", "sg13_lv_nmos")
+    assert devices["xline.x3.xmin"] == ("xline.x3.xmin", "sg13_lv_pmos") and devices["xin.xm1"][1] == "sg13_lv_nmos"
+    netlist.write_text(ALLPASS.replace("XMSN", "XMSX") + STAGES)
+    with pytest.raises(spice.SimulationError):
+        bench.signal_devices(netlist)
+
+
+def test_signal_devices_of_the_extracted_line_by_their_nets(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(ALLPASS + flat_line())
+    devices = bench.signal_devices(netlist)
+    assert len(devices) == 3 * 10 + 2
+    # stage 2's pair device on the p side: gate x2_gp between x2_dp and x2_sp, whichever finger comes first
+    path, model = devices["xline.x2.xmp"]
+    body = flat_line().split("\n")
+    line = next(entry for entry in body if entry.lower().startswith(path.split(".")[1] + " "))
+    assert line.split()[2] == "x2_gp" and {line.split()[1], line.split()[3]} == {"x2_dp", "x2_sp"} and model == "sg13_lv_nmos"
+    # the follower's shunt device of stage 3 drives o3p from its own gate node
+    line = next(entry for entry in body if entry.lower().startswith(devices["xline.x3.xmsp"][0].split(".")[1] + " "))
+    assert "o3p" in line.split() and line.split()[2] == "x3_fp"
+    netlist.write_text(ALLPASS + flat_line(skip=(2, "XMIN")))
     with pytest.raises(spice.SimulationError):
         bench.signal_devices(netlist)
 

@@ -741,19 +741,48 @@ SIGNAL_CELLS = {"xline.x1": "allpass", "xline.x2": "allpass", "xline.x3": "allpa
 
 
 def signal_devices(netlist):
-    """{instance path below the core: model} of every signal device, from the cells' netlist."""
+    """{device as the schematic names it: (instance path below the core, model)} of every signal device.
+
+    Where the line is extracted and flat, each stage device is found by its gate, drain and source nets, and one of
+    its fingers stands for it.
+    """
     text = Path(netlist).read_text()
-    models = {}
+    devices, flat = {}, flat_line(netlist)
     for cell, names in SIGNAL_DEVICES.items():
         body = re.search(rf"(?ms)^\.subckt {cell} (.*?)^\.ends", text, re.I)
         if not body:
             raise spice.SimulationError(f"the netlist has no cell {cell}")
         for name in names:
-            line = re.search(rf"(?m)^x{name} (?:\S+ ){{4}}(sg13_lv_[np]mos) ", body.group(1), re.I)
+            line = re.search(rf"(?m)^x{name} (\S+) (\S+) (\S+) \S+ (sg13_lv_[np]mos) ", body.group(1), re.I)
             if not line:
                 raise spice.SimulationError(f"cell {cell} has no device {name}")
-            models[cell, name] = line.group(1).lower()
-    return {f"{path}.x{name}": models[cell, name] for path, cell in SIGNAL_CELLS.items() for name in SIGNAL_DEVICES[cell]}
+            devices[cell, name] = (line.group(1), line.group(2), line.group(3), line.group(4).lower())
+    found = {}
+    for path, cell in SIGNAL_CELLS.items():
+        for name in SIGNAL_DEVICES[cell]:
+            label, model = f"{path}.x{name}", devices[cell, name][3]
+            found[label] = (extracted_device(text, int(path[-1]), devices[cell, name]) if flat and cell == "allpass"
+                            else label, model)
+    return found
+
+
+def extracted_device(text, stage, device):
+    """Instance path of one finger of a stage device in the flat extracted line."""
+    ports = re.search(r"(?m)^\.subckt allpass (.*)$", text, re.I).group(1).split()
+    line = re.search(rf"(?m)^x{stage} (.*) allpass\s*$", (ROOT / "spice/delay_line.spice").read_text())
+    if not line:
+        raise spice.SimulationError(f"the line has no stage {stage}")
+    nets = dict(zip(ports, line.group(1).split()))
+
+    def local(net):
+        return nets.get(net, f"x{stage}_{net}")
+
+    drain, gate, source, model = device
+    body = re.search(r"(?ims)^\.subckt delay_line\b(.*?)^\.ends", text).group(1)
+    for name, first, middle, last in re.findall(rf"(?m)^(x\S+) (\S+) (\S+) (\S+) \S+ {model}\b", body, re.I):
+        if middle == local(gate) and {first, last} == {local(drain), local(source)}:
+            return f"xline.{name.lower()}"
+    raise spice.SimulationError(f"the extracted line has no {model} of stage {stage} from {drain} to {source}")
 
 
 def signal_margins(context, tunes, devices, case, level, two_tones):
@@ -764,7 +793,7 @@ def signal_margins(context, tunes, devices, case, level, two_tones):
     else:
         source, second = f"dc 0 sin(0 {amplitude} {CENTER})", None
     lines = fixture(context, Setting(tunes=tunes), source=source, second_tone=second)
-    instances = [f"@n.xdut.xcore.{path}.n{model}" for path, model in devices.items()]
+    instances = [f"@n.xdut.xcore.{path}.n{model}" for path, model in devices.values()]
     lines += [".tran 4p 13n 0 4p", ".control", "save " + " ".join(f"{device}[vds] {device}[vdss]" for device in instances), "run"]
     lines += [f"let margin{index} = abs({device}[vds]) - abs({device}[vdss])" for index, device in enumerate(instances)]
     lines += [f"wrdata {case}_margins " + " ".join(f"margin{index}" for index in range(len(instances))), ".endc", ".end"]
