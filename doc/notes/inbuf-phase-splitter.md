@@ -1,0 +1,42 @@
+# inbuf: split-load phase splitter
+
+The second cut of `inbuf` drives stage 1 and tap 0 differentially. The rsil attenuator is kept as the 50 ohm input, and its tap node is AC-coupled into the gate of one NMOS (M1) with equal resistors in its drain and its source. The current that leaves the source through R_S returns through R_D, so the drain swings opposite to the source by the same amount as long as both nodes see the same load. The source is `out` and the drain is the new port `outn`.
+
+```
+ rfin ──[R_A1 15]──┬── tap ──||3p── gate ── M1 ── drain (outn) ── R_D 110 ── vdd
+                 [R_A2 35]                      └─ source (out) ── R_S 110 ── vss
+                   vss                vbias ──[20k]── gate
+```
+
+## Bias
+
+The gate DC comes from a replica of the branch at 1/16 (M2 diode-connected between R_D x 16 and R_S x 16). M1 then sits with its gate at the level of its own drain, so its Vds equals its Vgs and keeps about Vth of margin over Vdsat at every corner. No bias line is needed, and the `vbp` port of the first cut is gone. The current is set by the supply: 2.81 mA at `tt`, 2.29 mA at `slow_hot`, 2.13 mA at `slow_cold` and 3.46 mA at `fast_cold` (inbuf block testbench, schematic, replica included). At `tt` this is the same as the first cut's follower (2.77 mA from the bias generator in the drive block testbench), so the power row does not move.
+
+## Balance
+
+Cgs and Cgd of M1 couple the gate into both outputs, and the Cgd current lands on the high-impedance drain. A 96 fF MIM capacitor (CBAL) on `out` offsets most of it. A larger CBAL evens the magnitudes but costs linearity at `out`, because the follower then carries more capacitive current.
+
+## Ports
+
+| Port | First cut | Second cut |
+|---|---|---|
+| `vdd`, `vss` | supplies | supplies |
+| `rfin` | 50 ohm input, DC at vss | unchanged |
+| `out` | follower output (`buf` at the top) | in-phase output, DC about 0.31 V at `tt` |
+| `outn` | none | inverted output, DC about 0.89 V at `tt` |
+| `vbp` | tail bias from `biasgen` | removed |
+
+The top level must wire `xin vdd vss rfin buf bufn inbuf`, and stage 1 and tap 0 take `buf` on `inp` and `bufn` on `inn` (`xline ... buf bufn ...` and `xtap0 vdd vss buf bufn isum ...`). `bufn` needs the same 20 fF wire load as `buf`. Both inputs are AC-coupled inside stage 1 and the tap, so the two DC levels do not matter there.
+
+## Results
+
+Schematic, inbuf block testbench. Each output is loaded with what stage 1 and tap 0 present at 2 GHz (2.2 mS and 535 fF through 3 pF) and 20 fF of wire.
+
+| Corner | inbuf (mA) | gain | gain_n | gain_diff | phase_n (deg) | S11 (dB) | IIP3 (dBm) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.81 | 0.412 | 0.399 | 0.809 | -7.8 | -27.5 | 17.8 |
+| slow_hot | 2.29 | 0.399 | 0.388 | 0.785 | -7.7 | -15.7 | 15.7 |
+| slow_cold | 2.13 | 0.416 | 0.406 | 0.820 | -7.5 | -27.8 | 16.0 |
+| fast_cold | 3.46 | 0.424 | 0.408 | 0.830 | -8.0 | -17.0 | 20.2 |
+
+`gain_diff` is V(out) - V(outn) per volt at `rfin`, which replaces the 0.76 of the single-ended follower as the drive of every tap. `phase_n` is the angle of -V(outn) against V(out). The input match at `slow_hot` and `fast_cold` follows the rsil sheet resistance, as in the first cut. The differential output noise is 1.55 nV/rtHz at `tt` against 1.04 nV/rtHz single-ended in the first cut, because R_D and R_S both reach the outputs.
