@@ -14,6 +14,7 @@ vsrc2 src2 src dc 0 sin(0 {tone} 2.05g)
 rsrc src2 rfin 50
 
 * INPUT BUFFER AND STAGES
+* Stage 2 shares the tune pins and runs on the code found for stage 1.
 xin vdd 0 rfin buf bufn inbuf
 x1 vdd 0 buf bufn o1p o1n vbn vbs vbg vcm cm1 cm1 tu0 tu1 tu2 tu3 allpass
 x2 vdd 0 o1p o1n o2p o2n vbn vbs vbg vcm cm2 cm2 tu0 tu1 tu2 tu3 allpass

@@ -1,6 +1,6 @@
 # IIP3 attempt 4: differential drive from a phase splitter in inbuf
 
-Attempt 3 showed that the single-ended drive itself limits tap 0, so `inbuf` now gives stage 1 and tap 0 a differential drive. The phase splitter is a split-load stage (the inbuf phase splitter note gives the circuit). It takes the current of the first-cut follower, so the differential drive costs no power.
+Attempt 3 showed that the single-ended drive itself limits tap 0, so `inbuf` now gives stage 1 and tap 0 a differential drive. The phase splitter is a split-load stage (see "inbuf: split-load phase splitter"). It takes the current of the first-cut follower, so the differential drive costs no power.
 
 ## PMOS split-load stage
 

@@ -40,3 +40,23 @@ Schematic, inbuf block testbench. Each output is loaded with what stage 1 and ta
 | fast_cold | 3.46 | 0.424 | 0.408 | 0.830 | -8.0 | -17.0 | 20.2 |
 
 `gain_diff` is V(out) - V(outn) per volt at `rfin`, which replaces the 0.76 of the single-ended follower as the drive of every tap. `phase_n` is the angle of -V(outn) against V(out). The input match at `slow_hot` and `fast_cold` follows the rsil sheet resistance, as in the first cut. The differential output noise is 1.55 nV/rtHz at `tt` against 1.04 nV/rtHz single-ended in the first cut, because R_D and R_S both reach the outputs.
+
+## Drive block testbench
+
+Schematic, with the first-cut `allpass` and `tap` as the real loads (stage 1 at its tuned code, tap 0 at +63 and scale 1.2, tap 1 at +63 for the stage 1 path), bias from `biasgen`.
+
+| Corner | Tune code | gain_diff | phase_n (deg) | S11 (dB) | Tap 0 full scale, sign 0 / 1 (mS) | Sign angle (deg) | Stage 1 CM per diff. volt |
+|---|---|---|---|---|---|---|---|
+| tt | 9 | 0.794 | -9.5 | -27.4 | 2.80 / 2.71 | 2.0 | 0.029 |
+| slow_hot | 7 | 0.771 | -9.4 | -15.8 | 2.31 / 2.22 | 2.5 | 0.027 |
+| slow_cold | 8 | 0.803 | -9.2 | -27.8 | 2.67 / 2.59 | 2.0 | 0.028 |
+| fast_cold | 11 | 0.817 | -9.4 | -17.0 | 3.34 / 3.25 | 1.7 | 0.028 |
+
+| Corner | IIP3, tap 0 (dBm) | Fundamental (uA) | IM3 (uA) | IIP3, stage 1 path (dBm) | Least Vds - Vdsat, inbuf (V) | Least Vds - Vdsat, stage 1 (V) | Supply (mA) |
+|---|---|---|---|---|---|---|---|
+| tt | 9.88 | 272.1 | 2.80 | 11.15 | 0.230 | 0.102 | 21.79 |
+| slow_hot | 8.60 | 252.7 | 3.49 | 9.88 | 0.213 | -0.025 | 20.25 |
+| slow_cold | 8.83 | 253.7 | 3.32 | 9.45 | 0.304 | 0.079 | 18.33 |
+| fast_cold | 11.08 | 278.6 | 2.18 | 12.38 | 0.243 | 0.155 | 23.81 |
+
+The supply current at `tt` is 21.79 mA against 21.75 mA with the first-cut follower in the same testbench, so the canceller's power moves by about 0.05 mW. Both IIP3 rows miss +10 dBm at `slow_hot` and `slow_cold`, and the tap 0 path misses it at `tt` as well (IIP3 attempts 3 to 5).
