@@ -18,12 +18,12 @@ We took W = 160 um with 96 fF, at 2.8 mA (`tt`).
 
 ## Result
 
-Drive block testbench, schematic, first-cut `allpass` and `tap` (tap 0 at scale 1.2):
+Drive block testbench, schematic, first-cut `allpass` and `tap` (tap 0 at scale 1.2). The first-cut columns come from the same testbench with the first-cut follower wired single-ended, as the top level wires it today.
 
 | Figure | First cut, `tt` | Splitter, `tt` | First cut, `slow_hot` | Splitter, `slow_hot` |
 |---|---|---|---|---|
 | IIP3, tap 0 at +63 (dBm) | 8.05 | 9.88 | 5.71 | 8.60 |
-| IIP3, tap 1 at +63, stage 1 path (dBm) | TT_FIRST | 11.15 | 8.63 | 9.88 |
+| IIP3, tap 1 at +63, stage 1 path (dBm) | 10.36 | 11.15 | 8.63 | 9.88 |
 | tap 0 full scale, sign 0 / sign 1 (mS) | 2.21 / 3.14 | 2.80 / 2.71 | 1.75 / 2.74 | 2.31 / 2.22 |
 | angle between tap 0 signs (deg) | 25.1 | 2.0 | 29.8 | 2.5 |
 | stage 1 output common mode per differential volt | 0.336 | 0.029 | 0.320 | 0.027 |
@@ -31,4 +31,4 @@ Drive block testbench, schematic, first-cut `allpass` and `tap` (tap 0 at scale 
 | least Vds - Vdsat, inbuf (V) | 0.181 | 0.230 | 0.175 | 0.213 |
 | least Vds - Vdsat, stage 1 (V) | 0.050 | 0.102 | -0.037 | -0.025 |
 
-The tap 0 path gains about 3 dB at `slow_hot` and the two signs of tap 0 come within a few degrees. The row is still missed. Tap 0's own products now dominate, and the inbuf outputs correspond to about 15 dBm at `rfin` at `slow_hot`. The stage 1 path is set by stage 1 itself (its output alone corresponds to about 11.4 dBm at `slow_hot`). The stage 1 margin under signal is still negative at `slow_hot`, on its follower sink, which has only 16 mV at rest.
+The tap 0 path gains about 3 dB at `slow_hot` and the two signs of tap 0 come within a few degrees. The row is still missed. Tap 0's own products now dominate, and the inbuf outputs correspond to about 15 dBm at `rfin` at `slow_hot`. The stage 1 path is set by stage 1 itself (its output alone corresponds to about 11.4 dBm at `slow_hot`). The stage 1 margin under signal is still negative at `slow_hot`, on its follower sinks (MSP -0.025 V, MSN -0.019 V), which keep only 16 mV at rest. Its tails, which swung with the common mode, now keep 0.030 to 0.035 V.
