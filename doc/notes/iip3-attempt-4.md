@@ -32,3 +32,7 @@ Drive block testbench, schematic, first-cut `allpass` and `tap` (tap 0 at scale 
 | least Vds - Vdsat, stage 1 (V) | 0.050 | 0.102 | -0.037 | -0.025 |
 
 The tap 0 path gains about 3 dB at `slow_hot` and the two signs of tap 0 come within a few degrees. The row is still missed. Tap 0's own products now dominate, and the inbuf outputs correspond to about 15 dBm at `rfin` at `slow_hot`. The stage 1 path is set by stage 1 itself (its output alone corresponds to about 11.4 dBm at `slow_hot`). The stage 1 margin under signal is still negative at `slow_hot`, on its follower sinks (MSP -0.025 V, MSN -0.019 V), which keep only 16 mV at rest. Its tails, which swung with the common mode, now keep 0.030 to 0.035 V.
+
+## Whole canceller
+
+We also wired the cell into a scratch copy of the top level and ran the `iip3` testbench at `slow_hot` (schematic). It reads 8.56 dBm with tap 0 at +63, 9.95 dBm with tap 1, 10.48 dBm with tap 2 and 10.76 dBm with tap 3, against a worst of 5.64 dBm for the first cut. The tap 0 and tap 1 figures agree with the drive block testbench within 0.1 dB.
