@@ -8,14 +8,15 @@ vdd vdd 0 {vdd}
 
 * SOURCE, DUT AND LOAD
 * Each output carries what stage 1 and tap 0 present at 2 GHz, code 9, tt (2.2 mS and 535 fF), and 20 fF of wire.
+* The 100 pF blocks only the DC of the stand-in load.
 vsrc src 0 dc 0 ac 1 sin(0 {tone} 1.95g)
 vsrc2 src2 src dc 0 sin(0 {tone} 2.05g)
 rsrc src2 rfin 50
 x1 vdd 0 rfin out outn inbuf
-cload out coupled 3p
-cloadn outn coupledn 3p
-rload coupled 0 450
-rloadn coupledn 0 450
+cload out coupled 100p
+cloadn outn coupledn 100p
+rload coupled 0 450 noisy=0
+rloadn coupledn 0 450 noisy=0
 cinput coupled 0 535f
 cinputn coupledn 0 535f
 cwire out 0 20f

@@ -19,15 +19,15 @@ The R_S x 2 case used a splitter of 2.6 mA at `tt` that differs from the committ
 
 ## What is left in inbuf
 
-The larger tap 0 loads `buf` and `bufn` more, and the inbuf outputs alone then correspond to 14.7 to 15.3 dBm at `rfin` at `slow_hot`. That caps the tap 0 path near +10 dBm however linear the tap becomes. We tried the following at `slow_hot` (schematic). Figures given as a difference come from a faster variant of the inbuf testbench with 420 fF on each output, against the same circuit without the change.
+The larger tap 0 loads `buf` and `bufn` more, and the inbuf outputs alone then correspond to 14.7 to 15.3 dBm at `rfin` at `slow_hot`. That caps the tap 0 path near +10 dBm however linear the tap becomes. We tried the following at `slow_hot` (schematic). Figures given as a difference are against the committed circuit in the same testbench, which was an earlier inbuf testbench load (about 1.6 mS and 460 fF) or 420 fF alone on each output.
 
 | Change | inbuf (mA) | IIP3 at the outputs (dBm) |
 |---|---|---|
-| committed (W = 160 um, R = 110 ohm) | 2.29 | 15.7 |
+| committed (W = 160 um, R = 110 ohm) | 2.29 | 15.2 |
 | R = 99 ohm (3.0 mA at `tt`) | 2.43 | +0.2 dB |
-| gate 60 mV above the drain, replica resistor split | 2.53 | 15.9 |
+| gate 60 mV above the drain, replica resistor split | 2.53 | +0.2 dB |
 | W = 240 um, R = 120 ohm | 2.15 | +0.9 dB against W = 160 um at 120 ohm, inverted output 14 degrees late |
-| drain at vdd (follower alone, no inverted output) | 2.36 | 16.6 |
+| drain at vdd (follower alone, no inverted output) | 2.36 | +0.9 dB |
 
 The split-load stage is limited by the current that its load draws. Each output sees about 2.2 mS and 535 fF from stage 1 and tap 0, so the signal current at -10 dBm is about half the bias at `slow_hot`. The drain swing adds less than 1 dB. More current buys about 0.45 dB for 17 % (2.07 to 2.43 mA at `slow_hot`), and none of the changes was kept.
 

@@ -1,12 +1,12 @@
 # inbuf: noise of the phase splitter
 
-The split-load stage is noisier than the first-cut follower. Its drain resistor and the channel noise of M1 reach the two outputs with opposite signs, so both appear in full in the differential drive. At 2 GHz and `tt` (inbuf testbench, schematic) the differential output noise is 1.55 nV/rtHz against 1.04 nV/rtHz at the single-ended follower output of the first cut, for a differential gain of 0.81 against 0.78.
+The split-load stage is noisier than the first-cut follower. Its drain resistor and the channel noise of M1 reach the two outputs with opposite signs, so both appear in full in the differential drive. At 2 GHz and `tt` the differential output noise is 1.44 nV/rtHz for a differential gain of 0.80 (inbuf testbench, schematic), against 1.04 nV/rtHz for a gain of 0.78 at the follower output of the first cut in its own testbench.
 
 | Source (`tt`) | Share of output noise power |
 |---|---|
-| M1 channel | 35 % |
+| M1 channel | 39 % |
 | R_D | 29 % |
-| R_A2 | 14 % |
+| R_A2 | 16 % |
 | R_S | 8 % |
 | 50 ohm source | 6 % |
 

@@ -30,16 +30,16 @@ The top level must wire `xin vdd vss rfin buf bufn inbuf`, and stage 1 and tap 0
 
 ## Results
 
-Schematic, inbuf block testbench. Each output is loaded with what stage 1 and tap 0 present at 2 GHz (2.2 mS and 535 fF through 3 pF) and 20 fF of wire.
+Schematic, inbuf block testbench. Each output is loaded with what stage 1 and tap 0 present at 2 GHz in the drive block testbench (2.2 mS and 535 fF at code 9, `tt`, taken as noiseless) and 20 fF of wire.
 
-| Corner | inbuf (mA) | gain | gain_n | gain_diff | phase_n (deg) | S11 (dB) | IIP3 (dBm) |
-|---|---|---|---|---|---|---|---|
-| tt | 2.81 | 0.412 | 0.399 | 0.809 | -7.8 | -27.5 | 17.8 |
-| slow_hot | 2.29 | 0.399 | 0.388 | 0.785 | -7.7 | -15.7 | 15.7 |
-| slow_cold | 2.13 | 0.416 | 0.406 | 0.820 | -7.5 | -27.8 | 16.0 |
-| fast_cold | 3.46 | 0.424 | 0.408 | 0.830 | -8.0 | -17.0 | 20.2 |
+| Corner | inbuf (mA) | gain | gain_n | gain_diff | phase_n (deg) | input (mS) | S11 (dB) | IIP3 (dBm) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.81 | 0.405 | 0.392 | 0.796 | -7.5 | 19.5 | -27.4 | 17.3 |
+| slow_hot | 2.29 | 0.391 | 0.381 | 0.770 | -7.5 | 14.6 | -15.7 | 15.2 |
+| slow_cold | 2.13 | 0.408 | 0.399 | 0.805 | -7.2 | 20.1 | -27.8 | 15.4 |
+| fast_cold | 3.46 | 0.418 | 0.403 | 0.819 | -7.6 | 26.4 | -17.0 | 19.7 |
 
-`gain_diff` is V(out) - V(outn) per volt at `rfin`, which replaces the 0.76 of the single-ended follower as the drive of every tap. `phase_n` is the angle of -V(outn) against V(out). The input match at `slow_hot` and `fast_cold` follows the rsil sheet resistance, as in the first cut. The differential output noise is 1.55 nV/rtHz at `tt` against 1.04 nV/rtHz single-ended in the first cut, because R_D and R_S both reach the outputs.
+`gain_diff` is V(out) - V(outn) per volt at `rfin`, which replaces the 0.76 of the single-ended follower as the drive of every tap. `phase_n` is the angle of -V(outn) against V(out). The input match at `slow_hot` and `fast_cold` follows the rsil sheet resistance, as in the first cut. The differential output noise is 1.44 nV/rtHz at `tt` (see "inbuf: noise of the phase splitter").
 
 ## Drive block testbench
 
