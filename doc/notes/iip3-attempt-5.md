@@ -11,11 +11,11 @@ The tap designer adds a degeneration parameter. We stood in for it with a local 
 | first cut (R_S x 1, scale 1.2) | tt | 9.88 | 2.80 / 2.71 | 17.5 | 21.79 |
 | R_S x 3, scale 1.8 | tt | 12.03 | 2.98 / 2.85 | 17.2 | 22.98 |
 | first cut (R_S x 1, scale 1.2) | slow_hot | 8.60 | 2.31 / 2.22 | 15.3 | 20.25 |
-| R_S x 2, scale 1.2 | slow_hot | 9.59 | 1.96 / 1.87 | 15.3 | not recorded |
+| R_S x 2, scale 1.2 | slow_hot | 9.59 | 1.96 / 1.87 | 15.3 | 20.20 |
 | R_S x 3, scale 1.8 | slow_hot | 9.95 | 2.49 / 2.37 | 15.0 | 21.36 |
 | R_S x 4, scale 2.4 | slow_hot | 10.05 | 2.88 / 2.75 | 14.7 | 22.46 |
 
-The R_S x 2 case used a splitter of 2.6 mA at `tt` that differs from the committed one only in its replica. R_S x 3 at scale 1.8 reaches the +12 dBm target at `tt` and stays 0.05 dB short of +10 dBm at `slow_hot`. It costs 1.19 mA at `tt` (1.43 mW), which would take the first cut's 35.24 mW to about 36.7 mW, over the 36 mW row, unless another block gives up the difference. R_S x 4 at scale 2.4 is the first point that holds +10 dBm at `slow_hot`, at about twice that current. The stage 1 path does not depend on tap 0 and stays at 9.88 dBm (`slow_hot`) and 9.45 dBm (`slow_cold`).
+The R_S x 2 case used a splitter that differs from the committed one only in its replica (1/20 instead of 1/16). R_S x 2 alone leaves the full scale under 2 mS. R_S x 3 at scale 1.8 reaches the +12 dBm target at `tt` and stays 0.05 dB short of +10 dBm at `slow_hot`. It costs 1.19 mA at `tt` (1.43 mW), which would take the first cut's 35.24 mW to about 36.7 mW, over the 36 mW row, unless another block gives up the difference. R_S x 4 at scale 2.4 is the first point that holds +10 dBm at `slow_hot`, at about twice that current. The stage 1 path does not depend on tap 0 and stays at 9.88 dBm (`slow_hot`) and 9.45 dBm (`slow_cold`).
 
 ## What is left in inbuf
 
