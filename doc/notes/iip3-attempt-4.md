@@ -35,4 +35,11 @@ The tap 0 path gains about 3 dB at `slow_hot` and the two signs of tap 0 come wi
 
 ## Whole canceller
 
-We also wired the cell into a scratch copy of the top level and ran the `iip3` testbench at `slow_hot` (schematic). It reads 8.56 dBm with tap 0 at +63, 9.95 dBm with tap 1, 10.48 dBm with tap 2 and 10.76 dBm with tap 3, against a worst of 5.64 dBm for the first cut. The tap 0 and tap 1 figures agree with the drive block testbench within 0.1 dB.
+We also wired the cell into a scratch copy of the top level and ran the `iip3` testbench at `tt` and `slow_hot` (schematic). The first cut's worst was 5.64 dBm at `slow_hot`.
+
+| Corner | Tap 0 (dBm) | Tap 1 (dBm) | Tap 2 (dBm) | Tap 3 (dBm) |
+|---|---|---|---|---|
+| tt | 9.80 | 10.93 | 11.63 | 11.24 |
+| slow_hot | 8.56 | 9.95 | 10.48 | 10.76 |
+
+The tap 0 and tap 1 figures agree with the drive block testbench within 0.2 dB. We did not run `slow_cold` and `fast_cold` in the whole canceller.
