@@ -60,3 +60,7 @@ Schematic, with the first-cut `allpass` and `tap` as the real loads (stage 1 at 
 | fast_cold | 11.08 | 278.6 | 2.18 | 12.38 | 0.243 | 0.155 | 23.81 |
 
 The supply current at `tt` is 21.79 mA against 21.75 mA with the first-cut follower in the same testbench, so the canceller's power moves by about 0.05 mW. Both IIP3 rows miss +10 dBm at `slow_hot` and `slow_cold`, and the tap 0 path misses it at `tt` as well (IIP3 attempts 3 to 5).
+
+## Saturation under signal
+
+M1 keeps its drain at the level of its gate, so it has margin to spare. In the drive block testbench under two -10 dBm tones its least Vds - Vdsat is 0.213 V at `slow_hot` and 0.230 V or more at the other corners. In the `startup` testbench of a scratch top level with the differential wiring (`slow_hot`, schematic) it is 0.213 V under two -10 dBm tones and 0.091 V under one 0 dBm tone. The `signal_margin` row still fails there at -0.023 V, on the stage 1 follower sinks (MSP -0.023 V, MSN -0.017 V, and stage 2's MSN -0.001 V), against -0.037 V with the first cut. Under one 0 dBm tone the least margin is -0.044 V, on the same device. The sinks of `allpass` keep only 16 mV at rest at `slow_hot`, so the row needs the `allpass` second cut. The other corners were not run in the whole canceller.
