@@ -35,11 +35,13 @@ The tap 0 path gains about 3 dB at `slow_hot` and the two signs of tap 0 come wi
 
 ## Whole canceller
 
-We also wired the cell into a scratch copy of the top level and ran the `iip3` testbench at `tt` and `slow_hot` (schematic). The first cut's worst was 5.64 dBm at `slow_hot`.
+We also wired the cell into a scratch copy of the top level and ran the `iip3` testbench at every corner (schematic). The first cut's worst was 5.64 dBm at `slow_hot`.
 
 | Corner | Tap 0 (dBm) | Tap 1 (dBm) | Tap 2 (dBm) | Tap 3 (dBm) |
 |---|---|---|---|---|
 | tt | 9.80 | 10.93 | 11.63 | 11.24 |
 | slow_hot | 8.56 | 9.95 | 10.48 | 10.76 |
+| slow_cold | 8.77 | 9.37 | 9.69 | 9.47 |
+| fast_cold | 10.99 | 11.89 | 12.39 | 12.07 |
 
-The tap 0 and tap 1 figures agree with the drive block testbench within 0.2 dB. We did not run `slow_cold` and `fast_cold` in the whole canceller.
+The tap 0 and tap 1 figures agree with the drive block testbench within 0.2 dB. At `slow_cold` every tap misses, so the line after stage 1 also needs the `allpass` second cut there. Tap 3 reads 9.47 dBm against 9.73 dBm in IIP3 attempt 1, which was taken at other tune codes, and we did not rerun the first cut tap by tap to separate the two.
