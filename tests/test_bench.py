@@ -57,7 +57,7 @@ class FakeContext:
 
     def __init__(self, log=""):
         self.log = log
-        self.operating = {"xdut.xcore.buf": 0.48, "xdut.xcore.o3p": 0.47, "xdut.xcore.o3n": 0.46,
+        self.operating = {"xdut.xcore.buf": 0.48, "xdut.xcore.bufn": 0.89, "xdut.xcore.o3p": 0.47, "xdut.xcore.o3n": 0.46,
                           "xdut.xcore.vbp": 0.62, "xdut.xcore.vbt": 0.35}
 
     def run(self, deck, name):
@@ -67,7 +67,7 @@ class FakeContext:
 def test_the_top_level_wires_four_taps_in_order_of_slice_scale():
     wiring = bench.tap_wiring()
     assert sorted(wiring) == [0, 1, 2, 3]
-    assert wiring[0][0] == ["buf", "vss"] and wiring[3][0] == ["o3p", "o3n"]
+    assert wiring[0][0] == ["buf", "bufn"] and wiring[3][0] == ["o3p", "o3n"]
     assert all(biases == ["vbp"] for _, biases, _ in wiring.values())
     scales = [float(wiring[tap][2]["scale"]) for tap in range(4)]
     assert scales == sorted(scales) and scales[0] < scales[3]
@@ -86,9 +86,9 @@ def test_lone_tap_drives_its_pins_with_the_canceller_signal():
     assert lines[-1].endswith("tap " + " ".join(f"{key}={value}" for key, value in bench.tap_wiring()[3][2].items()))
 
 
-def test_lone_tap_zero_grounds_its_second_input_and_needs_every_bias():
-    lines, _ = bench.lone_tap(FakeContext(), 0, {"buf": 0.7})
-    assert lines[-1].startswith("xtap vdd 0 port0 0 isum port2 tap0_sign")
+def test_lone_tap_zero_takes_both_splitter_outputs_and_needs_every_bias():
+    lines, _ = bench.lone_tap(FakeContext(), 0, {"buf": 0.7, "bufn": -0.7})
+    assert lines[-1].startswith("xtap vdd 0 port0 port1 isum port2 tap0_sign")
     context = FakeContext()
     del context.operating["xdut.xcore.vbp"]
     with pytest.raises(spice.SimulationError):
@@ -163,7 +163,7 @@ def test_signal_devices_of_every_stage_and_the_buffer(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(ALLPASS + STAGES)
     devices = bench.signal_devices(netlist)
-    assert len(devices) == 3 * 10 + 2
+    assert len(devices) == 3 * 10 + 1
     assert devices["xline.x2.xmtp"] == ("xline.x2.xmtp", "sg13_lv_nmos")
     assert devices["xline.x3.xmin"] == ("xline.x3.xmin", "sg13_lv_pmos") and devices["xin.xm1"][1] == "sg13_lv_nmos"
     netlist.write_text(ALLPASS.replace("XMSN", "XMSX") + STAGES)
@@ -175,7 +175,7 @@ def test_signal_devices_of_the_extracted_line_by_their_nets(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(ALLPASS + flat_line())
     devices = bench.signal_devices(netlist)
-    assert len(devices) == 3 * 10 + 2
+    assert len(devices) == 3 * 10 + 1
     # stage 2's pair device on the p side: gate x2_gp between x2_dp and x2_sp, whichever finger comes first
     path, model = devices["xline.x2.xmp"]
     body = flat_line().split("\n")

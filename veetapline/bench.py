@@ -300,7 +300,7 @@ def cancel(context):
 
 
 # TUNED STATE
-STAGE_PROBES = {"in": "v(xdut.xcore.buf)", "o1": "v(xdut.xcore.o1p)-v(xdut.xcore.o1n)",
+STAGE_PROBES = {"in": "v(xdut.xcore.buf)-v(xdut.xcore.bufn)", "o1": "v(xdut.xcore.o1p)-v(xdut.xcore.o1n)",
                 "o2": "v(xdut.xcore.o2p)-v(xdut.xcore.o2n)", "o3": "v(xdut.xcore.o3p)-v(xdut.xcore.o3n)"}
 
 
@@ -676,7 +676,8 @@ def iip3(context, level=TONE_DBM, tunes=None):
 WATCHED = {"vbn": "v(xdut.xcore.vbn)", "vbf": "v(xdut.xcore.vbf)", "vbb": "v(xdut.xcore.vbb)",
            "vbg": "v(xdut.xcore.vbg)", "vcm": "v(xdut.xcore.vcm)", "vbp": "v(xdut.xcore.vbp)",
            "vbt": "v(xdut.xcore.vbt)", "o1p": "v(xdut.xcore.o1p)", "o2p": "v(xdut.xcore.o2p)",
-           "o3p": "v(xdut.xcore.o3p)", "buf": "v(xdut.xcore.buf)"}
+           "o3p": "v(xdut.xcore.o3p)", "buf": "v(xdut.xcore.buf)",
+           "bufn": "v(xdut.xcore.bufn)"}
 
 
 def startup(context):
@@ -736,7 +737,7 @@ def startup(context):
 # SATURATION MARGINS UNDER SIGNAL
 # The bank switches work in triode, and so do the CMFB trim devices (MCP, MCN), which sit 0.25 V below vdd and act
 # as conductances that the loop sets.
-SIGNAL_DEVICES = {"allpass": ["mp", "mn", "mtp", "mtn", "mfp", "mfn", "mip", "min", "msp", "msn"], "inbuf": ["m1", "m2"]}
+SIGNAL_DEVICES = {"allpass": ["mp", "mn", "mtp", "mtn", "mfp", "mfn", "mip", "min", "msp", "msn"], "inbuf": ["m1"]}
 SIGNAL_CELLS = {"xline.x1": "allpass", "xline.x2": "allpass", "xline.x3": "allpass", "xin": "inbuf"}  # paths below the core
 
 
