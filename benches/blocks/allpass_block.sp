@@ -64,9 +64,9 @@ iinjp 0 x2.dp dc 0 ac 0
 iinjn x2.dn 0 dc 0 ac 0
 
 * TAP LOADS AT CODE ZERO
-xt1 vddt 0 o1p o1n s1 vbp 0 0 0 0 0 0 0 tap scale=1.4
-xt2 vddt 0 t2p t2n s2 vbp 0 0 0 0 0 0 0 tap scale=1.6
-xt3 vddt 0 o3p o3n s3 vbp 0 0 0 0 0 0 0 tap scale=1.9
+xt1 vddt 0 o1p o1n s1 vbp 0 0 0 0 0 0 0 tap scale=0.86
+xt2 vddt 0 t2p t2n s2 vbp 0 0 0 0 0 0 0 tap scale=1.51
+xt3 vddt 0 o3p o3n s3 vbp 0 0 0 0 0 0 0 tap scale=2.65
 rs1 s1 0 50
 rs2 s2 0 50
 rs3 s3 0 50

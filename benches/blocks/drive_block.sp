@@ -6,7 +6,7 @@ drive block testbench: inbuf into stage 1 and tap 0, stage 2 and tap 1 as loads
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 iiref vdd iref 50u
-xbias vdd 0 iref vbn vbs vbs3 vbg vcm vbp vbt rp rp biasgen
+xbias vdd 0 iref vbn vbf vbb vbg vcm vbp vbt rp rp biasgen
 
 * SOURCE
 vsrc src 0 dc 0 ac 1 sin(0 {tone} 1.95g)
@@ -16,13 +16,13 @@ rsrc src2 rfin 50
 * INPUT BUFFER AND STAGES
 * Stage 2 shares the tune pins and runs on the code found for stage 1.
 xin vdd 0 rfin buf bufn inbuf
-x1 vdd 0 buf bufn o1p o1n vbn vbs vbg vcm cm1 cm1 tu0 tu1 tu2 tu3 allpass
-x2 vdd 0 o1p o1n o2p o2n vbn vbs vbg vcm cm2 cm2 tu0 tu1 tu2 tu3 allpass
+x1 vdd 0 buf bufn o1p o1n vbn vbf vbb vbg vcm cm1 cm1 tu0 tu1 tu2 tu3 allpass
+x2 vdd 0 o1p o1n o2p o2n vbn vbf vbb vbg vcm cm2 cm2 tu0 tu1 tu2 tu3 allpass
 
 * TAPS
-xtap0 vdd 0 buf bufn isum vbp vbt s0 m00 m01 m02 m03 m04 m05 tap scale=1.2
-xtap1 vdd 0 o1p o1n isum vbp vbt s1 m10 m11 m12 m13 m14 m15 tap scale=1.4
-xtap2 vdd 0 o2p o2n isum vbp vbt 0 0 0 0 0 0 0 tap scale=1.6
+xtap0 vdd 0 buf bufn isum vbp s0 m00 m01 m02 m03 m04 m05 tap scale=0.56 degen=3
+xtap1 vdd 0 o1p o1n isum vbp s1 m10 m11 m12 m13 m14 m15 tap scale=0.86
+xtap2 vdd 0 o2p o2n isum vbp 0 0 0 0 0 0 0 tap scale=1.51
 
 * WIRE LOADS
 xwbuf buf 0 cparasitic c=20f
