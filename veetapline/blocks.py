@@ -37,10 +37,10 @@ def rows_of(bench, corner, log):
     return rows
 
 
-def write(rows, path=TABLE):
+def write(rows, path=TABLE, source=""):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
-        handle.write(HEADER + "\n")
+        handle.write(HEADER + (f" Logs read from {source}." if source else "") + "\n")
         writer = csv.DictWriter(handle, ["corner", "bench", "figure", "index", "value"])
         writer.writeheader()
         writer.writerows(rows)
@@ -69,12 +69,17 @@ def simulate(config, folder, cores):
     command = ["signoff", "sim", config, *BENCHES, "--corner", ",".join(CORNERS), "--out", str(folder), "-j", str(cores)]
     done = subprocess.run(command, capture_output=True, text=True)
     print(done.stdout[-3000:], file=sys.stderr)
+    return logs_of(folder, done.stdout[-2000:])
+
+
+def logs_of(folder, said=""):
+    """{(bench, corner): log} of the block benches in a sign-off run's folder."""
     logs = {}
     for bench in BENCHES:
         for corner in CORNERS:
             path = Path(folder, "spec", bench, corner, "run.log")
             if not path.is_file():
-                raise SystemExit(f"blocks: {bench} at {corner} left no log ({path}); signoff said:\n{done.stdout[-2000:]}")
+                raise SystemExit(f"blocks: {bench} at {corner} left no log ({path}){'; signoff said:' + chr(10) + said if said else ''}")
             logs[bench, corner] = path.read_text()
     return logs
 
@@ -84,10 +89,11 @@ def main():
     parser.add_argument("--config", default="signoff/veetapline.toml")
     parser.add_argument("--out", default="build/blocks")
     parser.add_argument("--cores", type=int, default=2)
+    parser.add_argument("--run", help="read the block benches' logs from this sign-off run folder instead of simulating")
     arguments = parser.parse_args()
-    logs = simulate(arguments.config, arguments.out, arguments.cores)
+    logs = logs_of(arguments.run) if arguments.run else simulate(arguments.config, arguments.out, arguments.cores)
     rows = [row for (bench, corner), log in logs.items() for row in rows_of(bench, corner, log)]
-    write(rows)
+    write(rows, source=f"the sign-off run in {arguments.run}" if arguments.run else "")
     print(f"blocks: {len(rows)} figures written to {TABLE}")
 
 
