@@ -2,15 +2,15 @@
 
 veetapline is an RF self-interference canceller for a full-duplex transceiver on IHP SG13G2. It takes a copy of the transmitter signal at `rfin`, delays it along a line of three gm-RC all-pass stages, weights the line's four taps with signed 6-bit transconductors, and sources the sum as a current into the LNA input node `isum`. With calibrated codes, that current equals the transmitter leakage through the antenna interface with the opposite sign.
 
-Every figure on this page says which run made it and whether it comes from the schematic, the extracted layout or the model. No layout and no model exist yet, so every figure below is from the schematic (all four leaf cells as transistors, wire loads estimated).
+Every figure on this page says which run made it and whether it comes from the schematic, the extracted layout or the model. The delay line is drawn, and every canceller bench simulates its extracted netlist (capacitance only) with the input splitter, the taps and the bias generator as schematics with estimated wire loads. The model is not written yet.
 
 ## Operation
 
-- `rfin` is a 50 ohm input with its DC at vss. A rsil attenuator (-1 dB) feeds a PMOS source follower that drives stage 1 and tap 0.
-- Each all-pass stage is a degenerated NMOS pair with resistive loads and a feed-forward capacitor from each gate to its own drain, followed by a source-follower pair. Its 4-bit tune code sets the capacitors and so the delay.
-- Each tap is a PMOS degenerated pair in six binary-weighted slices. A slice steers one drain to `isum` and the other to vss, so the tails carry the same current at every code.
-- A replica bias generator holds the stages' DC g·R_L over process, supply and temperature, and CMFB holds each stage's drain common mode.
-- `isum` sources a DC current of up to about 6 mA with every tap at full scale. The 50 ohm antenna port returns it in the benches. An integration with a DC-blocked port must give `isum` a DC return.
+- `rfin` is a 50 ohm input with its DC at vss. A rsil attenuator feeds a split-load NMOS phase splitter, whose source and drain drive stage 1 and tap 0 differentially.
+- Each all-pass stage is a degenerated NMOS pair with resistive loads and a feed-forward capacitor from each gate to its own drain, followed by a flipped-voltage follower pair. Its 4-bit tune code switches further feed-forward capacitance and so sets the delay.
+- Each tap is a PMOS degenerated pair in six binary-weighted slices with resistive tails. Behind one PMOS cascode per slice, a slice steers one drain to `isum` and the other to vss, so `isum` sees only cascode drains and the tails carry the same current at every code. Tap 0 takes three times the degeneration of the others, since it sees the largest swing.
+- A replica bias generator holds the stages' g·R_L at the all-pass ratio over process, supply and temperature, and CMFB holds each stage's drain common mode.
+- `isum` sources a DC current of a few mA with every tap at full scale. The 50 ohm antenna port returns it in the benches. An integration with a DC-blocked port must give `isum` a DC return.
 
 ## Pins
 
@@ -91,7 +91,7 @@ The project's row holds the two-tone figure at 0 V or more, and it is missed at 
 ## Calibration
 
 The bench calibrates the codes as a chip team would:
-1. Each stage is set to the tune code with the largest group delay at 2 GHz.
+1. Each stage is set to its tuned code: the code whose core phase (gate to its own drain) lies nearest 90 degrees at the centre frequency, which is the code nearest τ = 1/ω.
 2. With the leakage present, each bit of each tap is switched on alone in both signs and the response at `isum` is measured at five tones, with all codes at zero as the reference.
 3. Non-negative least squares on every sign pattern gives start codes, and a search of +-2 codes per tap picks the best worst-tone cancellation.
 4. The response is measured again at the fitted codes and the part that the bit weights missed is taken into the leakage for a new fit. This matters because at the fitted codes the taps source a few mA into `isum`, which shifts their stacks.
