@@ -65,8 +65,8 @@ transistor cut, and a fourth (R26 to R29) on the second plan that came out of it
      - The best tune code chosen by the nearest -90° always picked an end code and read 70.2 ps on a
        perfect stage.
      - medium
-     - The best code is the one with the largest measured group delay at 2 GHz.
-     - ``gd`` and its unit test on a known all-pass.
+     - Superseded by R14 and R27: the tuned code is now chosen by core phase.
+     - ``gd`` and the unit tests of the tuned code.
    * - R8
      - With the tune MSB open, or with taps 0 and 1 alone, every row still passed.
      - medium
@@ -140,18 +140,21 @@ transistor cut, and a fourth (R26 to R29) on the second plan that came out of it
      - One tuned state for every bench: each stage on the code whose core phase at 2 GHz lies nearest 90°.
        The bank is re-centred so that this code lies in codes 4 to 11.
      - ``gd`` (project rows ``tuned_code``, ``stage_gain``, ``band_low_phase``, ``band_high_phase``) and the
-       unit tests of the tuned code.
+       unit tests of the tuned code. On the extracted line the tuned code falls to 2 at ``slow_hot`` and
+       ``slow_cold``, and both rows stand in the pending list.
    * - R15
      - About 133 fF at each core drain against a C_F of about 31 fF held the core at 0.27 to 0.31 at code 0.
      - high
      - C_p budget of 50 fF at the tuned code, off bank segments of at most 10 fF, a smaller buffer gate.
-     - ``allpass_block`` prints ``cp_ff``; the project row ``stage_gain`` fails if C_p comes back.
+     - ``allpass_block`` prints ``cp_ff`` (70 to 73 fF on the schematic). The project row ``stage_gain`` reads
+       0.54 to 0.62 on the extracted line, whose drawn gate and drain nets carry about 90 fF, and is pending.
    * - R16
      - The replica held g·R_L at 1.22, a DC gain, so the core's zero sat far above its pole (1.23 at 10 MHz,
        0.78 at 2.5 GHz).
      - high
      - The replica holds the designed all-pass ratio.
-     - Project row ``band_gain`` (each stage within ±1.5 dB over 1.75 to 2.25 GHz).
+     - Project row ``band_gain`` (each stage within ±1.5 dB over 1.75 to 2.25 GHz), met on the extracted line
+       at every corner.
    * - R17
      - Each bank segment added feed-forward capacitance with no matching drain load, so codes 11 to 15 lowered
        both delay and gain.
@@ -162,12 +165,14 @@ transistor cut, and a fourth (R26 to R29) on the second plan that came out of it
      - The NMOS follower gave 0.63 at -25° into 702 fF ‖ 3.2 mS and added 18 ps.
      - high
      - An unloaded buffer with more gain per current, targets 0.85 and 8 ps.
-     - ``allpass_block`` (``buffer_gain``, ``buffer_delay_ps``), the rows ``stage_gain`` and ``group_delay``.
+     - ``allpass_block`` (``buffer_gain`` 0.91 to 0.95, ``buffer_delay_ps`` 11.5 to 17.5 against 8), the rows
+       ``stage_gain`` and ``group_delay``, both pending.
    * - R19
      - Every slice's steering switches sat on ``isum``: 1.0 to 1.22 pF, a factor 0.77 at -40° on every tap.
      - high
      - One output cascode per slice, steering behind it.
-     - Project row ``isum_admittance`` (2.5 mS at every code state of ``gm``).
+     - Project row ``isum_admittance`` (2.5 mS at every code state of ``gm``). The first cut read 13.2 mS and the
+       cascoded tap 3.85 to 3.90 mS, so the row is pending.
    * - R20
      - 380 fF on each tap source node: 43 fF of input per mS and 3.7 × 4kT·G of noise.
      - medium
@@ -177,8 +182,9 @@ transistor cut, and a fourth (R26 to R29) on the second plan that came out of it
      - The single-ended drive put 0.18 to 0.89 of common mode per differential volt into stage 1 and split
        tap 0's signs by 26°.
      - medium
-     - Chosen by IIP3 and power on the drive bench.
-     - ``iip3`` with tap 0 at full scale.
+     - A split-load phase splitter drives stage 1 and tap 0 differentially, at the first cut's current, and
+       tap 0 takes three times the degeneration.
+     - ``iip3`` with tap 0 at full scale: met at ``tt`` and ``fast_cold``, pending at the slow corners.
    * - R22
      - MIM bottom plates have no model: about 19 fF per coupling capacitor and 26 fF per tap coupler.
      - low
@@ -205,7 +211,8 @@ transistor cut, and a fourth (R26 to R29) on the second plan that came out of it
      - high
      - The budget refers each stage's noise through the level at its input to every tap it feeds, and names
        the noise row out of reach within 36 mW.
-     - ``make budget`` (unit tests of the noise terms) and the ``noise`` row, listed as pending.
+     - ``make budget`` (unit tests of the noise terms) and the ``noise`` row, pending after three recorded
+       attempts at the split of current.
    * - R27
      - A tune code chosen by the delay it is judged on passes a core far from τ = 1/ω.
      - high

@@ -271,7 +271,8 @@ def evaluate(rows=None, scales=None):
         built = built_taps(corner, stage, scales)
         predicted[name] = {"line": stage, "taps": built, "noise": worst_noise(corner, stage, built),
                            "iip3": iip3(corner, built),
-                           "isum_ms": OMEGA * (4 * corner.get("tap_block", "isum_ff") + WIRE_ISUM_FF) * 1e-15 * 1e3}
+                           "isum_ms": OMEGA * (sum(scales) / TAP_BENCH_SCALE * corner.get("tap_block", "isum_ff")
+                                               + WIRE_ISUM_FF) * 1e-15 * 1e3}
     predicted["tt"]["power_mw"] = power(typical, predicted["tt"]["taps"])[1]
     result["predicted"] = predicted
 

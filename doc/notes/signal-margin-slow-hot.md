@@ -10,3 +10,7 @@ Not fixed yet, and the row stands in `signoff/pending`. The candidates all trade
 - A follower in an isolated p-well with its body on its source gives the sink about 0.1 V more, but allpass attempt 2 measured 3.5 ps more stage delay from the well junction.
 - Sinks and tails with twice the W/L at the same current (the reference devices in `biasgen` scaled with them) lower Vdsat by up to 30 %, but add drain capacitance at the follower output if W grows.
 - A lower drain common mode gives the follower and sink room but takes it from the pair.
+
+## Second cut
+
+With the phase splitter, the flipped-voltage followers and the extracted line, the least margin under two -10 dBm tones is -0.030 V at `slow_hot`, -0.020 V at `slow_cold`, -0.00004 V at `tt` and +0.027 V at `fast_cold` (whole sign-off run of commit e09e925). Stage 1's follower shunt device (`MSP`) sets it at every corner: it rests only 16 to 35 mV above its saturation voltage at the slow corners, because the follower output sits at 0.24 to 0.30 V. Under one 0 dBm tone the margin is -0.067 V at `slow_hot`. The row stays pending; a higher follower output level costs the stage its input headroom, which the second cut did not rebalance.
