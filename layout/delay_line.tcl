@@ -155,17 +155,18 @@ proc drop {net x y layer {narrow 0}} {
   reach $net $x
 }
 
+# the first candidate x where the net's track is free
+proc free {net level candidates what} {
+  foreach candidate $candidates {
+    if {[clear $candidate $level $level $net]} { return $candidate }
+  }
+  error "no free place for the $what of $net"
+}
+
 # A capacitor plate joins its track at the first of its candidate x that is free, with a jog at height bend.
 proc rise {net start candidates y bend plate} {
   set level [track $net]
-  set x ""
-  foreach candidate $candidates {
-    if {[clear $candidate $level $level $net]} {
-      set x $candidate
-      break
-    }
-  }
-  if {$x eq ""} { error "no free place for the $plate plate of $net" }
+  set x [free $net $level $candidates "$plate plate"]
   set half [expr {$plate eq "top" ? 0.9 : 0.3}]
   set layer [expr {$plate eq "top" ? "metal6" : "metal5"}]
   rect $layer [expr {$start - $half}] $y [expr {$start + $half}] [expr {$bend + $half}]
@@ -303,14 +304,7 @@ proc dummy_resistor {name} {
 # A bottom plate whose net has a track under the capacitor row falls to it on metal5 from the plate's lower edge.
 proc fall {net candidates y} {
   set level [track $net]
-  set x ""
-  foreach candidate $candidates {
-    if {[clear $candidate $level $level $net]} {
-      set x $candidate
-      break
-    }
-  }
-  if {$x eq ""} { error "no free place for the bottom plate of $net" }
+  set x [free $net $level $candidates "bottom plate"]
   rect metal5 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $level
   stack $x $level 3 5
   claim $x $level $level $net
