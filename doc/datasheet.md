@@ -77,16 +77,16 @@ The stages tune across the band, but at the code with the largest group delay ea
 
 ## Saturation under signal
 
-The start-up bench also runs the line and the input buffer under input tones and prints the least Vds - Vdsat over the signal devices (pairs, tails, followers, follower sinks, input buffer). The CMFB trim devices and the bank switches work in triode by design and are left out. Figures from the same CI run, schematic:
+The start-up bench also runs the line and the input splitter under input tones and prints the least Vds - Vdsat over the signal devices (pairs, tails, follower inputs, follower sources and shunts, the splitter). The CMFB trim devices and the bank switches work in triode by design and are left out. Figures from the whole sign-off run of commit e09e925 (schematic cells, extracted line):
 
 | Corner | Two -10 dBm tones (V) | One 0 dBm tone (V) | Device with the least margin |
 |---|---|---|---|
-| `tt` | 0.050 | 0.013 | stage 1 tail |
-| `slow_cold` | 0.028 | -0.005 | stage 1 tail |
-| `slow_hot` | -0.037 | -0.063 | stage 1 follower sink (two tones), stage 1 tail (0 dBm) |
-| `fast_cold` | 0.110 | 0.077 | stage 1 tail |
+| `tt` | -0.000 | -0.033 | stage 1 follower shunt |
+| `slow_cold` | -0.020 | -0.054 | stage 1 follower shunt |
+| `slow_hot` | -0.030 | -0.067 | stage 1 follower shunt |
+| `fast_cold` | 0.027 | 0.000 | stage 1 follower shunt |
 
-The project's row holds the two-tone figure at 0 V or more, and it is missed at `slow_hot`. Near 0 dBm, stage 1 leaves saturation on the signal peaks at the slow corners.
+The project's row holds the two-tone figure at 0 V or more, and it is missed at three corners (`doc/notes/signal-margin-slow-hot.md`).
 
 ## Calibration
 
@@ -98,13 +98,15 @@ The bench calibrates the codes as a chip team would:
 
 ## Integration
 
-- `isum` carries a code-dependent DC current of up to about 6 mA, which the 50 ohm port returns. A DC-blocked port needs its own DC return at `isum`, and `isum` must stay below 0.3 V.
+- `isum` carries a code-dependent DC current of a few mA, which the 50 ohm port returns. A DC-blocked port needs its own DC return at `isum`, and `isum` must stay below about 0.34 V, where the tap cascodes keep their margin.
+- The canceller loads `isum` with about 306 fF (3.85 mS at 2 GHz, worst code state), which the LNA's input match must absorb.
 - `iref` needs 50 uA into the pin.
 - The code pins are static. A code change moves the DC current in `isum` and settles within a few ns.
 
 ## Open items
 
 Every row that is not met stands in `signoff/pending` with its figure. In short:
-- The stage group delay, the tap full scale, the cancellation at `slow_hot`, IIP3 (worst with tap 0 at full scale, at every corner but `fast_cold`), the step of the tap delays from tap 2 to tap 3 (100.3 ps against 100 ps) and the saturation margin at `slow_hot` are missed on the schematic. The notes and attempts on them are in `doc/notes/`.
-- The delay line is not drawn, so every row that says "delay line extracted" is judged on the schematic.
+- Missed after three or more recorded attempts: the stage group delay, the tap full scale, IIP3 at the slow corners, and the noise at `isum`, which is out of reach for this architecture within 36 mW.
+- Missed on the extracted line: the stage gain, the tune range at code 0 and the tuned code's window, the tap delay step at `slow_hot`, the canceller's own load on `isum`, and the saturation margin under two tones. A third cut of the stage against the drawn loads was tried and is not in this release.
+- The crossed corners (ff at 1.14 V and 85 C, ss with bcs passives, ff with wcs passives) were run on the block benches outside CI. The stage loses gain at the fast crossings, the bank misses the top of its range at ss with bcs, and the tap cascode leaves saturation at ff, 1.14 V and 85 C (`doc/notes/crossed-corners.md`).
 - The Verilog-A model is not written, so the three model rows are not measured.
