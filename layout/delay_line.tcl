@@ -46,29 +46,25 @@ proc pin {name layer x y} {
 # A device is generated at the origin and then moved, so that its full extent (wells included) starts at left and its
 # wiring footprint starts at bottom.
 proc place {name left bottom lift generator args} {
-  global extent
-  box values 0 0 0 0
-  magic::gencell sg13g2::$generator $name {*}$args
-  select cell $name
-  lassign [select bbox] x1 y1 x2 y2
-  set dx [expr {$left - $x1}]
-  set dy [expr {$bottom + $lift - $y1}]
-  if {$dx > 0} { move e ${dx}um } elseif {$dx < 0} { move w [expr {-$dx}]um }
-  if {$dy > 0} { move n ${dy}um } elseif {$dy < 0} { move s [expr {-$dy}]um }
-  select cell $name
-  set extent($name) [select bbox]
-  select clear
-  return [lindex $extent($name) 2]
+  lassign [generate $name $generator $args] x1 y1
+  shift $name [expr {$left - $x1}] [expr {$bottom + $lift - $y1}]
+  return [lindex $::extent($name) 2]
 }
 
 proc place_top {name left top generator args} {
-  global extent
+  lassign [generate $name $generator $args] x1 y1 x2 y2
+  shift $name [expr {$left - $x1}] [expr {$top - $y2}]
+}
+
+proc generate {name generator parameters} {
   box values 0 0 0 0
-  magic::gencell sg13g2::$generator $name {*}$args
+  magic::gencell sg13g2::$generator $name {*}$parameters
   select cell $name
-  lassign [select bbox] x1 y1 x2 y2
-  set dx [expr {$left - $x1}]
-  set dy [expr {$top - $y2}]
+  return [select bbox]
+}
+
+proc shift {name dx dy} {
+  global extent
   if {$dx > 0} { move e ${dx}um } elseif {$dx < 0} { move w [expr {-$dx}]um }
   if {$dy > 0} { move n ${dy}um } elseif {$dy < 0} { move s [expr {-$dy}]um }
   select cell $name
