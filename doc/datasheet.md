@@ -34,30 +34,36 @@ Every figure on this page says which run made it and whether it comes from the s
 
 ## Performance
 
-The table is the sign-off table (`build/signoff/veetapline/spec/table.md`) of the CI run of commit `80c6eb5` (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 19.5 minutes wall time). Every figure comes from the schematic: all four leaf cells as transistors with estimated wire loads. No layout is drawn yet, so the rows that say "delay line extracted" are judged on the schematic too, and the model rows are not measured. The rows that are not met stand in `signoff/pending` with their reasons.
+The figures come from two runs on this machine. The rows of `signoff/veetapline.toml` are from the whole sign-off run of commit `e09e925` (`signoff run signoff/veetapline.toml`, 8 cores), whose code is the released code. That run was stopped before its planted faults, and its cancellation bench at `slow_cold` ran past the bench's 40-minute limit of that commit, which is now 90 minutes, so the `slow_cold` cancellation comes from the CI run below. The line's own row is from the CI run of commit `c106d59`. Every canceller figure simulates the extracted delay line (capacitance only) with the input splitter, the taps and the bias generator as schematics with estimated wire loads. The model rows are not measured. The rows that are not met stand in `signoff/pending` with their reasons.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Cancellation at five tones 1.98 to 2.02 GHz, whole transistor circuit, typical corner | at least 20 | 39.569 | dB | tt | 39.569 | 39.569 | met on the schematic |
-| Cancellation at five tones 1.98 to 2.02 GHz, whole transistor circuit, delay line extracted, codes fitted per corner | at least 20 | 17.427 | dB | slow_hot | 17.427 | 51.111 | missed on the schematic |
-| Cancellation over 40 MHz on the model, quantized codes, worst mismatch seed | at least 25 |  | dB |  |  |  | not measured |
-| Cancellation over 40 MHz on the model, stretch | at least 30 |  | dB |  |  |  | not measured (stretch) |
-| Model against transistors, each tap's complex gain at 2 GHz, magnitude error | at most 0.5 |  | dB |  |  |  | not measured |
-| Model against transistors, each tap's complex gain at 2 GHz, phase error | at most 5 |  | deg |  |  |  | not measured |
-| All-pass stage group delay at 2 GHz at the best tune code, each stage, extracted | at least 72, at most 88 | 101.14 | ps | slow_hot | 92.532 | 101.14 | missed on the schematic |
-| IIP3 at the canceller input in 50 ohms, tones 1.95 and 2.05 GHz, one tap at full scale, delay line extracted | at least 10 | 5.6383 | dBm | slow_hot | 5.6383 | 10.006 | missed on the schematic |
-| IIP3, stretch | at least 15 | 5.6383 | dBm | slow_hot | 5.6383 | 10.006 | missed on the schematic (stretch) |
-| Summing-node noise current from .noise at 2 GHz, all taps at full scale, delay line extracted | at most 35 | 34.509 | pA/rtHz | fast_cold | 30.931 | 34.509 | met on the schematic |
-| Tap transadmittance at 2 GHz from canceller input to summing node, full scale, either sign | at least 2 | 0.28491 | mS | slow_hot | 0.28491 | 3.3149 | missed on the schematic |
-| Tap transadmittance steps that are not monotonic, both signs, every tap | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Tap transadmittance steps that are not monotonic under mismatch, typical corner | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Supply power at typical and 1.2 V | at most 36 | 35.236 | mW | tt | 35.236 | 35.236 | met on the schematic |
-| Phase margin of every feedback loop (common-mode feedback of each all-pass stage, replica bias loop) | at least 45 | 69.243 | deg | slow_hot | 69.243 | 114.14 | met on the schematic |
-| Bias and common-mode settling error 10 us after a supply ramp | at most 5 | 0.078303 | % | slow_cold | 0.00063626 | 0.078303 | met on the schematic |
-| omega*tau of every stage at tune code 0, 2 GHz | at most 0.76 | 0.67551 |  | slow_hot | 0.47079 | 0.67551 | met on the schematic |
-| omega*tau of every stage at tune code 15, 2 GHz | at least 1.47 | 1.5067 |  | fast_cold | 1.5067 | 2.9017 | met on the schematic |
-| Step of the delay from rfin to isum between neighbouring taps, best tune codes | at least 60, at most 100 | 100.33 | ps | slow_hot | 63.96 | 100.33 | missed on the schematic |
-| Least Vds - Vdsat of every signal device of the line and the input buffer, two -10 dBm tones at 1.95 and 2.05 GHz | at least 0 | -0.036775 | V | slow_hot | -0.036775 | 0.10985 | missed on the schematic |
+| Row | Limit | Worst | Where | Range over corners | Status |
+|---|---|---|---|---|---|
+| Cancellation, five tones 1.98 to 2.02 GHz, `tt` | at least 20 dB | 42.4 dB | tt | | met |
+| Cancellation, five tones, every corner, line extracted | at least 20 dB | 36.0 dB | slow_hot | 36.0 to 48.6 (`slow_cold`: CANCEL_SLOW_COLD) | met |
+| Cancellation on the model, worst seed | at least 25 dB | | | | not measured (no model) |
+| Model against transistors, gain and phase | 0.5 dB, 5 deg | | | | not measured (no model) |
+| Stage group delay at the tuned code, line extracted | 72 to 88 ps | 103.5 ps | slow_hot | 93.0 to 103.5 | missed |
+| IIP3, one tap at full scale, line extracted | at least +10 dBm | +8.75 dBm | slow_hot | +8.75 to +13.04 | missed (+11.67 at tt) |
+| Noise at `isum`, full scale, worst sign pattern | at most 35 pA/√Hz | 61.5 pA/√Hz | fast_cold | 54.7 to 61.5 | missed, out of reach |
+| Tap full scale, either sign | at least 2 mS | 1.03 mS | slow_hot | 1.03 to 1.80 | missed |
+| Non-monotonic steps, both signs, every tap | 0 | 0 | every corner | | met |
+| Non-monotonic steps, five mismatch samples at `tt` | 0 | 0 | every sample | full scale 1.36 to 1.42 mS | met |
+| Power at `tt`, 1.2 V | at most 36 mW | 35.34 mW | tt | | met |
+| Phase margin of every loop | at least 45 deg | 81.5 deg | slow_cold | 81.5 to 121.9 | met |
+| Settling error 10 µs after a supply ramp | at most 5 % | 0.018 % | slow_hot | 0.00008 to 0.018 | met |
+| ωτ at tune code 0 (project) | at most 0.76 | 1.02 | slow_hot | 0.73 to 1.02 | missed |
+| ωτ at tune code 15 (project) | at least 1.47 | 1.78 | fast_cold | 1.78 to 3.35 | met |
+| Tuned code (project) | 4 to 11 | 2 | slow_hot, slow_cold | 2 to 6 | missed |
+| Stage gain, gate to gate, tuned code (project) | at least 0.65 | 0.542 | fast_cold | 0.542 to 0.620 | missed |
+| Core phase at 1.75 GHz, best code (project) | within 10 deg of 90 | 1.9 deg | tt | 0.0 to 1.9 | met |
+| Core phase at 2.15 GHz, best code (project) | within 10 deg of 90 | 2.8 deg | slow_hot | 0.0 to 2.8 | met |
+| Stage gain at 1.75 and 2.25 GHz against 2 GHz (project) | within 1.5 dB | 0.35 dB | slow_hot | -0.30 to +0.35 | met |
+| Step of the tap delays (project) | 60 to 100 ps | 101.5 ps | slow_hot | 91.4 to 101.5 | missed |
+| Canceller's own admittance at `isum` (project) | at most 2.5 mS | 3.90 mS | slow_hot | 3.83 to 3.90 | missed |
+| Least Vds - Vdsat under two -10 dBm tones (project) | at least 0 V | -0.030 V | slow_hot | -0.030 to +0.027 | missed |
+| Line alone: stage 2 delay, extracted, `biasgen` schematic (`signoff/delay_line.toml`) | 72 to 88 ps | 92.1 ps | slow_hot | 82.1 to 92.1 | missed |
+
+The drawn line itself is DRC clean and LVS matched, and its planted fault (two C_F plates swapped between the polarities) fails LVS, in the CI run of `c106d59`.
 
 The main curves come from the same run at `tt` and were drawn by `make plots` (`python3 -m veetapline.plots`).
 
@@ -67,13 +73,13 @@ The fitted codes cancel the bench leakage (paths of 0.8 mS at 120 ps and 0.4 mS 
 
 ![Tap transadmittance over the codes](plots/transadmittance.png)
 
-Each tap is monotonic in both signs, at every corner and in five mismatch samples at `tt`. Taps 1 to 3 fall short of the 2 mS full scale at every corner, and tap 0 at the slow corners, because the line loses about half its signal per stage.
+Each tap is monotonic in both signs, at every corner and in five mismatch samples at `tt`. The four taps reach the same full scale, 1.37 to 1.41 mS at `tt`, because they are sized for it within the current that the power row leaves; that is below the 2 mS of the specification.
 
-Full scale and code zero come from the whole canceller. The 127 codes of each tap are swept on the tap alone, with every input and bias pin driven by the canceller's own node voltage at its operating point and at 2 GHz. The lone tap reads 1.19 to 1.23 times the whole canceller's full scale over the corners, the share of the signal current that the other taps' switches take at `isum`, so the curves are scaled by that ratio for each tap. A common factor leaves the monotonic count unchanged.
+Full scale and code zero come from the whole canceller. The 127 codes of each tap are swept on the tap alone, with every input and bias pin driven by the canceller's own node voltage at its operating point and at 2 GHz. With one cascode per slice the lone tap reads 1.02 to 1.03 times the whole canceller's full scale, and the curves are scaled by that ratio for each tap.
 
 ![Stage group delay over the tune code](plots/tuning.png)
 
-The stages tune across the band, but at the code with the largest group delay each stage reads 92.5 to 101.1 ps over the corners, above the 88 ps limit. The follower and the tap load add 13 to 20 ps to the all-pass core.
+Stage 2's group delay over the tune code at 1.75, 2 and 2.15 GHz on the extracted line. At its tuned code (core phase 90 degrees at 2 GHz) each stage reads 93 to 104 ps over the corners, above the 88 ps limit: the core gives about 80 to 83 ps and the follower adds 13 to 25 ps.
 
 ## Saturation under signal
 
