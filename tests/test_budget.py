@@ -122,3 +122,11 @@ def test_losses_add_as_powers():
     assert budget.total_loss_db([-30.0, -30.0]) == pytest.approx(30 - 10 * math.log10(2))
     assert budget.total_loss_db([-20.0]) == pytest.approx(20.0)
     assert budget.total_loss_db([-40.0, -20.0]) == budget.total_loss_db([-20.0, -40.0])
+
+
+def test_committed_block_table_agrees_with_its_stage_bench():
+    # the budget's stage from measured C_F, C_p and buffer gain, against the same bench's stage gain
+    ratios = budget.stage_agreement()
+    assert set(ratios) == {"tt", "slow_hot"}
+    for ratio in ratios.values():
+        assert abs(ratio - 1) <= 0.1
