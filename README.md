@@ -16,12 +16,12 @@ This is the second cut. The input splitter drives stage 1 and tap 0 differential
 
 ## Results
 
-The figures come from two runs on this machine. The rows of `signoff/veetapline.toml` are from the whole sign-off run of commit `e09e925` (`signoff run signoff/veetapline.toml`, 8 cores), whose code is the released code. That run was stopped before its planted faults, and its cancellation bench at `slow_cold` ran past the bench's 40-minute limit of that commit, which is now 90 minutes, so the `slow_cold` cancellation comes from the CI run below. The line's own row is from the CI run of commit `c106d59`. Every canceller figure simulates the extracted delay line (capacitance only) with the input splitter, the taps and the bias generator as schematics with estimated wire loads. The model rows are not measured. The rows that are not met stand in `signoff/pending` with their reasons.
+The figures come from the CI run of commit `c106d59` (`bash .ci/run` on a fresh clone with `shared/` beside it and an empty HOME, 8 cores, 3340 s), whose sign-off table they repeat, rounded. Every canceller figure simulates the extracted delay line (capacitance only) with the input splitter, the taps and the bias generator as schematics with estimated wire loads, which is why the sign-off table says "on the schematic". A whole sign-off run of `e09e925`, the same circuit, gave the same figures. The model rows are not measured. The rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
 | Cancellation, five tones 1.98 to 2.02 GHz, `tt` | at least 20 dB | 42.4 dB | tt | | met |
-| Cancellation, five tones, every corner, line extracted | at least 20 dB | 36.0 dB | slow_hot | 36.0 to 48.6 (`slow_cold`: CANCEL_SLOW_COLD) | met |
+| Cancellation, five tones, every corner, line extracted | at least 20 dB | 36.0 dB | slow_hot | 36.0 to 48.6 (37.4 at `slow_cold`) | met |
 | Cancellation on the model, worst seed | at least 25 dB | | | | not measured (no model) |
 | Model against transistors, gain and phase | 0.5 dB, 5 deg | | | | not measured (no model) |
 | Stage group delay at the tuned code, line extracted | 72 to 88 ps | 103.5 ps | slow_hot | 93.0 to 103.5 | missed |
@@ -45,13 +45,13 @@ The figures come from two runs on this machine. The rows of `signoff/veetapline.
 | Least Vds - Vdsat under two -10 dBm tones (project) | at least 0 V | -0.030 V | slow_hot | -0.030 to +0.027 | missed |
 | Line alone: stage 2 delay, extracted, `biasgen` schematic (`signoff/delay_line.toml`) | 72 to 88 ps | 92.1 ps | slow_hot | 82.1 to 92.1 | missed |
 
-The drawn line itself is DRC clean and LVS matched, and its planted fault (two C_F plates swapped between the polarities) fails LVS, in the CI run of `c106d59`.
+In the same CI run the drawn line is DRC clean and LVS matched, its planted fault (two C_F plates swapped between the polarities) fails LVS, and the two circuit faults fail their rows (`tune_high` and `tap_monotonic`).
 
 ## Budget against simulation
 
 The error budget (`make budget`) reads the block benches' own figures at each corner from `veetapline/data/blocks.csv`, which `make blocks` regenerates (committed with its generator, `veetapline/blocks.py`). It predicts the stage from its measured C_F, C_p and buffer gain, the tap levels from the input splitter's gain and the stage gain, every tap's full scale from the tap bench's transadmittance per unit of scale, and the noise at `isum` from the taps' own noise ratio and each stage's input-referred noise referred through the level at its input. The table below sets the budget's prediction for the built circuit (taps at their top-level scales) beside the simulated worst figure.
 
-| Row | Budget, worst over corners (`make budget`, block table of the second cut) | Simulated, worst (run of `e09e925`, line extracted) | Gap |
+| Row | Budget, worst over corners (`make budget`, block table of the second cut) | Simulated, worst (CI run of `c106d59`, line extracted) | Gap |
 |---|---|---|---|
 | stage gain, gate to gate | 0.653 at slow_hot (0.678 at tt) | 0.542 at fast_cold (0.566 at tt) | +20 %, finding: the drawn gate and drain loads |
 | stage group delay | 97.7 ps at slow_hot | 103.5 ps at slow_hot | -6 % |
@@ -85,7 +85,7 @@ bash .ci/run
 
 which installs what it uses and calls the test command `make ci`.
 
-CI_TIME_SENTENCE
+The CI run above took 3340 s (56 minutes) on 8 cores and 346 CPU-minutes, most of it in the canceller benches on the extracted line (the cancellation bench at `slow_cold` alone runs about 45 minutes). On a 2-core machine that CPU time points to about three hours, beyond CI's two-hour limit, which we have not run; the benches must get faster before the project moves to such a machine.
 
 | Target | What it does |
 |---|---|
