@@ -530,26 +530,27 @@ def gm(context):
     order = [index ^ (index >> 1) for index in range(1, fit.FULL_SCALE + 1)]
     codes = order + [-magnitude for magnitude in reversed(order)]
 
-    def sweep(job):
-        tap, kind = job
-        circuit, pins = lone_tap(context, tap, drives if kind == "codes" else {})
-        circuit += nodeset_cards(operating_point(context, circuit, f"tap{tap}_{kind}_op"))
-        if kind == "isum":
-            circuit.append(INJECTION)
+    def sweep(tap):
+        """The tap's codes driven from the line, then the same codes with a current into isum alone; the drive
+        carries no DC, so one operating point serves both."""
+        driven_circuit, pins = lone_tap(context, tap, drives)
+        quiet_circuit, _ = lone_tap(context, tap, {})
+        cards = nodeset_cards(operating_point(context, driven_circuit, f"tap{tap}_op"))
         states = [("c0", Setting(tunes=tunes))]
         for code in codes:
             taps = [0] * TAPS
             taps[tap] = code
             states.append((f"c{code}", Setting(taps, tunes)))
-        probe = TRANSADMITTANCE_LONE if kind == "codes" else OWN_ADMITTANCE
-        return ac_states(context, states, point, probe, f"tap{tap}_{kind}", circuit=circuit, pins=pins)
+        return (ac_states(context, states, point, TRANSADMITTANCE_LONE, f"tap{tap}_codes", circuit=driven_circuit + cards,
+                          pins=pins),
+                ac_states(context, states, point, OWN_ADMITTANCE, f"tap{tap}_isum",
+                          circuit=quiet_circuit + cards + [INJECTION], pins=pins))
 
     progress("code sweeps of the lone taps")
-    jobs = [(tap, kind) for tap in range(TAPS) for kind in ("codes", "isum")]
-    results = dict(zip(jobs, side_by_side(sweep, jobs)))
+    results = side_by_side(sweep, range(TAPS))
     steps, ratios, loads = 0, [], [own[label]["y"][0] for label, _ in states]
     for tap in range(TAPS):
-        result, isum = results[tap, "codes"], results[tap, "isum"]
+        result, isum = results[tap]
         # a lone tap's own change added to the whole canceller at code zero
         loads += [own["zero"]["y"][0] + isum[label]["y"][0] - isum["c0"]["y"][0] for label in isum]
         for sign in (1, -1):

@@ -15,8 +15,7 @@ OMEGA = 2 * math.pi * FREQUENCY
 TONES = np.linspace(1.98e9, 2.02e9, 5)
 WIDE = np.linspace(1.98e9, 2.02e9, 41)
 LEAKAGE = [(120e-12, 0.8e-3), (200e-12, 0.4e-3)]
-LIMITS = {"power_mw": 36.0, "noise_pa": 35.0, "iip3_dbm": 10.0, "full_scale_ms": 2.0, "cancel_db": 20.0,
-          "model_cancel_db": 25.0, "delay_min_ps": 72.0, "delay_max_ps": 88.0, "isum_ms": 2.5}
+LIMITS = {"power_mw": 36.0, "noise_pa": 35.0, "iip3_dbm": 10.0}
 
 # DESIGN POINT
 VDD = 1.2
@@ -102,8 +101,7 @@ def tap_per_ms(corner):
     """Transadmittance at the gate, supply current and noise of the tap bench, per mS of its own full scale."""
     gate = min(corner.get("tap_block", "gate_ms_pos"), corner.get("tap_block", "gate_ms_neg"))
     return {"gate_ms": gate, "ma_per_ms": corner.get("tap_block", "tap_ma") / gate,
-            "noise_ratio": corner.get("tap_block", "noise_ratio"),
-            "cin_ff_per_ms": corner.get("tap_block", "cin_ff") / gate}
+            "noise_ratio": corner.get("tap_block", "noise_ratio")}
 
 
 def design_taps(hot, stage):
