@@ -51,6 +51,18 @@ proc place {name left bottom lift generator args} {
   return [lindex $::extent($name) 2]
 }
 
+proc shift_pieces {names dx} {
+  global extent
+  set dx [snap $dx]
+  if {$dx <= 0} return
+  foreach name $names {
+    select cell $name
+    move e ${dx}um
+    set extent($name) [select bbox]
+    select clear
+  }
+}
+
 proc place_top {name left top generator args} {
   lassign [generate $name $generator $args] x1 y1 x2 y2
   shift $name [expr {$left - $x1}] [expr {$top - $y2}]
@@ -420,7 +432,10 @@ proc allpass {} {
     lappend centre [list $piece $part 2]
   }
   foreach part {mct ma mb mla mlb mo mot} { lappend centre [list $part $part 1] }
-  set row [concat [lindex $row 0] $centre [lreverse [lindex $row 1]]]
+  set west_group [lindex $row 0]
+  set centre_group $centre
+  set east_group [lreverse [lindex $row 1]]
+  set row [concat $west_group $centre_group $east_group]
 
   # CAPACITOR ROW
   # The input capacitor and the level-shift capacitor are split into pieces hung in pairs, one under the other, so
@@ -483,12 +498,15 @@ proc allpass {} {
     if {$net ne ""} { lappend order $net }
     if {$other ne ""} { lappend order $other }
   }
+  # The gate and drain tracks of the core keep 2 um to their neighbours, which halves their coupling to the bias
+  # lines beside them.
   set level 1.5
   foreach net $order {
     set width [expr {$net in {vdd vss} ? 1.6 : 0.24}]
-    set level [expr {$level + $width / 2.0}]
+    set space [expr {$net in {gp gn dp dn} ? 2.0 : ($width < 1 ? 0.76 : 0.6)}]
+    set level [expr {$level + $width / 2.0 + max($space - 0.76, 0)}]
     set tracks($net) [list $level $width]
-    set level [expr {$level + $width / 2.0 + ($width < 1 ? 0.76 : 0.6)}]
+    set level [expr {$level + $width / 2.0 + $space}]
   }
   set base [expr {$level + 3.0}]
 
@@ -530,6 +548,21 @@ proc allpass {} {
     place $piece $left [expr {$bottom - 4.0 - $side - 1.2}] 0 cap_cmim w $side l $side
   }
   set east_edge [expr {max($x, $width_devices)}]
+
+  # ALIGN DEVICE ROW
+  # The core pair moves over C_F and the n group to the east end of the capacitor row, so that the gate and drain
+  # tracks of both sides are no longer than the capacitors they join.
+  lassign $extent(ccm) left bottom right
+  set target [expr {($left + $right) / 2.0}]
+  set middle [expr {([lindex $extent(mna) 2] + [lindex $extent(mnb) 0]) / 2.0}]
+  set names {}
+  foreach item $centre_group { lappend names [lindex $item 0] }
+  shift_pieces $names [expr {$target - $middle}]
+  set names {}
+  foreach item $east_group { lappend names [lindex $item 0] }
+  set last [lindex $east_group end 0]
+  shift_pieces $names [expr {$x - 3.0 - [lindex $extent($last) 2]}]
+  set east_edge [expr {max($x, [lindex $extent($last) 2] + 3.6)}]
 
   # BANK CHANNEL AND DEVICES
   set floor 0
