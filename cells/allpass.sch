@@ -97,14 +97,14 @@ C {lab_pin.sym} 1320 0 0 0 {name=l18 sig_type=std_logic lab=vdd}
 T {CM trim, small for C_p} 1340 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=CFP
 model=cap_cmim
-w=6.481e-06
-l=6.481e-06
+w=3.742e-06
+l=3.742e-06
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1560 -30 0 0 {name=l19 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1560 30 0 0 {name=l20 sig_type=std_logic lab=dp}
-T {fixed C_F} 1600 40 0 0 0.2 0.2 {}
+T {fixed C_F, small since the drawn wires add about 8 fF and code 0 must stay low} 1600 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1820 0 0 0 {name=RSEP
 w=0.5e-06
 l=6.656e-06
@@ -545,14 +545,14 @@ C {lab_pin.sym} 1580 800 0 0 {name=l136 sig_type=std_logic lab=vdd}
 T {CM trim, small for C_p} 1600 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1820 800 0 0 {name=CFN
 model=cap_cmim
-w=6.481e-06
-l=6.481e-06
+w=3.742e-06
+l=3.742e-06
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1820 770 0 0 {name=l137 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1820 830 0 0 {name=l138 sig_type=std_logic lab=dn}
-T {fixed C_F} 1860 840 0 0 0.2 0.2 {}
+T {fixed C_F, small since the drawn wires add about 8 fF and code 0 must stay low} 1860 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2080 800 0 0 {name=RSEN
 w=0.5e-06
 l=6.656e-06

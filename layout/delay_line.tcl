@@ -326,7 +326,7 @@ proc capacitor {name top bottom width} {
   set half [expr {$width / 2.0}]
   set edge [expr {$y + $half + 0.6}]
   set candidates {}
-  for {set step 0} {$step * 0.2 <= $half + 0.6} {incr step} {
+  for {set step 0} {$step * 0.2 <= max($half + 0.6, 3.0)} {incr step} {
     lappend candidates [expr {$x + $step * 0.2}] [expr {$x - $step * 0.2}]
   }
   set upper [rise $top $x $candidates $y [expr {$edge + 2.4}] top]
