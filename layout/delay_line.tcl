@@ -325,6 +325,8 @@ proc capacitor {name top bottom width} {
   lassign [lindex $term($name.C1) 0] x y
   set half [expr {$width / 2.0}]
   set edge [expr {$y + $half + 0.6}]
+  # Small plates search at least 3 um either side, since a C_F piece under 4.8 um found no free place within its
+  # own edge.
   set candidates {}
   for {set step 0} {$step * 0.2 <= max($half + 0.6, 3.0)} {incr step} {
     lappend candidates [expr {$x + $step * 0.2}] [expr {$x - $step * 0.2}]
@@ -551,7 +553,7 @@ proc allpass {} {
 
   # ALIGN DEVICE ROW
   # The core pair moves over C_F and the n group to the east end of the capacitor row, so that the gate and drain
-  # tracks of both sides are no longer than the capacitors they join.
+  # tracks of both sides span little more than the capacitors they join.
   lassign $extent(ccm) left bottom right
   set target [expr {($left + $right) / 2.0}]
   set middle [expr {([lindex $extent(mna) 2] + [lindex $extent(mnb) 0]) / 2.0}]
