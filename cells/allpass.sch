@@ -139,7 +139,7 @@ m=1
 C {lab_pin.sym} 2340 -30 0 0 {name=l25 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 2340 30 0 0 {name=l26 sig_type=std_logic lab=vbb}
 T {follower gate bias} 2380 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 0 0 0 {name=CPKP model=cparasitic C=12.45f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2600 0 0 0 {name=CPKP model=cparasitic C=37f spiceprefix=X}
 C {lab_pin.sym} 2600 -30 0 0 {name=l27 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 2600 30 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {coupling plate and wire} 2640 40 0 0 0.2 0.2 {}
@@ -239,11 +239,11 @@ m=1
 C {lab_pin.sym} 1560 170 0 0 {name=l51 sig_type=std_logic lab=yp0}
 C {lab_pin.sym} 1560 230 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {holds the plate at vss} 1600 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1820 200 0 0 {name=CPXP0 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1820 200 0 0 {name=CPXP0 model=cparasitic C=6.4f spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l53 sig_type=std_logic lab=xp0}
 C {lab_pin.sym} 1820 230 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {wire load} 1860 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2080 200 0 0 {name=CPYP0 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2080 200 0 0 {name=CPYP0 model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 2080 170 0 0 {name=l55 sig_type=std_logic lab=yp0}
 C {lab_pin.sym} 2080 230 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {wire load} 2120 240 0 0 0.2 0.2 {}
@@ -304,11 +304,11 @@ m=1
 C {lab_pin.sym} 260 370 0 0 {name=l67 sig_type=std_logic lab=yp1}
 C {lab_pin.sym} 260 430 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {holds the plate at vss} 300 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 400 0 0 {name=CPXP1 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 520 400 0 0 {name=CPXP1 model=cparasitic C=7.7f spiceprefix=X}
 C {lab_pin.sym} 520 370 0 0 {name=l69 sig_type=std_logic lab=xp1}
 C {lab_pin.sym} 520 430 0 0 {name=l70 sig_type=std_logic lab=vss}
 T {wire load} 560 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 400 0 0 {name=CPYP1 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 780 400 0 0 {name=CPYP1 model=cparasitic C=7f spiceprefix=X}
 C {lab_pin.sym} 780 370 0 0 {name=l71 sig_type=std_logic lab=yp1}
 C {lab_pin.sym} 780 430 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {wire load} 820 440 0 0 0.2 0.2 {}
@@ -369,11 +369,11 @@ m=1
 C {lab_pin.sym} 2080 370 0 0 {name=l83 sig_type=std_logic lab=yp2}
 C {lab_pin.sym} 2080 430 0 0 {name=l84 sig_type=std_logic lab=vss}
 T {holds the plate at vss} 2120 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2340 400 0 0 {name=CPXP2 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2340 400 0 0 {name=CPXP2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2340 370 0 0 {name=l85 sig_type=std_logic lab=xp2}
 C {lab_pin.sym} 2340 430 0 0 {name=l86 sig_type=std_logic lab=vss}
 T {wire load} 2380 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 400 0 0 {name=CPYP2 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2600 400 0 0 {name=CPYP2 model=cparasitic C=8.7f spiceprefix=X}
 C {lab_pin.sym} 2600 370 0 0 {name=l87 sig_type=std_logic lab=yp2}
 C {lab_pin.sym} 2600 430 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {wire load} 2640 440 0 0 0.2 0.2 {}
@@ -434,31 +434,31 @@ m=1
 C {lab_pin.sym} 780 570 0 0 {name=l99 sig_type=std_logic lab=yp3}
 C {lab_pin.sym} 780 630 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {holds the plate at vss} 820 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 600 0 0 {name=CPXP3 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1040 600 0 0 {name=CPXP3 model=cparasitic C=14.7f spiceprefix=X}
 C {lab_pin.sym} 1040 570 0 0 {name=l101 sig_type=std_logic lab=xp3}
 C {lab_pin.sym} 1040 630 0 0 {name=l102 sig_type=std_logic lab=vss}
 T {wire load} 1080 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 600 0 0 {name=CPYP3 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1300 600 0 0 {name=CPYP3 model=cparasitic C=11.8f spiceprefix=X}
 C {lab_pin.sym} 1300 570 0 0 {name=l103 sig_type=std_logic lab=yp3}
 C {lab_pin.sym} 1300 630 0 0 {name=l104 sig_type=std_logic lab=vss}
 T {wire load} 1340 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 600 0 0 {name=CPGP model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1560 600 0 0 {name=CPGP model=cparasitic C=63f spiceprefix=X}
 C {lab_pin.sym} 1560 570 0 0 {name=l105 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1560 630 0 0 {name=l106 sig_type=std_logic lab=vss}
 T {wire load} 1600 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1820 600 0 0 {name=CPDP model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1820 600 0 0 {name=CPDP model=cparasitic C=69f spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 0 {name=l107 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1820 630 0 0 {name=l108 sig_type=std_logic lab=vss}
 T {wire load} 1860 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2080 600 0 0 {name=CPSP model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2080 600 0 0 {name=CPSP model=cparasitic C=40f spiceprefix=X}
 C {lab_pin.sym} 2080 570 0 0 {name=l109 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 2080 630 0 0 {name=l110 sig_type=std_logic lab=vss}
 T {wire load} 2120 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2340 600 0 0 {name=CPFP model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2340 600 0 0 {name=CPFP model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 2340 570 0 0 {name=l111 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 2340 630 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {wire load} 2380 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 600 0 0 {name=CPOP model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2600 600 0 0 {name=CPOP model=cparasitic C=23f spiceprefix=X}
 C {lab_pin.sym} 2600 570 0 0 {name=l113 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2600 630 0 0 {name=l114 sig_type=std_logic lab=vss}
 T {wire load} 2640 640 0 0 0.2 0.2 {}
@@ -466,7 +466,7 @@ C {sg13g2_pr/cap_cpara.sym} 2860 600 0 0 {name=CPWP model=cparasitic C=15f spice
 C {lab_pin.sym} 2860 570 0 0 {name=l115 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2860 630 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {isolated p-well of the follower} 2900 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CPIP model=cparasitic C=25f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CPIP model=cparasitic C=46f spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l117 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 0 830 0 0 {name=l118 sig_type=std_logic lab=vss}
 T {coupling capacitor bottom plate} 40 840 0 0 0.2 0.2 {}
@@ -587,7 +587,7 @@ m=1
 C {lab_pin.sym} 2600 770 0 0 {name=l143 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 2600 830 0 0 {name=l144 sig_type=std_logic lab=vbb}
 T {follower gate bias} 2640 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2860 800 0 0 {name=CPKN model=cparasitic C=12.45f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2860 800 0 0 {name=CPKN model=cparasitic C=37f spiceprefix=X}
 C {lab_pin.sym} 2860 770 0 0 {name=l145 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 2860 830 0 0 {name=l146 sig_type=std_logic lab=vss}
 T {coupling plate and wire} 2900 840 0 0 0.2 0.2 {}
@@ -687,11 +687,11 @@ m=1
 C {lab_pin.sym} 1820 970 0 0 {name=l169 sig_type=std_logic lab=yn0}
 C {lab_pin.sym} 1820 1030 0 0 {name=l170 sig_type=std_logic lab=vss}
 T {holds the plate at vss} 1860 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2080 1000 0 0 {name=CPXN0 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2080 1000 0 0 {name=CPXN0 model=cparasitic C=6.4f spiceprefix=X}
 C {lab_pin.sym} 2080 970 0 0 {name=l171 sig_type=std_logic lab=xn0}
 C {lab_pin.sym} 2080 1030 0 0 {name=l172 sig_type=std_logic lab=vss}
 T {wire load} 2120 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2340 1000 0 0 {name=CPYN0 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2340 1000 0 0 {name=CPYN0 model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 2340 970 0 0 {name=l173 sig_type=std_logic lab=yn0}
 C {lab_pin.sym} 2340 1030 0 0 {name=l174 sig_type=std_logic lab=vss}
 T {wire load} 2380 1040 0 0 0.2 0.2 {}
@@ -752,11 +752,11 @@ m=1
 C {lab_pin.sym} 520 1170 0 0 {name=l185 sig_type=std_logic lab=yn1}
 C {lab_pin.sym} 520 1230 0 0 {name=l186 sig_type=std_logic lab=vss}
 T {holds the plate at vss} 560 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 1200 0 0 {name=CPXN1 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 780 1200 0 0 {name=CPXN1 model=cparasitic C=7.7f spiceprefix=X}
 C {lab_pin.sym} 780 1170 0 0 {name=l187 sig_type=std_logic lab=xn1}
 C {lab_pin.sym} 780 1230 0 0 {name=l188 sig_type=std_logic lab=vss}
 T {wire load} 820 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 1200 0 0 {name=CPYN1 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1040 1200 0 0 {name=CPYN1 model=cparasitic C=7f spiceprefix=X}
 C {lab_pin.sym} 1040 1170 0 0 {name=l189 sig_type=std_logic lab=yn1}
 C {lab_pin.sym} 1040 1230 0 0 {name=l190 sig_type=std_logic lab=vss}
 T {wire load} 1080 1240 0 0 0.2 0.2 {}
@@ -817,11 +817,11 @@ m=1
 C {lab_pin.sym} 2340 1170 0 0 {name=l201 sig_type=std_logic lab=yn2}
 C {lab_pin.sym} 2340 1230 0 0 {name=l202 sig_type=std_logic lab=vss}
 T {holds the plate at vss} 2380 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 1200 0 0 {name=CPXN2 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2600 1200 0 0 {name=CPXN2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2600 1170 0 0 {name=l203 sig_type=std_logic lab=xn2}
 C {lab_pin.sym} 2600 1230 0 0 {name=l204 sig_type=std_logic lab=vss}
 T {wire load} 2640 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2860 1200 0 0 {name=CPYN2 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2860 1200 0 0 {name=CPYN2 model=cparasitic C=8.7f spiceprefix=X}
 C {lab_pin.sym} 2860 1170 0 0 {name=l205 sig_type=std_logic lab=yn2}
 C {lab_pin.sym} 2860 1230 0 0 {name=l206 sig_type=std_logic lab=vss}
 T {wire load} 2900 1240 0 0 0.2 0.2 {}
@@ -882,31 +882,31 @@ m=1
 C {lab_pin.sym} 1040 1370 0 0 {name=l217 sig_type=std_logic lab=yn3}
 C {lab_pin.sym} 1040 1430 0 0 {name=l218 sig_type=std_logic lab=vss}
 T {holds the plate at vss} 1080 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 1400 0 0 {name=CPXN3 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1300 1400 0 0 {name=CPXN3 model=cparasitic C=14.7f spiceprefix=X}
 C {lab_pin.sym} 1300 1370 0 0 {name=l219 sig_type=std_logic lab=xn3}
 C {lab_pin.sym} 1300 1430 0 0 {name=l220 sig_type=std_logic lab=vss}
 T {wire load} 1340 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 1400 0 0 {name=CPYN3 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1560 1400 0 0 {name=CPYN3 model=cparasitic C=11.8f spiceprefix=X}
 C {lab_pin.sym} 1560 1370 0 0 {name=l221 sig_type=std_logic lab=yn3}
 C {lab_pin.sym} 1560 1430 0 0 {name=l222 sig_type=std_logic lab=vss}
 T {wire load} 1600 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1820 1400 0 0 {name=CPGN model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1820 1400 0 0 {name=CPGN model=cparasitic C=63f spiceprefix=X}
 C {lab_pin.sym} 1820 1370 0 0 {name=l223 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1820 1430 0 0 {name=l224 sig_type=std_logic lab=vss}
 T {wire load} 1860 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2080 1400 0 0 {name=CPDN model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2080 1400 0 0 {name=CPDN model=cparasitic C=69f spiceprefix=X}
 C {lab_pin.sym} 2080 1370 0 0 {name=l225 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 2080 1430 0 0 {name=l226 sig_type=std_logic lab=vss}
 T {wire load} 2120 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2340 1400 0 0 {name=CPSN model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2340 1400 0 0 {name=CPSN model=cparasitic C=40f spiceprefix=X}
 C {lab_pin.sym} 2340 1370 0 0 {name=l227 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 2340 1430 0 0 {name=l228 sig_type=std_logic lab=vss}
 T {wire load} 2380 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 1400 0 0 {name=CPFN model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2600 1400 0 0 {name=CPFN model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 2600 1370 0 0 {name=l229 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 2600 1430 0 0 {name=l230 sig_type=std_logic lab=vss}
 T {wire load} 2640 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2860 1400 0 0 {name=CPON model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2860 1400 0 0 {name=CPON model=cparasitic C=23f spiceprefix=X}
 C {lab_pin.sym} 2860 1370 0 0 {name=l231 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2860 1430 0 0 {name=l232 sig_type=std_logic lab=vss}
 T {wire load} 2900 1440 0 0 0.2 0.2 {}
@@ -914,7 +914,7 @@ C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=CPWN model=cparasitic C=15f spicepr
 C {lab_pin.sym} 0 1570 0 0 {name=l233 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 0 1630 0 0 {name=l234 sig_type=std_logic lab=vss}
 T {isolated p-well of the follower} 40 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 1600 0 0 {name=CPIN model=cparasitic C=25f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 260 1600 0 0 {name=CPIN model=cparasitic C=46f spiceprefix=X}
 C {lab_pin.sym} 260 1570 0 0 {name=l235 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 260 1630 0 0 {name=l236 sig_type=std_logic lab=vss}
 T {coupling capacitor bottom plate} 300 1640 0 0 0.2 0.2 {}
@@ -1031,23 +1031,23 @@ C {lab_pin.sym} 2580 1600 0 1 {name=l266 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2620 1630 0 0 {name=l267 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 1600 0 0 {name=l268 sig_type=std_logic lab=vss}
 T {output sink} 2640 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2860 1600 0 0 {name=CPWCM model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2860 1600 0 0 {name=CPWCM model=cparasitic C=32f spiceprefix=X}
 C {lab_pin.sym} 2860 1570 0 0 {name=l269 sig_type=std_logic lab=cm}
 C {lab_pin.sym} 2860 1630 0 0 {name=l270 sig_type=std_logic lab=vss}
 T {wire load} 2900 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=CPWCT model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=CPWCT model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 0 {name=l271 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 0 1830 0 0 {name=l272 sig_type=std_logic lab=vss}
 T {wire load} 40 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 1800 0 0 {name=CPWCA model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 260 1800 0 0 {name=CPWCA model=cparasitic C=31f spiceprefix=X}
 C {lab_pin.sym} 260 1770 0 0 {name=l273 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 260 1830 0 0 {name=l274 sig_type=std_logic lab=vss}
 T {wire load} 300 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 1800 0 0 {name=CPWCMO model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 520 1800 0 0 {name=CPWCMO model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 520 1770 0 0 {name=l275 sig_type=std_logic lab=cmo}
 C {lab_pin.sym} 520 1830 0 0 {name=l276 sig_type=std_logic lab=vss}
 T {wire load} 560 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 1800 0 0 {name=CPWCMG model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 780 1800 0 0 {name=CPWCMG model=cparasitic C=39f spiceprefix=X}
 C {lab_pin.sym} 780 1770 0 0 {name=l277 sig_type=std_logic lab=cmg}
 C {lab_pin.sym} 780 1830 0 0 {name=l278 sig_type=std_logic lab=vss}
 T {wire load} 820 1840 0 0 0.2 0.2 {}
@@ -1083,7 +1083,7 @@ C {sg13g2_pr/cap_cpara.sym} 2860 1800 0 0 {name=CPWTUNE3 model=cparasitic C=5f s
 C {lab_pin.sym} 2860 1770 0 0 {name=l293 sig_type=std_logic lab=tune3}
 C {lab_pin.sym} 2860 1830 0 0 {name=l294 sig_type=std_logic lab=vss}
 T {wire load} 2900 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2000 0 0 {name=CPWCB model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 2000 0 0 {name=CPWCB model=cparasitic C=54f spiceprefix=X}
 C {lab_pin.sym} 0 1970 0 0 {name=l295 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 0 2030 0 0 {name=l296 sig_type=std_logic lab=vss}
 T {wire load} 40 2040 0 0 0.2 0.2 {}
