@@ -1,3 +1,4 @@
+import cmath
 import math
 
 import pytest
@@ -18,10 +19,29 @@ def test_allpass_group_delay_at_omega_tau_one_is_tau():
 
 def test_stage_from_its_admittances():
     stage = budget.line(budget.Corner(rows(), "tt"))
-    # C_F 100 fF against C_p 50 fF holds the core at 2/3, and the buffer gives 0.9
+    # g/G of 3 over 4.5 and C_F 100 fF against C_p 50 fF both give 2/3, and the buffer gives 0.9
     assert stage["core"] == pytest.approx(2 / 3)
     assert stage["gain"] == pytest.approx(0.6)
     assert stage["delay_ps"] == pytest.approx(79.58 + 5.0, abs=0.01)
+
+
+def test_core_is_the_geometric_mean_of_its_two_ratios():
+    changed = [dict(row, value=1.2) if row["figure"] == "core_g_ms" else
+               dict(row, value=0.9) if row["figure"] == "coupling_gain" else row for row in rows()]
+    stage = budget.line(budget.Corner(changed, "tt"))
+    # g/G = 1.2/4.5 against C_F/(C_F + C_p) = 2/3
+    assert stage["core"] == pytest.approx(math.sqrt(1.2 / 4.5 * 2 / 3))
+    assert stage["core"] == pytest.approx(0.4216, abs=1e-4)
+    assert stage["gain"] == pytest.approx(0.4216 * 0.9 * 0.9, abs=1e-4)
+
+
+def test_core_phase_is_ninety_degrees_where_the_geometric_mean_holds():
+    # first-order core (g - jwC_F)/(G + jw(C_F + C_p)) with its two corner phases adding to 90 degrees
+    g, conductance, cf = 2.3e-3, 2.8e-3, 160e-15
+    cp = g * conductance / (budget.OMEGA ** 2 * cf) - cf
+    response = (g - 1j * budget.OMEGA * cf) / (conductance + 1j * budget.OMEGA * (cf + cp))
+    assert abs(abs(cmath.phase(response)) - math.pi / 2) < 1e-9
+    assert abs(response) == pytest.approx(math.sqrt(g / conductance * cf / (cf + cp)))
 
 
 def test_stage_agreement_is_the_ratio_of_budget_to_bench():

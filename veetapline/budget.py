@@ -69,12 +69,18 @@ def amplitude(power_dbm):
 
 # LINE
 def line(corner):
-    """The stage predicted from its measured admittances: core at the all-pass ratio, then the buffer."""
+    """The stage predicted from its measured admittances: core at its 90 degree lag, buffer, coupling."""
     cp, cf = corner.get("allpass_block", "cp_ff"), corner.get("allpass_block", "cf_ff")
-    core = cf / (cf + cp)
+    high = cf / (cf + cp)
+    low = corner.get("allpass_block", "core_g_ms") / corner.get("allpass_block", "drain_g_ms")
+    # A first-order core lags 90 degrees where the two corner phases add to 90, and its gain there
+    # is the geometric mean of g/G and C_F/(C_F + C_p), not the high-frequency ratio alone.
+    core = math.sqrt(low * high)
     buffer = corner.get("allpass_block", "buffer_gain")
+    coupling = corner.get("allpass_block", "coupling_gain")
     buffer_ps = corner.get("allpass_block", "buffer_delay_ps")
-    return {"cp_ff": cp, "cf_ff": cf, "core": core, "buffer": buffer, "gain": core * buffer,
+    return {"cp_ff": cp, "cf_ff": cf, "low": low, "high": high, "core": core, "buffer": buffer,
+            "coupling": coupling, "gain": core * buffer * coupling,
             "delay_ps": IDEAL_DELAY_PS + buffer_ps, "buffer_ps": buffer_ps,
             "response": 1j * cmath.exp(-1j * OMEGA * buffer_ps * 1e-12),
             "simulated_gain": corner.get("allpass_block", "stage_gain"),
@@ -342,8 +348,8 @@ def text(result):
     design = result["design"]
     stage = design["line"]
     out = ["STAGE AT SLOW_HOT (from the allpass block bench's admittances)",
-           f"  C_F {stage['cf_ff']:.0f} fF, C_p {stage['cp_ff']:.0f} fF, core {stage['core']:.3f}, buffer {stage['buffer']:.3f}, "
-           f"{stage['buffer_ps']:.1f} ps",
+           f"  C_F {stage['cf_ff']:.0f} fF, C_p {stage['cp_ff']:.0f} fF, g/G {stage['low']:.3f}, core {stage['core']:.3f}, "
+           f"buffer {stage['buffer']:.3f} and {stage['buffer_ps']:.1f} ps, coupling {stage['coupling']:.3f}",
            f"  gate to gate {stage['gain']:.3f} (block bench {stage['simulated_gain']:.3f}), "
            f"delay {stage['delay_ps']:.1f} ps (block bench {stage['simulated_delay_ps']:.1f} ps)",
            f"TAP DESIGN ({TARGET_MS:.2f} mS from rfin at slow_hot, current per mS of the tap bench at 85 C)"]

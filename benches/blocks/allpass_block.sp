@@ -106,6 +106,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   ac lin 51 1.75e9 2.25e9
   let core = (v(x2.dp)-v(x2.dn))/(v(x2.gp)-v(x2.gn))
   let stage = (v(x3.gp)-v(x3.gn))/(v(x2.gp)-v(x2.gn))
+let coupling = (v(x3.gp)-v(x3.gn))/(v(o2p)-v(o2n))
   let core_deg = cph(core)*180/pi
   let stage_rad = cph(stage)
   let code_ps = -(stage_rad[26]-stage_rad[24])/(2*pi*20e6)*1e12
@@ -172,6 +173,7 @@ let core_gain = mag(core[25])
 let buffer_gain = mag(buffer[25])
 let buffer_delay_ps = -(buffer_rad[26]-buffer_rad[24])/(2*pi*20e6)*1e12
 let stage_gain = mag(stage[25])
+let coupling_gain = mag(coupling[25])
 let core_rad = cph(core)
 let core_ps = -(core_rad[26]-core_rad[24])/(2*pi*20e6)*1e12
 let stage_ps = -(stage_rad[26]-stage_rad[24])/(2*pi*20e6)*1e12
@@ -191,6 +193,7 @@ echo "buffer_delay_ps = $&buffer_delay_ps"
 echo "buffer_load_ms = $&buffer_load_ms"
 echo "buffer_load_ff = $&buffer_load_ff"
 echo "stage_gain = $&stage_gain"
+echo "coupling_gain = $&coupling_gain"
 set gain_text = "$&stage_gain"
 echo "stage_ps = $&stage_ps"
 echo "gain_low_db = $&gain_low_db"

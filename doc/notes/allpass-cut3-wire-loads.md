@@ -41,5 +41,3 @@ Figures are from the schematic with these estimates, run by `signoff sim` at eac
 The block testbench now reads within 0.03 of gain and 2 ps of stage 2 in the `gd` bench on the extracted line. With the first estimates it read 0.667 at `tt`, which was 0.11 too high. C_p is 167 to 193 fF, against 70 fF with the first estimates and 50 fF in the plan.
 
 Note that this testbench takes ωτ from the core phase alone, while the tune rows use the stage phase of the `gd` bench, which includes the follower's lag. At `fast_cold` the core reaches 1.43 at code 15 and the stage 1.56 to 1.72, so the row is met with little to spare. The follower takes 14.6 to 25.4 ps into its 637 fF load, which is the larger part of the stage-delay miss.
-
-Not in this release: the third cut was not run through the whole sign-off in time, so the line keeps the second cut, and the figures here come from the third cut's own runs.

@@ -25,5 +25,3 @@ Both steps are DRC and LVS clean (`signoff run signoff/delay_line.toml --only dr
 - The rest is spread over about a dozen connections per net (metal4 drops of 20 to 25 µm through the channel, metal6 risers of the capacitor plates, drain bars over the source and gate metal2), each 1 to 3 fF. A large further cut needs a floorplan in which every connection of `g` and `d` lies within a few tens of microns of the pair, which we did not draw.
 - Most of what step 2 took off the neighbours went to substrate, since the fringe of a lone track is larger.
 - The capacitor plate riser now searches at least 3 µm either side of a plate, because a C_F piece below about 4.8 µm a side found no free place for its top plate.
-
-Not in this release: the third cut was not run through the whole sign-off in time, so the line keeps the second cut, and the figures here come from the third cut's own runs.
