@@ -106,7 +106,6 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   ac lin 51 1.75e9 2.25e9
   let core = (v(x2.dp)-v(x2.dn))/(v(x2.gp)-v(x2.gn))
   let stage = (v(x3.gp)-v(x3.gn))/(v(x2.gp)-v(x2.gn))
-let coupling = (v(x3.gp)-v(x3.gn))/(v(o2p)-v(o2n))
   let core_deg = cph(core)*180/pi
   let stage_rad = cph(stage)
   let code_ps = -(stage_rad[26]-stage_rad[24])/(2*pi*20e6)*1e12
@@ -166,6 +165,7 @@ set drive_run = $curplot
 let core = (v(x2.dp)-v(x2.dn))/(v(x2.gp)-v(x2.gn))
 let buffer = (v(o2p)-v(o2n))/(v(x2.dp)-v(x2.dn))
 let stage = (v(x3.gp)-v(x3.gn))/(v(x2.gp)-v(x2.gn))
+let coupling = (v(x3.gp)-v(x3.gn))/(v(o2p)-v(o2n))
 let buffer_rad = cph(buffer)
 let stage_rad = cph(stage)
 let core_phase_deg = cph(core[25])*180/pi

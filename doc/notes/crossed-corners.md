@@ -25,3 +25,20 @@ We ran each block's own testbench once, outside CI, where process, supply, tempe
 - `inbuf` held at every crossed corner: gain_diff 0.770 to 0.832, IIP3 16.6 to 17.6 dBm, S11 -17.0 to -27.5 dB. `biasgen` settled (0.03 % at worst) and its loop kept 104.8 to 113.2 degrees of margin.
 
 None of these cases is mended in this cut. They stand in the pending list under project keys until the stage's gain and bank and the tap's cascode bias are reworked, and the crossed corners then become rows of a project configuration.
+
+## Third cut of the stage
+
+We ran the stage's own testbench again at the three crossed corners on the third cut (fixed C_F of 21 fF, the drawn loads as wire-load estimates), with `signoff sim benches/crossed/crossed.toml allpass_block --corner fast_hot_low,slow_bcs,fast_wcs`. The tap, `inbuf` and `biasgen` did not change, so their figures above still stand.
+
+| Figure | fast_hot_low | slow_bcs | fast_wcs | Own target |
+|---|---|---|---|---|
+| gate to gate at the tuned code | 0.460 | 0.620 | 0.481 | at least 0.65 |
+| tuned code | 6 | 10 | 4 | 4 to 11 |
+| core ωτ at code 0 | 0.52 | 0.41 | 0.58 | at most 0.76 |
+| core ωτ at code 15 | 1.88 | 1.29 | 2.18 | at least 1.47 |
+| stage delay at the tuned code (ps) | 102.3 | 101.5 | 93.3 | 72 to 88 |
+| follower gain | 0.880 | 0.958 | 0.916 | |
+| C_F, C_p (fF) | 147, 181 | 198, 166 | 121, 195 | |
+
+The stage loses about 0.1 of gain at every crossed corner against the second cut, which is the drawn load on the core drain that the schematic now carries. The bank still misses the top of its range at `slow_bcs`, by a little more than before, because the smaller fixed C_F moves the whole bank down. The tuned code stays within 4 to 11 at all three corners. These cases stay listed under the same project keys.
+
