@@ -27,6 +27,13 @@ def test_a_log_without_figures_fails():
         blocks.rows_of("tap_block", "tt", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
 
 
+def test_a_figure_without_its_number_or_a_bench_error_fails():
+    with pytest.raises(ValueError, match="coupling_gain"):
+        blocks.figures(LOG + "coupling_gain = \n")
+    with pytest.raises(ValueError, match="Error"):
+        blocks.figures("Error: &coupling_gain: no such variable.\n" + LOG)
+
+
 def test_table_round_trip_and_bad_tables(tmp_path):
     path = tmp_path / "blocks.csv"
     rows = blocks.rows_of("allpass_block", "slow_hot", LOG)
