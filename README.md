@@ -16,56 +16,61 @@ This is the second cut. The input splitter drives stage 1 and tap 0 differential
 
 ## Results
 
-The figures come from the CI run of commit `c106d59` (`bash .ci/run` on a fresh clone with `shared/` beside it and an empty HOME, 8 cores, 3340 s), whose sign-off table they repeat, rounded. Every canceller figure simulates the extracted delay line (capacitance only) with the input splitter, the taps and the bias generator as schematics with estimated wire loads, which is why the sign-off table says "on the schematic". A whole sign-off run of `e09e925`, the same circuit, gave the same figures. The model rows are not measured. The rows that are not met stand in `signoff/pending` with their reasons.
+The figures come from the whole sign-off run of commit `6ae36a5` (`signoff run signoff/veetapline.toml` and `signoff run signoff/delay_line.toml`, 8 cores, the benches 4153 s with other runs beside them), whose sign-off table they repeat, rounded. Every canceller figure simulates the extracted delay line (capacitance only) with the input splitter, the taps and the bias generator as schematics with estimated wire loads, which is why the sign-off table says "on the schematic". The model rows are not measured. The rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
-| Cancellation, five tones 1.98 to 2.02 GHz, `tt` | at least 20 dB | 42.4 dB | tt | | met |
-| Cancellation, five tones, every corner, line extracted | at least 20 dB | 36.0 dB | slow_hot | 36.0 to 48.6 (37.4 at `slow_cold`) | met |
+| Cancellation, five tones 1.98 to 2.02 GHz, `tt` | at least 20 dB | 37.7 dB | tt | | met |
+| Cancellation, five tones, every corner, line extracted | at least 20 dB | 33.6 dB | slow_hot | 33.6 to 51.8 (38.0 at `slow_cold`) | met |
 | Cancellation on the model, worst seed | at least 25 dB | | | | not measured (no model) |
 | Model against transistors, gain and phase | 0.5 dB, 5 deg | | | | not measured (no model) |
-| Stage group delay at the tuned code, line extracted | 72 to 88 ps | 103.5 ps | slow_hot | 93.0 to 103.5 | missed |
-| IIP3, one tap at full scale, line extracted | at least +10 dBm | +8.75 dBm | slow_hot | +8.75 to +13.04 | missed (+11.67 at tt) |
-| Noise at `isum`, full scale, worst sign pattern | at most 35 pA/√Hz | 61.5 pA/√Hz | fast_cold | 54.7 to 61.5 | missed, out of reach |
-| Tap full scale, either sign | at least 2 mS | 1.03 mS | slow_hot | 1.03 to 1.80 | missed |
+| Stage group delay at the tuned code, line extracted | 72 to 88 ps | 104.4 ps | slow_hot | 93.4 to 104.4 | missed |
+| IIP3, one tap at full scale, line extracted | at least +10 dBm | +8.80 dBm | slow_hot | +8.80 to +13.03 | missed (+11.67 at tt) |
+| Noise at `isum`, full scale, worst sign pattern | at most 35 pA/√Hz | 61.3 pA/√Hz | fast_cold | 53.8 to 61.3 | missed, out of reach |
+| Tap full scale, either sign | at least 2 mS | 0.93 mS | slow_hot | 0.93 to 1.80 | missed |
 | Non-monotonic steps, both signs, every tap | 0 | 0 | every corner | | met |
-| Non-monotonic steps, five mismatch samples at `tt` | 0 | 0 | every sample | full scale 1.36 to 1.42 mS | met |
+| Non-monotonic steps, five mismatch samples at `tt` | 0 | 0 | every sample | full scale 0.93 to 1.45 mS | met |
 | Power at `tt`, 1.2 V | at most 36 mW | 35.34 mW | tt | | met |
-| Phase margin of every loop | at least 45 deg | 81.5 deg | slow_cold | 81.5 to 121.9 | met |
-| Settling error 10 µs after a supply ramp | at most 5 % | 0.018 % | slow_hot | 0.00008 to 0.018 | met |
-| ωτ at tune code 0 (project) | at most 0.76 | 1.02 | slow_hot | 0.73 to 1.02 | missed |
-| ωτ at tune code 15 (project) | at least 1.47 | 1.78 | fast_cold | 1.78 to 3.35 | met |
-| Tuned code (project) | 4 to 11 | 2 | slow_hot, slow_cold | 2 to 6 | missed |
-| Stage gain, gate to gate, tuned code (project) | at least 0.65 | 0.542 | fast_cold | 0.542 to 0.620 | missed |
-| Core phase at 1.75 GHz, best code (project) | within 10 deg of 90 | 1.9 deg | tt | 0.0 to 1.9 | met |
-| Core phase at 2.15 GHz, best code (project) | within 10 deg of 90 | 2.8 deg | slow_hot | 0.0 to 2.8 | met |
-| Stage gain at 1.75 and 2.25 GHz against 2 GHz (project) | within 1.5 dB | 0.35 dB | slow_hot | -0.30 to +0.35 | met |
-| Step of the tap delays (project) | 60 to 100 ps | 101.5 ps | slow_hot | 91.4 to 101.5 | missed |
+| Phase margin of every loop | at least 45 deg | 81.5 deg | slow_cold | 81.5 to 122.0 | met |
+| Settling error 10 µs after a supply ramp | at most 5 % | 0.019 % | slow_hot | 0.00008 to 0.019 | met |
+| ωτ at tune code 0 (project) | at most 0.76 | 0.750 | slow_hot | 0.564 to 0.750 | met |
+| ωτ at tune code 15 (project) | at least 1.47 | 1.61 | fast_cold | 1.61 to 2.89 | met |
+| Tuned code (project) | 4 to 11 | 5 | slow_hot, slow_cold | 5 to 8 | met |
+| Stage gain, gate to gate, tuned code (project) | at least 0.65 | 0.537 | fast_cold | 0.537 to 0.592 | missed |
+| Core phase at 1.75 GHz, best code (project) | within 10 deg of 90 | 2.0 deg | slow_cold | 0.0 to 2.0 | met |
+| Core phase at 2.15 GHz, best code (project) | within 10 deg of 90 | 2.2 deg | tt | 0.0 to 2.2 | met |
+| Stage gain at 1.75 and 2.25 GHz against 2 GHz (project) | within 1.5 dB | 0.41 dB | slow_hot | -0.35 to +0.41 | met |
+| Step of the tap delays (project) | 60 to 100 ps | 102.1 ps | slow_hot | 91.8 to 102.1 | missed |
 | Canceller's own admittance at `isum` (project) | at most 2.5 mS | 3.90 mS | slow_hot | 3.83 to 3.90 | missed |
-| Least Vds - Vdsat under two -10 dBm tones (project) | at least 0 V | -0.030 V | slow_hot | -0.030 to +0.027 | missed |
-| Line alone: stage 2 delay, extracted, `biasgen` schematic (`signoff/delay_line.toml`) | 72 to 88 ps | 92.1 ps | slow_hot | 82.1 to 92.1 | missed |
+| Least Vds - Vdsat under two -10 dBm tones (project) | at least 0 V | -0.027 V | slow_hot | -0.027 to +0.028 | missed |
+| Line alone: stage 2 delay, extracted, `biasgen` schematic (`signoff/delay_line.toml`) | 72 to 88 ps | 83.2 ps | slow_hot | 78.6 to 83.2 | met |
 
-In the same CI run the drawn line is DRC clean and LVS matched, its planted fault (two C_F plates swapped between the polarities) fails LVS, and the two circuit faults fail their rows (`tune_high` and `tap_monotonic`).
+In the same runs the drawn line is DRC clean and LVS matched, its planted fault (two C_F plates swapped between the polarities) fails LVS, and the two circuit faults fail their rows (`tune_high` and `tap_monotonic`).
 
 ## Budget against simulation
 
-The error budget (`make budget`) reads the block benches' own figures at each corner from `veetapline/data/blocks.csv`, which `make blocks` regenerates (committed with its generator, `veetapline/blocks.py`). It predicts the stage from its measured C_F, C_p and buffer gain, the tap levels from the input splitter's gain and the stage gain, every tap's full scale from the tap bench's transadmittance per unit of scale, and the noise at `isum` from the taps' own noise ratio and each stage's input-referred noise referred through the level at its input. The table below sets the budget's prediction for the built circuit (taps at their top-level scales) beside the simulated worst figure.
+The error budget (`make budget`) reads the block benches' own figures at each corner from `veetapline/data/blocks.csv`, which `make blocks` regenerates (committed with its generator, `veetapline/blocks.py`). It predicts the stage from its measured admittances (the core at its 90 degree lag gives the geometric mean of g/G and C_F/(C_F + C_p)), the buffer gain and the coupling to the next gate, the tap levels from the input splitter's gain and the stage gain, every tap's full scale from the tap bench's transadmittance per unit of scale, and the noise at `isum` from the taps' own noise ratio and each stage's input-referred noise referred through the level at its input. The table sets the budget's prediction for the built circuit (taps at their top-level scales) beside the simulated worst figure.
 
-| Row | Budget, worst over corners (`make budget`, block table of the second cut) | Simulated, worst (CI run of `c106d59`, line extracted) | Gap |
+| Row | Budget, worst over corners (`make budget`, block table of the third cut) | Simulated, worst (sign-off run of `6ae36a5`, line extracted) | Gap |
 |---|---|---|---|
-| stage gain, gate to gate | 0.653 at slow_hot (0.678 at tt) | 0.542 at fast_cold (0.566 at tt) | +20 %, finding: the drawn gate and drain loads |
-| stage group delay | 97.7 ps at slow_hot | 103.5 ps at slow_hot | -6 % |
-| tap full scale | 1.14 mS at slow_hot | 1.03 mS at slow_hot | +11 %, finding: follows the stage gain |
-| noise at `isum`, worst pattern | 63.8 pA/√Hz at fast_cold | 61.5 pA/√Hz at fast_cold | +4 % |
-| IIP3, tap 0 path | +10.4 dBm at slow_cold | +8.75 dBm at slow_hot | 1.6 dB high, finding: the budget adds only tap 0 and the splitter, and the stage 1 path and the splitter's load current at the extracted line are left out |
+| stage gain, gate to gate | 0.527 at slow_hot (0.545 at tt) | 0.537 at fast_cold (0.547 at slow_hot, 0.556 at tt) | -2 % |
+| stage group delay | 104.5 ps at slow_hot | 104.4 ps at slow_hot | 0 % |
+| tap full scale | 0.79 mS at slow_hot | 0.93 mS at slow_hot | -15 %, finding |
+| noise at `isum`, worst pattern | 53.7 pA/√Hz at fast_cold | 61.3 pA/√Hz at fast_cold | -12 %, finding |
+| IIP3, tap 0 path | +10.4 dBm at slow_cold | +8.80 dBm at slow_hot | 1.6 dB high, finding |
 | own admittance at `isum` | 3.89 mS at fast_cold | 3.90 mS at slow_hot | 0 % |
 | power at `tt` | 34.1 mW | 35.34 mW | -4 % |
 
-The budget's stage comes from the schematic block bench, which carries wire-load estimates of 10 fF on the core gate and drain. The drawn line carries about 90 fF there, so every figure that depends on the line's gain is predicted above the extracted circuit, by more than 10 % for the stage gain and the full scale. That gap is the finding of the drawn line (`doc/notes/layout-parasitics.md`), not a fault of the budget's equations: against its own block bench the budget's stage gain is within 1 % at `tt` and 6 % at `slow_hot`. At the design point (2.3 mS from `rfin` at `slow_hot` on every tap) the budget needs 43 mW, and it finds the noise out of reach within 36 mW: 84 pA/√Hz at that point and 41 pA/√Hz even with a noiseless line.
+The block table now carries the drawn loads as wire-load estimates, and against its own block bench the budget's stage gain is within 0.4 % at `tt` and `slow_hot` (a test holds it within 10 %). The findings:
+- Tap full scale: the block bench reads the stage at 0.529 at `slow_hot`, 3 to 5 % below the stages of the extracted line in the canceller (0.547 to 0.558), and tap 3 carries that gap through three stages.
+- Noise: a `.noise` run at `fast_cold` with every tap positive, split by device (extracted line, our own copy of the noise bench's deck), gives 51.9 pA/√Hz at `isum` from the line, 26.3 from the taps and 3.0 from the input splitter, against 41, 27.9 and 7.3 in the budget. The taps agree; the line's noise in the canceller is about a quarter above what the stage bench's input-referred noise predicts, and we have not split it by stage. With the second cut's table the two agreed within 4 %, because that table's stage gain was 20 % above the drawn line's and carried more of the line's noise to the late taps.
+- IIP3: the budget adds only tap 0 and the splitter, and leaves out the stage 1 path and the splitter's load current on the extracted line.
+
+At the design point (2.3 mS from `rfin` at `slow_hot` on every tap) the budget needs 57.3 mW, and it finds the noise out of reach within 36 mW: 126 pA/√Hz at that point and 50 pA/√Hz even with a noiseless line.
 
 ## Layout
 
-`make layout` draws the delay line in Magic from `layout/delay_line.tcl` (one `allpass` drawn once and placed three times, with the wires between the stages and to the tap ports), adds the resistor layers that Magic leaves out of its GDS (`layout/gds_fix.py`), and writes the LVS netlist without the wire-load estimates. The line is 494 × 456 µm. `signoff run signoff/delay_line.toml` finds it DRC clean (KLayout, the kit's deck) and LVS matched, and its extracted netlist (capacitance only, 3992 fF of wiring) stands in every canceller bench. The core pair is a common-centroid row with dummies, the loads and degeneration are interleaved with dummy ends, and C_F is split about the centre line with the two polarities mirrored. Notes: `doc/notes/layout-delay-line.md`, `layout-parasitics.md`, `layout-gencell-options.md`.
+`make layout` draws the delay line in Magic from `layout/delay_line.tcl` (one `allpass` drawn once and placed three times, with the wires between the stages and to the tap ports), adds the resistor layers that Magic leaves out of its GDS (`layout/gds_fix.py`), and writes the LVS netlist without the wire-load estimates. The line is 487 × 486 µm. `signoff run signoff/delay_line.toml` finds it DRC clean (KLayout, the kit's deck) and LVS matched, and its extracted netlist (capacitance only, 4186 fF of wiring) stands in every canceller bench. The core pair is a common-centroid row with dummies, the loads and degeneration are interleaved with dummy ends, and C_F is split about the centre line with the two polarities mirrored. The third cut puts the core pair over C_F and spaces the gate and drain tracks from their neighbours. Notes: `doc/notes/layout-delay-line.md`, `layout-parasitics.md`, `layout-cut3-gate-drain.md`, `layout-gencell-options.md`.
 
 ## Running it
 

@@ -34,38 +34,38 @@ Every figure on this page says which run made it and whether it comes from the s
 
 ## Performance
 
-The figures come from the CI run of commit `c106d59` (`bash .ci/run` on a fresh clone with `shared/` beside it and an empty HOME, 8 cores, 3340 s), whose sign-off table they repeat, rounded. Every canceller figure simulates the extracted delay line (capacitance only) with the input splitter, the taps and the bias generator as schematics with estimated wire loads, which is why the sign-off table says "on the schematic". A whole sign-off run of `e09e925`, the same circuit, gave the same figures. The model rows are not measured. The rows that are not met stand in `signoff/pending` with their reasons.
+The figures come from the whole sign-off run of commit `6ae36a5` (`signoff run signoff/veetapline.toml` and `signoff run signoff/delay_line.toml`, 8 cores, the benches 4153 s with other runs beside them), whose sign-off table they repeat, rounded. Every canceller figure simulates the extracted delay line (capacitance only) with the input splitter, the taps and the bias generator as schematics with estimated wire loads, which is why the sign-off table says "on the schematic". The model rows are not measured. The rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
-| Cancellation, five tones 1.98 to 2.02 GHz, `tt` | at least 20 dB | 42.4 dB | tt | | met |
-| Cancellation, five tones, every corner, line extracted | at least 20 dB | 36.0 dB | slow_hot | 36.0 to 48.6 (37.4 at `slow_cold`) | met |
+| Cancellation, five tones 1.98 to 2.02 GHz, `tt` | at least 20 dB | 37.7 dB | tt | | met |
+| Cancellation, five tones, every corner, line extracted | at least 20 dB | 33.6 dB | slow_hot | 33.6 to 51.8 (38.0 at `slow_cold`) | met |
 | Cancellation on the model, worst seed | at least 25 dB | | | | not measured (no model) |
 | Model against transistors, gain and phase | 0.5 dB, 5 deg | | | | not measured (no model) |
-| Stage group delay at the tuned code, line extracted | 72 to 88 ps | 103.5 ps | slow_hot | 93.0 to 103.5 | missed |
-| IIP3, one tap at full scale, line extracted | at least +10 dBm | +8.75 dBm | slow_hot | +8.75 to +13.04 | missed (+11.67 at tt) |
-| Noise at `isum`, full scale, worst sign pattern | at most 35 pA/√Hz | 61.5 pA/√Hz | fast_cold | 54.7 to 61.5 | missed, out of reach |
-| Tap full scale, either sign | at least 2 mS | 1.03 mS | slow_hot | 1.03 to 1.80 | missed |
+| Stage group delay at the tuned code, line extracted | 72 to 88 ps | 104.4 ps | slow_hot | 93.4 to 104.4 | missed |
+| IIP3, one tap at full scale, line extracted | at least +10 dBm | +8.80 dBm | slow_hot | +8.80 to +13.03 | missed (+11.67 at tt) |
+| Noise at `isum`, full scale, worst sign pattern | at most 35 pA/√Hz | 61.3 pA/√Hz | fast_cold | 53.8 to 61.3 | missed, out of reach |
+| Tap full scale, either sign | at least 2 mS | 0.93 mS | slow_hot | 0.93 to 1.80 | missed |
 | Non-monotonic steps, both signs, every tap | 0 | 0 | every corner | | met |
-| Non-monotonic steps, five mismatch samples at `tt` | 0 | 0 | every sample | full scale 1.36 to 1.42 mS | met |
+| Non-monotonic steps, five mismatch samples at `tt` | 0 | 0 | every sample | full scale 0.93 to 1.45 mS | met |
 | Power at `tt`, 1.2 V | at most 36 mW | 35.34 mW | tt | | met |
-| Phase margin of every loop | at least 45 deg | 81.5 deg | slow_cold | 81.5 to 121.9 | met |
-| Settling error 10 µs after a supply ramp | at most 5 % | 0.018 % | slow_hot | 0.00008 to 0.018 | met |
-| ωτ at tune code 0 (project) | at most 0.76 | 1.02 | slow_hot | 0.73 to 1.02 | missed |
-| ωτ at tune code 15 (project) | at least 1.47 | 1.78 | fast_cold | 1.78 to 3.35 | met |
-| Tuned code (project) | 4 to 11 | 2 | slow_hot, slow_cold | 2 to 6 | missed |
-| Stage gain, gate to gate, tuned code (project) | at least 0.65 | 0.542 | fast_cold | 0.542 to 0.620 | missed |
-| Core phase at 1.75 GHz, best code (project) | within 10 deg of 90 | 1.9 deg | tt | 0.0 to 1.9 | met |
-| Core phase at 2.15 GHz, best code (project) | within 10 deg of 90 | 2.8 deg | slow_hot | 0.0 to 2.8 | met |
-| Stage gain at 1.75 and 2.25 GHz against 2 GHz (project) | within 1.5 dB | 0.35 dB | slow_hot | -0.30 to +0.35 | met |
-| Step of the tap delays (project) | 60 to 100 ps | 101.5 ps | slow_hot | 91.4 to 101.5 | missed |
+| Phase margin of every loop | at least 45 deg | 81.5 deg | slow_cold | 81.5 to 122.0 | met |
+| Settling error 10 µs after a supply ramp | at most 5 % | 0.019 % | slow_hot | 0.00008 to 0.019 | met |
+| ωτ at tune code 0 (project) | at most 0.76 | 0.750 | slow_hot | 0.564 to 0.750 | met |
+| ωτ at tune code 15 (project) | at least 1.47 | 1.61 | fast_cold | 1.61 to 2.89 | met |
+| Tuned code (project) | 4 to 11 | 5 | slow_hot, slow_cold | 5 to 8 | met |
+| Stage gain, gate to gate, tuned code (project) | at least 0.65 | 0.537 | fast_cold | 0.537 to 0.592 | missed |
+| Core phase at 1.75 GHz, best code (project) | within 10 deg of 90 | 2.0 deg | slow_cold | 0.0 to 2.0 | met |
+| Core phase at 2.15 GHz, best code (project) | within 10 deg of 90 | 2.2 deg | tt | 0.0 to 2.2 | met |
+| Stage gain at 1.75 and 2.25 GHz against 2 GHz (project) | within 1.5 dB | 0.41 dB | slow_hot | -0.35 to +0.41 | met |
+| Step of the tap delays (project) | 60 to 100 ps | 102.1 ps | slow_hot | 91.8 to 102.1 | missed |
 | Canceller's own admittance at `isum` (project) | at most 2.5 mS | 3.90 mS | slow_hot | 3.83 to 3.90 | missed |
-| Least Vds - Vdsat under two -10 dBm tones (project) | at least 0 V | -0.030 V | slow_hot | -0.030 to +0.027 | missed |
-| Line alone: stage 2 delay, extracted, `biasgen` schematic (`signoff/delay_line.toml`) | 72 to 88 ps | 92.1 ps | slow_hot | 82.1 to 92.1 | missed |
+| Least Vds - Vdsat under two -10 dBm tones (project) | at least 0 V | -0.027 V | slow_hot | -0.027 to +0.028 | missed |
+| Line alone: stage 2 delay, extracted, `biasgen` schematic (`signoff/delay_line.toml`) | 72 to 88 ps | 83.2 ps | slow_hot | 78.6 to 83.2 | met |
 
-In the same CI run the drawn line is DRC clean and LVS matched, its planted fault (two C_F plates swapped between the polarities) fails LVS, and the two circuit faults fail their rows (`tune_high` and `tap_monotonic`).
+In the same runs the drawn line is DRC clean and LVS matched, its planted fault (two C_F plates swapped between the polarities) fails LVS, and the two circuit faults fail their rows (`tune_high` and `tap_monotonic`).
 
-The main curves are from the same CI run at `tt`, drawn by `make plots` (`python3 -m veetapline.plots`).
+The main curves are from the same sign-off run at `tt`, drawn by `make plots` (`python3 -m veetapline.plots`).
 
 ![Cancellation at the five tones](plots/cancellation.png)
 
@@ -73,26 +73,26 @@ The fitted codes cancel the bench leakage (paths of 0.8 mS at 120 ps and 0.4 mS 
 
 ![Tap transadmittance over the codes](plots/transadmittance.png)
 
-Each tap is monotonic in both signs, at every corner and in five mismatch samples at `tt`. The four taps reach the same full scale, 1.37 to 1.41 mS at `tt`, because they are sized for it within the current that the power row leaves; that is below the 2 mS of the specification.
+Each tap is monotonic in both signs, at every corner and in five mismatch samples at `tt`. The four taps are sized for the same full scale within the current that the power row leaves, and read 1.31 to 1.41 mS at `tt`, below the 2 mS of the specification. Under mismatch at `tt` tap 0 stays at 1.36 to 1.45 mS, while the later taps fall in two of the five samples, tap 3 to 0.93 mS. The fall grows along the line, which points at a cause common to the three stages, such as the replica that sets g·R_L, and we have not traced it (`doc/notes/mismatch-line-gain.md`).
 
 Full scale and code zero come from the whole canceller. The 127 codes of each tap are swept on the tap alone, with every input and bias pin driven by the canceller's own node voltage at its operating point and at 2 GHz. With one cascode per slice the lone tap reads 1.02 to 1.03 times the whole canceller's full scale, and the curves are scaled by that ratio for each tap.
 
 ![Stage group delay over the tune code](plots/tuning.png)
 
-Stage 2's group delay over the tune code at 1.75, 2 and 2.15 GHz on the extracted line. At its tuned code (core phase 90 degrees at 2 GHz) each stage reads 93 to 104 ps over the corners, above the 88 ps limit: the core gives about 80 to 83 ps and the follower adds 13 to 25 ps.
+Stage 2's group delay over the tune code at 1.75, 2 and 2.15 GHz on the extracted line. At its tuned code (core phase 90 degrees at 2 GHz) each stage reads 93 to 104 ps over the corners, above the 88 ps limit: the core gives about 1/ω (79.6 ps) and the follower adds 15 to 25 ps.
 
 ## Saturation under signal
 
-The start-up bench also runs the line and the input splitter under input tones and prints the least Vds - Vdsat over the signal devices (pairs, tails, follower inputs, follower sources and shunts, the splitter). The CMFB trim devices and the bank switches work in triode by design and are left out. Figures from the CI run of `c106d59` (schematic cells, extracted line):
+The start-up bench also runs the line and the input splitter under input tones and prints the least Vds - Vdsat over the signal devices (pairs, tails, follower inputs, follower sources and shunts, the splitter). The CMFB trim devices and the bank switches work in triode by design and are left out. Figures from the whole sign-off run of `6ae36a5` (schematic cells, extracted line):
 
 | Corner | Two -10 dBm tones (V) | One 0 dBm tone (V) | Device with the least margin |
 |---|---|---|---|
-| `tt` | -0.000 | -0.033 | stage 1 follower shunt |
-| `slow_cold` | -0.020 | -0.054 | stage 1 follower shunt |
-| `slow_hot` | -0.030 | -0.067 | stage 1 follower shunt |
-| `fast_cold` | 0.027 | 0.000 | stage 1 follower shunt |
+| `tt` | 0.001 | -0.031 | stage 1 follower shunt |
+| `slow_cold` | -0.018 | -0.052 | stage 1 follower shunt |
+| `slow_hot` | -0.027 | -0.062 | stage 1 follower shunt |
+| `fast_cold` | 0.028 | 0.001 | stage 1 follower shunt |
 
-The project's row holds the two-tone figure at 0 V or more, and it is missed at three corners (`doc/notes/signal-margin-slow-hot.md`).
+The project's row holds the two-tone figure at 0 V or more, and it is missed at the two slow corners (`doc/notes/signal-margin-slow-hot.md`).
 
 ## Calibration
 
@@ -105,14 +105,14 @@ The bench calibrates the codes as a chip team would:
 ## Integration
 
 - `isum` carries a code-dependent DC current of a few mA, which the 50 ohm port returns. A DC-blocked port needs its own DC return at `isum`, and `isum` must stay below about 0.34 V, where the tap cascodes keep their margin.
-- The canceller loads `isum` with about 306 fF (3.85 mS at 2 GHz, worst code state), which the LNA's input match must absorb.
+- The canceller loads `isum` with about 306 fF (3.83 to 3.90 mS at 2 GHz over the corners, worst code state), which the LNA's input match must absorb.
 - `iref` needs 50 uA into the pin.
 - The code pins are static. A code change moves the DC current in `isum` and settles within a few ns.
 
 ## Open items
 
 Every row that is not met stands in `signoff/pending` with its figure. In short:
-- Missed after three or more recorded attempts: the stage group delay, the tap full scale, IIP3 at the slow corners, and the noise at `isum`, which is out of reach for this architecture within 36 mW.
-- Missed on the extracted line: the stage gain, the tune range at code 0 and the tuned code's window, the tap delay step at `slow_hot`, the canceller's own load on `isum`, and the saturation margin under two tones. A third cut of the stage against the drawn loads was tried and is not in this release.
+- Missed after three or more recorded attempts: the stage group delay, the tap full scale, IIP3 at the slow corners, the noise at `isum` (out of reach for this architecture within 36 mW), the stage gain on the extracted line, the step of the tap delays at `slow_hot`, the canceller's own load on `isum`, and the saturation margin under two tones at the slow corners.
 - The crossed corners (ff at 1.14 V and 85 C, ss with bcs passives, ff with wcs passives) were run on the block benches outside CI. The stage loses gain at the fast crossings, the bank misses the top of its range at ss with bcs, and the tap cascode leaves saturation at ff, 1.14 V and 85 C (`doc/notes/crossed-corners.md`).
+- Under mismatch the later taps lose full scale in two of five samples at `tt`; the cause is not traced.
 - The Verilog-A model is not written, so the three model rows are not measured.

@@ -41,3 +41,8 @@ The 15 fF pieces needed a wider search for their bottom-plate riser. That drawin
 At the tuned code the core gain is about the geometric mean of its low-frequency gain g·R_L (held near 0.85 by the replica) and its high-frequency gain C_F/(C_F + C_p). With R_L set by τ, that product is g·τ·C_F/(C_F + C_p)², which is largest when C_F equals C_p, so the stage gain is bounded by about the square root of g·τ/(4·C_p) at a given pair current. The drawn drain node carries about 85 fF of wire on top of the 70 fF of devices that the schematic already had. Reaching 0.65 needs C_p back near its schematic value, or more core current, and the canceller drew 35.2 mW of its 36 mW at `tt` in the last whole sign-off run. A lower replica ratio moves the zero onto the pole but lowers the gain further.
 
 At a 90° lag the core gives at most 1/ω (79.6 ps), and the follower took 11.5 to 17.5 ps into about 530 fF of next-stage and tap load in the second-cut block testbench (schematic). The delay row therefore needs a faster follower or a lighter tap input, and the drawn loads on the follower output (about 100 fF on `o1p`) add to it.
+
+## In the whole canceller
+
+The third cut is the released line. In the whole sign-off run of commit 6ae36a5 (extracted line) it meets `tune_low` (0.750 at worst, at `slow_hot`), `tune_high` (1.61 at `fast_cold`) and the tuned code's window (5 to 8), and the line's own row (`signoff/delay_line.toml`, 78.6 to 83.2 ps). Against the second cut it gives up a little where the rows were already missed: stage gain 0.537 to 0.592 against 0.542 to 0.620, tap full scale 0.93 mS at `slow_hot` against 1.03, and cancellation 33.6 dB at `slow_hot` and 37.7 dB at `tt` against 36.0 and 42.4. With the smaller fixed C_F the tuned codes switch in more of the bank, whose plates add to C_p, so the core gain at its 90 degree lag falls at the slow corners, where the second cut sat at code 2 outside the window.
+

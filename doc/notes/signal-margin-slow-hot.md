@@ -14,3 +14,10 @@ Not fixed yet, and the row stands in `signoff/pending`. The candidates all trade
 ## Second cut
 
 With the phase splitter, the flipped-voltage followers and the extracted line, the least margin under two -10 dBm tones is -0.030 V at `slow_hot`, -0.020 V at `slow_cold`, -0.00004 V at `tt` and +0.027 V at `fast_cold` (whole sign-off run of commit e09e925). Stage 1's follower shunt device (`MSP`) sets it at every corner: it rests only 16 to 35 mV above its saturation voltage at the slow corners, because the follower output sits at 0.24 to 0.30 V. Under one 0 dBm tone the margin is -0.067 V at `slow_hot`. The row stays pending; a higher follower output level costs the stage its input headroom, which the second cut did not rebalance.
+
+## Third cut
+
+With the third cut of the stage (extracted line, whole sign-off run of commit 6ae36a5) the least margin is -0.027 V at `slow_hot`, -0.018 V at `slow_cold`, +0.001 V at `tt` and +0.028 V at `fast_cold`, still on stage 1's `MSP`.
+
+A third attempt (`allpass-follower-attempt-3.md`) raised the follower output level from `biasgen` by lengthening `RFB`, which moves margin from the follower's input device to its shunt at no current. It reached +0.005 V at `slow_hot` in the `startup` bench, but the input device then keeps only +0.007 V at `fast_cold` (our own deck, codes set by hand), the usable window of `RFB` is about 48.5 to 51 µm, and the stage gain falls by 0.002, so we did not keep it. Holding both devices of the flipped-voltage follower in saturation over the corners needs more headroom than its present output level leaves, which is a change of follower, not of bias.
+
