@@ -140,14 +140,15 @@ transistor cut, and a fourth (R26 to R29) on the second plan that came out of it
      - One tuned state for every bench: each stage on the code whose core phase at 2 GHz lies nearest 90°.
        The bank is re-centred so that this code lies in codes 4 to 11.
      - ``gd`` (project rows ``tuned_code``, ``stage_gain``, ``band_low_phase``, ``band_high_phase``) and the
-       unit tests of the tuned code. On the extracted line the tuned code falls to 2 at ``slow_hot`` and
-       ``slow_cold``, and both rows stand in the pending list.
+       unit tests of the tuned code. The second cut's tuned code fell to 2 on the extracted line; the third
+       cut (fixed C_F of 21 fF) holds it at 5 to 8 on the extracted line, and ``tuned_code`` is met.
    * - R15
      - About 133 fF at each core drain against a C_F of about 31 fF held the core at 0.27 to 0.31 at code 0.
      - high
      - C_p budget of 50 fF at the tuned code, off bank segments of at most 10 fF, a smaller buffer gate.
-     - ``allpass_block`` prints ``cp_ff`` (70 to 73 fF on the schematic). The project row ``stage_gain`` reads
-       0.54 to 0.62 on the extracted line, whose drawn gate and drain nets carry about 90 fF, and is pending.
+     - ``allpass_block`` prints ``cp_ff`` (167 to 193 fF with the drawn loads as estimates). The project row
+       ``stage_gain`` reads 0.537 to 0.592 on the extracted line, whose drawn gate and drain nets carry
+       about 65 fF each, and is pending after three recorded attempts.
    * - R16
      - The replica held g·R_L at 1.22, a DC gain, so the core's zero sat far above its pole (1.23 at 10 MHz,
        0.78 at 2.5 GHz).
@@ -165,14 +166,14 @@ transistor cut, and a fourth (R26 to R29) on the second plan that came out of it
      - The NMOS follower gave 0.63 at -25° into 702 fF ‖ 3.2 mS and added 18 ps.
      - high
      - An unloaded buffer with more gain per current, targets 0.85 and 8 ps.
-     - ``allpass_block`` (``buffer_gain`` 0.91 to 0.95, ``buffer_delay_ps`` 11.5 to 17.5 against 8), the rows
+     - ``allpass_block`` (``buffer_gain`` 0.92 to 0.98, ``buffer_delay_ps`` 14.4 to 24.9 against 8 with the drawn loads), the rows
        ``stage_gain`` and ``group_delay``, both pending.
    * - R19
      - Every slice's steering switches sat on ``isum``: 1.0 to 1.22 pF, a factor 0.77 at -40° on every tap.
      - high
      - One output cascode per slice, steering behind it.
      - Project row ``isum_admittance`` (2.5 mS at every code state of ``gm``). The first cut read 13.2 mS and the
-       cascoded tap 3.85 to 3.90 mS, so the row is pending.
+       cascoded tap 3.83 to 3.90 mS, so the row is pending after three recorded attempts.
    * - R20
      - 380 fF on each tap source node: 43 fF of input per mS and 3.7 × 4kT·G of noise.
      - medium
