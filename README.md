@@ -16,7 +16,7 @@ This is the second cut. The input splitter drives stage 1 and tap 0 differential
 
 ## Results
 
-The figures come from the whole sign-off run of commit `6ae36a5` (`signoff run signoff/veetapline.toml` and `signoff run signoff/delay_line.toml`, 8 cores, the benches 4153 s with other runs beside them), whose sign-off table they repeat, rounded. Every canceller figure simulates the extracted delay line (capacitance only) with the input splitter, the taps and the bias generator as schematics with estimated wire loads, which is why the sign-off table says "on the schematic". The model rows are not measured. The rows that are not met stand in `signoff/pending` with their reasons.
+The figures come from the whole sign-off run of commit `6ae36a5` (`signoff run signoff/veetapline.toml` and `signoff run signoff/delay_line.toml`, 8 cores, the benches 4153 s with other runs beside them), whose sign-off table they repeat, rounded. The CI run of commit `5fb2dc7` (`bash .ci/run` on a fresh clone with `shared/` beside it and an empty HOME, 8 cores, 3701 s) gave the same figures. Every canceller figure simulates the extracted delay line (capacitance only) with the input splitter, the taps and the bias generator as schematics with estimated wire loads, which is why the sign-off table says "on the schematic". The model rows are not measured. The rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
@@ -90,7 +90,7 @@ bash .ci/run
 
 which installs what it uses and calls the test command `make ci`.
 
-The CI run above took 3340 s (56 minutes) on 8 cores and 346 CPU-minutes, most of it in the canceller benches on the extracted line (the cancellation bench at `slow_cold` alone runs about 45 minutes). On a 2-core machine that CPU time points to about three hours, beyond CI's two-hour limit, which we have not run; the benches must get faster before the project moves to such a machine.
+The CI run of `5fb2dc7` took 3701 s (62 minutes) on 8 cores, and the whole sign-off run of `6ae36a5` took 348 CPU-minutes, most of it in the canceller benches on the extracted line (the cancellation bench at `slow_cold` alone runs about 45 minutes). On a 2-core machine that CPU time points to about three hours, beyond CI's two-hour limit, which we have not run; the benches must get faster before the project moves to such a machine.
 
 | Target | What it does |
 |---|---|

@@ -34,7 +34,7 @@ Every figure on this page says which run made it and whether it comes from the s
 
 ## Performance
 
-The figures come from the whole sign-off run of commit `6ae36a5` (`signoff run signoff/veetapline.toml` and `signoff run signoff/delay_line.toml`, 8 cores, the benches 4153 s with other runs beside them), whose sign-off table they repeat, rounded. Every canceller figure simulates the extracted delay line (capacitance only) with the input splitter, the taps and the bias generator as schematics with estimated wire loads, which is why the sign-off table says "on the schematic". The model rows are not measured. The rows that are not met stand in `signoff/pending` with their reasons.
+The figures come from the whole sign-off run of commit `6ae36a5` (`signoff run signoff/veetapline.toml` and `signoff run signoff/delay_line.toml`, 8 cores, the benches 4153 s with other runs beside them), whose sign-off table they repeat, rounded. The CI run of commit `5fb2dc7` (`bash .ci/run` on a fresh clone with `shared/` beside it and an empty HOME, 8 cores, 3701 s) gave the same figures. Every canceller figure simulates the extracted delay line (capacitance only) with the input splitter, the taps and the bias generator as schematics with estimated wire loads, which is why the sign-off table says "on the schematic". The model rows are not measured. The rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
