@@ -52,14 +52,11 @@ proc place {name left bottom lift generator args} {
 }
 
 proc shift_pieces {names dx} {
-  global extent
   set dx [snap $dx]
   if {$dx <= 0} return
   foreach name $names {
     select cell $name
-    move e ${dx}um
-    set extent($name) [select bbox]
-    select clear
+    shift $name $dx 0
   }
 }
 
@@ -531,7 +528,6 @@ proc allpass {} {
       set x [expr {$right + 3.6 + $gap}]
     }
   }
-  set width_devices $x
 
   # PLACE CAPACITORS
   set x 3.0
@@ -549,8 +545,6 @@ proc allpass {} {
     set side [snap [expr {[size $part w] / sqrt($count)}]]
     place $piece $left [expr {$bottom - 4.0 - $side - 1.2}] 0 cap_cmim w $side l $side
   }
-  set east_edge [expr {max($x, $width_devices)}]
-
   # ALIGN DEVICE ROW
   # The core pair moves over C_F and the n group to the east end of the capacitor row, so that the gate and drain
   # tracks of both sides span little more than the capacitors they join.
