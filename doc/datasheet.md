@@ -104,10 +104,10 @@ The bench calibrates the codes as a chip team would:
 
 ## Integration
 
-- `isum` carries a code-dependent DC current of a few mA, which the 50 ohm port returns. A DC-blocked port needs its own DC return at `isum`, and `isum` must stay below about 0.34 V, where the tap cascodes keep their margin.
-- The canceller loads `isum` with about 306 fF (3.83 to 3.90 mS at 2 GHz over the corners, worst code state), which the LNA's input match must absorb.
+- `isum` carries a code-dependent DC current of a few mA, which the 50 ohm port returns. A DC-blocked port needs its own DC return at `isum`, and `isum` must stay below about 0.34 V, where the tap cascodes keep their margin (tap block bench, schematic, at the four corners; at ff, 1.14 V and 85 C they do not, see Open items).
+- The canceller loads `isum` with about 306 fF (3.83 to 3.90 mS at 2 GHz over the corners, worst code state; `gm` bench, whole sign-off run of `6ae36a5`, extracted line), which the LNA's input match must absorb.
 - `iref` needs 50 uA into the pin.
-- The code pins are static. A code change moves the DC current in `isum` and settles within a few ns.
+- The code pins are static. A code change moves the DC current in `isum`. Its settling after a code change was not simulated for this release.
 
 ## Open items
 
