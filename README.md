@@ -10,7 +10,7 @@ veetapline is an RF self-interference canceller for a full-duplex transceiver on
  iref ── BIASGEN ── bias lines                        isum ── 50 ohm || 100 fF (bench)
 ```
 
-This is the second cut. The input splitter drives stage 1 and tap 0 differentially, each stage ends in a flipped-voltage follower pair, each tap slice reaches `isum` through its own cascode, and every bench runs the line in one tuned state: each stage on the code whose core phase at 2 GHz lies nearest 90 degrees. The delay line is drawn in Magic (`layout/delay_line.tcl`), DRC and LVS clean, and every canceller bench simulates its extracted netlist.
+This is the second cut of the blocks with the third cut of the all-pass stage, sized against the loads of its own drawing. The input splitter drives stage 1 and tap 0 differentially, each stage ends in a flipped-voltage follower pair, each tap slice reaches `isum` through its own cascode, and every bench runs the line in one tuned state: each stage on the code whose core phase at 2 GHz lies nearest 90 degrees. The delay line is drawn in Magic (`layout/delay_line.tcl`), DRC and LVS clean, and every canceller bench simulates its extracted netlist.
 
 ![The drawn delay line](doc/plots/layout.png)
 
