@@ -5,15 +5,22 @@ CONFIG = signoff/veetapline.toml
 CELLS = inbuf allpass tap biasgen
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists budget blocks crossed bench check test ci sweeps plots clean layout layout-png
+.PHONY: all netlists model model-cards budget blocks crossed records bench check test ci sweeps plots clean layout layout-png
 
-all: netlists
+all: netlists model
 
 # NETLISTS
 netlists: $(NETLISTS)
 
 build/netlist/%.spice: cells/%.sch veetapline/netlist.py
 	$(PYTHON) -m veetapline.netlist $< $@
+
+# MODEL
+model: build/model/veetapline.osdi
+
+build/model/veetapline.osdi: model/veetapline.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # LAYOUT
 # Magic reads back any stale cell it finds in its folder, so the drawing starts from an empty one.
@@ -49,14 +56,14 @@ budget:
 	$(PYTHON) -m veetapline.budget $(if $(wildcard $(RUN)),--compare $(RUN))
 
 # ONE BENCH AT ONE CORNER
-bench: netlists layout
+bench: netlists layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # TESTS AND THE WHOLE CHECK
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlists layout
+check: netlists layout model
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
@@ -73,6 +80,16 @@ sweeps: netlists
 	  signoff sim $(CONFIG) iip3_sweep --corner $$corner || exit 1; \
 	done
 
+# MODEL CARDS (committed, one per corner)
+model-cards: netlists layout model
+	signoff sim $(CONFIG) model_card --corner tt,slow_cold,slow_hot,fast_cold --samples 0 -j 2 --out build/cards
+	$(PYTHON) -m veetapline.cards
+
+# LONG RECORDS ON THE MODEL (results in doc/records.md)
+RECORD_CORNERS ?= tt,slow_hot
+records: netlists layout model
+	signoff sim $(CONFIG) band_record strength_record --corner $(RECORD_CORNERS) --samples 0 -j 2 --out build/records
+
 # CROSSED CORNERS (by hand, outside CI)
 crossed: netlists
 	signoff sim benches/crossed/crossed.toml allpass_block tap_block inbuf_block biasgen_block \
@@ -83,7 +100,7 @@ clean:
 
 # CONTINUOUS INTEGRATION
 # pytest's exit code 5 (no tests ran) is a failure like any other
-ci: netlists layout
+ci: netlists layout model
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) check
 	@echo "Pending rows (signoff/pending):"

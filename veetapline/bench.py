@@ -121,7 +121,10 @@ def source_amplitude(dbm):
 
 def fixture(context, setting, *, top="veetapline", source="dc 0 ac 1", second_tone=None, leakage=False, noisy_load=True,
             breaks=None, supply="dc {vdd}", reference=f"dc {REFERENCE_UA}u", later=None, nodesets=True):
-    """Supply, reference, 50 ohm source, load and code pins around the whole canceller."""
+    """Supply, reference, 50 ohm source, load and code pins around the whole canceller.
+
+    leakage: the two leakage paths from rfin to isum, True for their own strength or a number that scales them.
+    """
     lines = deck_start(context, "veetapline bench") + [
              f".include {ROOT}/spice/veetapline.spice", f"vsup vdd 0 {supply}", f"iiref vdd iref {reference}",
              f"vrf src {'0' if second_tone is None else 'tone2'} {source}", f"rsrc src rfin {SOURCE_OHMS}",
@@ -136,7 +139,8 @@ def fixture(context, setting, *, top="veetapline", source="dc 0 ac 1", second_to
     if leakage:
         for index, (delay, transadmittance) in enumerate(LEAKAGE):
             lines += [f"eleak{index} leak_in{index} 0 rfin 0 1", f"tleak{index} leak_in{index} 0 leak_out{index} 0 z0=50 td={delay}",
-                      f"rleak{index} leak_out{index} 0 50", f"gleak{index} 0 isum leak_out{index} 0 {transadmittance}"]
+                      f"rleak{index} leak_out{index} 0 50",
+                      f"gleak{index} 0 isum leak_out{index} 0 {transadmittance * float(leakage)}"]
     if second_tone is not None:
         # in series with the first, so that the source stays 50 ohm
         lines.append(f"vrf2 tone2 0 {second_tone}")

@@ -1,0 +1,106 @@
+import math
+
+import numpy as np
+import pytest
+
+from veetapline import model
+
+BAND = np.linspace(1.9e9, 2.1e9, 5)
+
+
+# SECTION FITS
+def test_all_pass_section_comes_back():
+    response = model.section(BAND, -0.55, -80e-12, 80e-12)
+    gain, zero, pole = model.fit_section(BAND, response)
+    assert gain == pytest.approx(-0.55, rel=1e-9)
+    assert zero == pytest.approx(-80e-12, rel=1e-9)
+    assert pole == pytest.approx(80e-12, rel=1e-9)
+
+
+def test_section_with_unequal_zero_and_pole():
+    response = model.section(BAND, 0.7, -30e-12, 95e-12)
+    assert model.fit_section(BAND, response) == pytest.approx((0.7, -30e-12, 95e-12), rel=1e-9)
+    # a left-half-plane zero is not read as a right-half-plane one
+    response = model.section(BAND, 0.7, 30e-12, 95e-12)
+    assert model.fit_section(BAND, response)[1] == pytest.approx(30e-12, rel=1e-9)
+
+
+def test_lag_alone():
+    response = 0.9 / (1 + 2j * math.pi * BAND * 12e-12)
+    gain, zero, pole = model.fit_section(BAND, response, zero=False)
+    assert (gain, zero, pole) == pytest.approx((0.9, 0.0, 12e-12), rel=1e-9)
+
+
+def test_lead_fails_as_a_lag():
+    # a lead has its pole in the right half plane, which the model cannot carry
+    response = 0.9 / (1 - 2j * math.pi * BAND * 12e-12)
+    with pytest.raises(ValueError, match="left half plane"):
+        model.fit_section(BAND, response, zero=False)
+
+
+def test_section_fit_needs_matching_finite_points():
+    with pytest.raises(ValueError):
+        model.fit_section(BAND, np.ones(4))
+    with pytest.raises(ValueError):
+        model.fit_section(BAND, np.array([1, 1, np.nan, 1, 1]))
+
+
+# TAP
+def test_tap_holds_its_weight_at_the_reference():
+    weight = 1.2e-3 * np.exp(-1j * 0.9)
+    response = model.tap_response(BAND, weight, 15e-12)
+    assert response[2] == pytest.approx(weight, rel=1e-12)
+
+
+def test_tap_lag_comes_back():
+    weight = 1.2e-3 * np.exp(-1j * 0.9)
+    response = model.tap_response(BAND, weight, 15e-12)
+    assert model.fit_tap_lag(BAND, response) == pytest.approx(15e-12, rel=1e-3)
+    response = model.tap_response(BAND, weight, 40e-12)
+    assert model.fit_tap_lag(BAND, response) == pytest.approx(40e-12, rel=1e-3)
+
+
+def test_tap_lag_needs_the_reference_in_the_band():
+    with pytest.raises(ValueError):
+        model.fit_tap_lag(np.linspace(1.7e9, 1.8e9, 5), np.ones(5))
+
+
+# NOISE
+def test_stage_noise_takes_out_what_the_stage_carries():
+    # 2 nV at the buffer, a stage of 0.5, and 3 nV added at its output
+    levels = [2e-9, math.hypot(0.5 * 2e-9, 3e-9)]
+    assert model.stage_noise(levels, [0.5]) == pytest.approx([2e-9, 3e-9], rel=1e-9)
+    levels = [3e-9, math.hypot(0.5 * 3e-9, 2e-9)]
+    assert model.stage_noise(levels, [-0.5j]) == pytest.approx([3e-9, 2e-9], rel=1e-9)
+
+
+def test_stage_noise_fails_where_a_stage_loses_noise():
+    with pytest.raises(ValueError, match="less noise"):
+        model.stage_noise([2e-9, 0.5e-9], [0.5])
+    with pytest.raises(ValueError):
+        model.stage_noise([2e-9, 1e-9], [0.5, 0.5])
+
+
+# AGREEMENT
+def test_agreement_reads_magnitude_and_phase():
+    transistor = np.array([1e-3, 2e-3j])
+    ours = transistor * np.array([10 ** (0.3 / 20), 10 ** (-0.1 / 20) * np.exp(1j * math.radians(4))])
+    decibels, degrees = model.agreement(ours, transistor)
+    assert decibels == pytest.approx(0.3)
+    assert degrees == pytest.approx(4)
+
+
+def test_agreement_picks_the_largest_error_in_either_order():
+    transistor = np.array([1e-3, 1e-3])
+    errors = np.array([10 ** (-0.6 / 20) * np.exp(-1j * math.radians(7)), 10 ** (0.2 / 20) * np.exp(1j * math.radians(2))])
+    for order in (slice(None), slice(None, None, -1)):
+        decibels, degrees = model.agreement(transistor[order] * errors[order], transistor[order])
+        assert decibels == pytest.approx(-0.6)
+        assert degrees == pytest.approx(-7)
+
+
+def test_agreement_fails_on_missing_gains():
+    with pytest.raises(ValueError):
+        model.agreement(np.array([1e-3]), np.array([1e-3, 1e-3]))
+    with pytest.raises(ValueError):
+        model.agreement(np.array([1e-3]), np.array([0]))
