@@ -348,7 +348,8 @@ def transistor_noise(context, setting):
 # BENCHES
 def agree(context):
     """The model against the whole transistor canceller: each tap's complex gain at 2 GHz at full scale in both signs
-    and at mid codes, tuned line, and the noise at isum with every tap at +63."""
+    and at mid codes, tuned line, and the noise at isum with every tap at +63. Then the model's own cancellation
+    without mismatch, for the datasheet."""
     parameters, tunes, _ = extract(context, noise=True)
     states = [("zero", Setting(tunes=tunes))]
     for tap in range(TAPS):
@@ -386,6 +387,11 @@ def agree(context):
     report("noise_model_pa", ours)
     report("noise_transistor_pa", theirs)
     report("noise_err_pct", (ours / theirs - 1) * 100)
+
+    progress("cancellation on the model")
+    codes, cancellation = cancel_on_model(context, parameters, tunes)
+    print(f"codes fitted on the model: {codes}")
+    report("model_cancel_db", float(cancellation.min()))
 
 
 def cancel_on_model(context, parameters, tunes, frequencies=CANCEL_BAND, name="model_cancel", leakage=True):

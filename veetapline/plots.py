@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plot  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import bench, fit, measure  # noqa: E402
+from . import bench, fit, measure, model  # noqa: E402
 
 
 def figures(folder):
@@ -29,7 +29,17 @@ def save(output, xlabel, ylabel):
     plot.close()
 
 
-def cancellation(folder, output):
+def model_cancellation(folder):
+    """Frequencies (GHz) and cancellation (dB) of the model at the codes fitted on it, from an agree run."""
+    zero = bench.complex_echoes((folder / "model_cancel_weights.log").read_text(), ["zero.y"])["zero.y"]
+    fitted = bench.complex_echoes((folder / "model_cancel_check.log").read_text(), ["fitted.y"])["fitted.y"]
+    frequencies = np.linspace(*model.CANCEL_BAND)
+    if len(zero) != len(frequencies) or len(fitted) != len(frequencies):
+        raise ValueError(f"{folder}: the model's cancellation has {len(fitted)} points, not {len(frequencies)}")
+    return frequencies / 1e9, fit.cancellation_db(zero, fitted)
+
+
+def cancellation(folder, output, model_folder):
     log = (folder / "weights.log").read_text()
     zero = bench.complex_echoes(log, ["zero.y"])["zero.y"]
     found = figures(folder)
@@ -48,8 +58,9 @@ def cancellation(folder, output):
     plot.figure(figsize=(5, 3.2))
     plot.plot(tones, checked, "o-", label="AC at the fitted codes")
     plot.plot(tones, measured, "s--", label="transient, -10 dBm")
+    plot.plot(*model_cancellation(model_folder), "-", label="model, its own codes")
     plot.axhline(20, color="grey", linestyle=":", label="limit")
-    plot.title(f"codes {codes}")
+    plot.title(f"codes {codes} on the transistors")
     save(output, "frequency (GHz)", "cancellation (dB)")
 
 
@@ -88,7 +99,7 @@ def main():
     arguments = parser.parse_args()
     run, output = Path(arguments.run), Path(arguments.output)
     output.mkdir(parents=True, exist_ok=True)
-    cancellation(run / "cancel" / arguments.corner, output / "cancellation.png")
+    cancellation(run / "cancel" / arguments.corner, output / "cancellation.png", run / "agree" / arguments.corner)
     transadmittance(run / "gm" / arguments.corner, output / "transadmittance.png")
     tuning(run / "gd" / arguments.corner, output / "tuning.png")
     print(f"plots written to {output}")
