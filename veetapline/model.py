@@ -416,7 +416,11 @@ def cancel_on_model(context, parameters, tunes, frequencies=CANCEL_BAND, name="m
 
 def model_cancel(context):
     """Cancellation over 40 MHz on the model, its parameters from block runs of this corner and sample."""
-    parameters, tunes, _ = extract(context)
+    parameters, tunes, line = extract(context)
+    index = int(np.argmin(abs(band(*FIT_BAND) - CENTER)))
+    for stage, code in enumerate(tunes):
+        report(f"stage{stage + 1}_tuned_code", code)
+        report(f"stage{stage + 1}_gain", abs(line[code]["stage"][stage][index]))
     progress("codes on the model")
     codes, cancellation = cancel_on_model(context, parameters, tunes)
     for tap, code in enumerate(codes):
