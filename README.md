@@ -10,20 +10,20 @@ veetapline is an RF self-interference canceller for a full-duplex transceiver on
  iref ── BIASGEN ── bias lines                        isum ── 50 ohm || 100 fF (bench)
 ```
 
-This is the second cut of the blocks with the third cut of the all-pass stage, sized against the loads of its own drawing. The input splitter drives stage 1 and tap 0 differentially, each stage ends in a flipped-voltage follower pair, each tap slice reaches `isum` through its own cascode, and every bench runs the line in one tuned state: each stage on the code whose core phase at 2 GHz lies nearest 90 degrees. The delay line is drawn in Magic (`layout/delay_line.tcl`), DRC and LVS clean, and every canceller bench simulates its extracted netlist.
+This is the second cut of the blocks with the third cut of the all-pass stage, sized against the loads of its own drawing. The input splitter drives stage 1 and tap 0 differentially, each stage ends in a flipped-voltage follower pair, each tap slice reaches `isum` through its own cascode, and every bench runs the line in one tuned state: each stage on the code whose core phase at 2 GHz lies nearest 90 degrees. The delay line is drawn in Magic (`layout/delay_line.tcl`), DRC and LVS clean, and every canceller bench simulates its extracted netlist. A Verilog-A model (`model/veetapline.va`, compiled by OpenVAF) gives chip teams a small-signal view with the same pins, and the model benches extract its parameters from block runs at each corner and mismatch sample.
 
 ![The drawn delay line](doc/plots/layout.png)
 
 ## Results
 
-The figures come from the whole sign-off run of commit `6ae36a5` (`signoff run signoff/veetapline.toml` and `signoff run signoff/delay_line.toml`, 8 cores, the benches 4153 s with other runs beside them), whose sign-off table they repeat, rounded. The CI run of commit `5fb2dc7` (`bash .ci/run` on a fresh clone with `shared/` beside it and an empty HOME, 8 cores, 3701 s) gave the same figures. Every canceller figure simulates the extracted delay line (capacitance only) with the input splitter, the taps and the bias generator as schematics with estimated wire loads, which is why the sign-off table says "on the schematic". The model rows are not measured. The rows that are not met stand in `signoff/pending` with their reasons.
+The figures come from the whole sign-off run of commit `6ae36a5` (`signoff run signoff/veetapline.toml` and `signoff run signoff/delay_line.toml`, 8 cores, the benches 4153 s with other runs beside them), whose sign-off table they repeat, rounded. The CI run of commit `ab9e8bb` (`bash .ci/run` on a fresh clone with `shared/` beside it and an empty HOME, 8 cores, 3834 s) gave the same figures, and the circuits and these benches have not changed since. Every canceller figure simulates the extracted delay line (capacitance only) with the input splitter, the taps and the bias generator as schematics with estimated wire loads, which is why the sign-off table says "on the schematic". The two model rows come from `signoff sim` runs of the model benches at the four corners (`agree`, and `model_cancel` with 8 mismatch samples) at commits `f220c8b` to `4d44121`, in which the model and its extraction did not change; they take the model's parameters from block runs of the same corner and sample. The rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
 | Cancellation, five tones 1.98 to 2.02 GHz, `tt` | at least 20 dB | 37.7 dB | tt | | met |
 | Cancellation, five tones, every corner, line extracted | at least 20 dB | 33.6 dB | slow_hot | 33.6 to 51.8 (38.0 at `slow_cold`) | met |
-| Cancellation on the model, worst seed | at least 25 dB | | | | not measured (no model) |
-| Model against transistors, gain and phase | 0.5 dB, 5 deg | | | | not measured (no model) |
+| Cancellation on the model, 41 points, worst of 8 mismatch samples | at least 25 dB | 36.9 dB | slow_hot | 36.9 to 41.9 (worst sample of each corner) | met, stretch 30 dB met |
+| Model against transistors, each tap's gain at 2 GHz | 0.5 dB, 5 deg | 0.122 dB, 0.33 deg | slow_hot, fast_cold | 0.090 to 0.122 dB, 0.26 to 0.33 deg | met |
 | Stage group delay at the tuned code, line extracted | 72 to 88 ps | 104.4 ps | slow_hot | 93.4 to 104.4 | missed |
 | IIP3, one tap at full scale, line extracted | at least +10 dBm | +8.80 dBm | slow_hot | +8.80 to +13.03 | missed (+11.67 at tt) |
 | Noise at `isum`, full scale, worst sign pattern | at most 35 pA/√Hz | 61.3 pA/√Hz | fast_cold | 53.8 to 61.3 | missed, out of reach |
@@ -74,7 +74,7 @@ At the design point (2.3 mS from `rfin` at `slow_hot` on every tap) the budget n
 
 ## Running it
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout with its Python module, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`. `signoff` is the project's sign-off: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout with its Python module, OpenVAF, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`. `signoff` is the project's sign-off: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 On a fresh machine, the cancellation bench at the typical corner runs with
 
@@ -88,7 +88,7 @@ and the tests and the whole check (netlists from the schematics, the drawn line,
 bash .ci/run
 ```
 
-which installs what it uses and calls the test command `make ci`.
+which installs what it uses and calls the test command `make ci`. `make ci` also compiles the model.
 
 The CI run of `5fb2dc7` took 3701 s (62 minutes) on 8 cores, and the whole sign-off run of `6ae36a5` took 348 CPU-minutes, most of it in the canceller benches on the extracted line (the cancellation bench at `slow_cold` alone runs about 45 minutes). On a 2-core machine that CPU time points to about three hours, beyond CI's two-hour limit, which we have not run; the benches must get faster before the project moves to such a machine.
 
@@ -96,6 +96,9 @@ The CI run of `5fb2dc7` took 3701 s (62 minutes) on 8 cores, and the whole sign-
 |---|---|
 | `make netlists` | netlists the xschem leaf cells into `build/netlist/` |
 | `make layout` | draws the delay line, mends its GDS and writes its LVS netlist into `build/` |
+| `make model` | compiles the Verilog-A model into `build/model/veetapline.osdi` |
+| `make model-cards` | extracts the model at the four corners and writes the cards in `model/cards/` |
+| `make records` | the long records on the model (cancellation over the band and against leakage strength) at `tt` and `slow_hot`, results in `doc/records.md` |
 | `make layout-png` | the layout picture in `doc/plots/layout.png` |
 | `make blocks` | runs the block benches at every corner and rewrites the budget's table |
 | `make budget` | prints the error budget, and beside it the last whole run's figures where `build/signoff/veetapline/spec/values.csv` exists |
@@ -111,9 +114,10 @@ The CI run of `5fb2dc7` took 3701 s (62 minutes) on 8 cores, and the whole sign-
 |---|---|
 | `cells/` | xschem leaf cells: `inbuf`, `allpass`, `tap` (with its `scale` and `degen` parameters), `biasgen` |
 | `spice/` | the levels above: `delay_line`, and `veetapline` with `veetapline_open`, whose loops the stability bench breaks |
+| `model/` | the Verilog-A model and its cards, one a corner |
 | `layout/` | the drawing script of the delay line, the GDS mend and the picture |
 | `benches/` | the block benches and the crossed-corner configuration |
-| `veetapline/` | netlister, block table, error budget, benches of the whole circuit, measurement, code fit, plots |
+| `veetapline/` | netlister, block table, error budget, benches of the whole circuit, model benches and extraction, measurement, code fit, plots |
 | `signoff/` | sign-off configurations (the canceller, the drawn line), the locked limits (copied unchanged) and the pending list |
 | `tests/` | unit tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, notes on every design failure and attempt |

@@ -2,7 +2,7 @@
 
 veetapline is an RF self-interference canceller for a full-duplex transceiver on IHP SG13G2. It takes a copy of the transmitter signal at `rfin`, delays it along a line of three gm-RC all-pass stages, weights the line's four taps with signed 6-bit transconductors, and sources the sum as a current into the LNA input node `isum`. With calibrated codes, that current equals the transmitter leakage through the antenna interface with the opposite sign.
 
-Every figure on this page says which run made it and whether it comes from the schematic, the extracted layout or the model. The delay line is drawn, and every canceller bench simulates its extracted netlist (capacitance only) with the input splitter, the taps and the bias generator as schematics with estimated wire loads. The model is not written yet.
+Every figure on this page says which run made it and whether it comes from the schematic, the extracted layout or the model. The delay line is drawn, and every canceller bench simulates its extracted netlist (capacitance only) with the input splitter, the taps and the bias generator as schematics with estimated wire loads. The Verilog-A model has the same pins and takes its parameters from block runs at each corner.
 
 ## Operation
 
@@ -32,16 +32,33 @@ Every figure on this page says which run made it and whether it comes from the s
 | `slow_hot` | ss | 1.14 | 85 | wcs |
 | `fast_cold` | ff | 1.26 | -20 | bcs |
 
-## Performance
+## Results on the schematic
 
-The figures come from the whole sign-off run of commit `6ae36a5` (`signoff run signoff/veetapline.toml` and `signoff run signoff/delay_line.toml`, 8 cores, the benches 4153 s with other runs beside them), whose sign-off table they repeat, rounded. The CI run of commit `5fb2dc7` (`bash .ci/run` on a fresh clone with `shared/` beside it and an empty HOME, 8 cores, 3701 s) gave the same figures. Every canceller figure simulates the extracted delay line (capacitance only) with the input splitter, the taps and the bias generator as schematics with estimated wire loads, which is why the sign-off table says "on the schematic". The model rows are not measured. The rows that are not met stand in `signoff/pending` with their reasons.
+The block benches simulate each cell alone on its schematic, with estimated wire loads and its next stage as load (`make blocks`, run at commit `7ce5e98` on the third cut of the stage, table in `veetapline/data/blocks.csv`). They are the budget's inputs, and the canceller rows below are the figures that count.
+
+| Figure | Block bench | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| Stage gain, gate to gate, tuned code | `allpass_block` | 0.544 | 0.564 | 0.529 | 0.538 |
+| Core delay, tuned code (ps) | `allpass_block` | 79.8 | 76.5 | 77.3 | 81.7 |
+| Follower delay (ps) | `allpass_block` | 18.1 | 20.8 | 24.9 | 14.4 |
+| Stage input noise (nV/√Hz) | `allpass_block` | 6.12 | 5.91 | 7.47 | 5.26 |
+| Stage current (mA) | `allpass_block` | 3.88 | 3.21 | 3.86 | 3.94 |
+| CMFB phase margin (deg) | `allpass_block` | 83.4 | 81.6 | 83.4 | 85.4 |
+| Splitter differential gain | `inbuf_block` | 0.796 | 0.805 | 0.770 | 0.819 |
+| Splitter input return loss (dB) | `inbuf_block` | -27.4 | -27.8 | -15.7 | -17.0 |
+| Splitter IIP3 (dBm) | `inbuf_block` | +17.3 | +15.4 | +15.2 | +19.7 |
+| Tap gate transadmittance, scale 1.9 (mS) | `tap_block` | 6.59 | 5.88 | 5.17 | 7.94 |
+| Tap cascode margin at full scale (mV) | `tap_block` | 87 | 186 | 108 | 59 |
+| Replica loop phase margin (deg) | `biasgen_block` | 106.9 | 117.9 | 104.5 | 120.7 |
+
+## Results with the extracted line
+
+The figures come from the whole sign-off run of commit `6ae36a5` (`signoff run signoff/veetapline.toml` and `signoff run signoff/delay_line.toml`, 8 cores, the benches 4153 s with other runs beside them), whose sign-off table they repeat, rounded. The CI run of commit `ab9e8bb` (`bash .ci/run` on a fresh clone with `shared/` beside it and an empty HOME, 8 cores, 3834 s) gave the same figures, and the circuits and these benches have not changed since. Every canceller figure simulates the extracted delay line (capacitance only) with the input splitter, the taps and the bias generator as schematics with estimated wire loads, which is why the sign-off table says "on the schematic". The rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
 | Cancellation, five tones 1.98 to 2.02 GHz, `tt` | at least 20 dB | 37.7 dB | tt | | met |
 | Cancellation, five tones, every corner, line extracted | at least 20 dB | 33.6 dB | slow_hot | 33.6 to 51.8 (38.0 at `slow_cold`) | met |
-| Cancellation on the model, worst seed | at least 25 dB | | | | not measured (no model) |
-| Model against transistors, gain and phase | 0.5 dB, 5 deg | | | | not measured (no model) |
 | Stage group delay at the tuned code, line extracted | 72 to 88 ps | 104.4 ps | slow_hot | 93.4 to 104.4 | missed |
 | IIP3, one tap at full scale, line extracted | at least +10 dBm | +8.80 dBm | slow_hot | +8.80 to +13.03 | missed (+11.67 at tt) |
 | Noise at `isum`, full scale, worst sign pattern | at most 35 pA/√Hz | 61.3 pA/√Hz | fast_cold | 53.8 to 61.3 | missed, out of reach |
@@ -64,6 +81,20 @@ The figures come from the whole sign-off run of commit `6ae36a5` (`signoff run s
 | Line alone: stage 2 delay, extracted, `biasgen` schematic (`signoff/delay_line.toml`) | 72 to 88 ps | 83.2 ps | slow_hot | 78.6 to 83.2 | met |
 
 In the same runs the drawn line is DRC clean and LVS matched, its planted fault (two C_F plates swapped between the polarities) fails LVS, and the two circuit faults fail their rows (`tune_high` and `tap_monotonic`).
+
+## Results on the model
+
+The model's rows come from `signoff sim signoff/veetapline.toml agree` at the four corners and `signoff sim signoff/veetapline.toml model_cancel --samples 8` at the four corners, run at commits `f220c8b` to `4d44121` (the model and its extraction did not change between them). Every model figure takes its parameters from block runs of the same corner and sample, with the line extracted and the other cells as schematics.
+
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold | Status |
+|---|---|---|---|---|---|---|
+| Model against transistors, each tap's gain at 2 GHz, worst magnitude error | at most 0.5 dB | 0.095 dB | 0.103 dB | 0.122 dB | 0.090 dB | met |
+| Model against transistors, worst phase error | at most 5 deg | 0.30 deg | 0.27 deg | 0.26 deg | 0.33 deg | met |
+| Cancellation over 41 points, 1.98 to 2.02 GHz, on the model, worst of 8 mismatch samples | at least 25 dB (stretch 30) | 39.6 dB | 41.9 dB | 36.9 dB | 41.1 dB | met, stretch met |
+| Best of the 8 samples (not a row) | | 54.2 dB | 49.7 dB | 41.2 dB | 52.9 dB | |
+| Noise at `isum`, every tap at +63: model against transistors (not a row) | within 10 % | 53.0 against 58.0 pA/√Hz | 46.3 against 51.1 | 49.6 against 54.4 | 54.7 against 58.3 | -6 to -10 % |
+
+The agreement is taken on each tap at +63, -63, +31, -32, +21 and -42 with the others at code 0, each against the whole transistor canceller in the same state, less the response at code 0. The worst tap is tap 3, whose input sees the most line. The model's noise reads 6 to 10 % low at every corner. The gap is within the budget's 10 %, but it is one-sided, and we expect it to be the bias generator's noise on the taps' bias line, which the lone taps in the extraction do not see (their bias pins are driven from quiet sources). We have not split it by device. The planted fault that feeds tap 3 from stage 2 at the top level moves tap 3 by 86 degrees and 5.5 dB against the model at `tt` (same bench, patched copy), far beyond the rows.
 
 The main curves are from the same sign-off run at `tt`, drawn by `make plots` (`python3 -m veetapline.plots`).
 
@@ -102,6 +133,20 @@ The bench calibrates the codes as a chip team would:
 3. Non-negative least squares on every sign pattern gives start codes, and a search of +-2 codes per tap picks the best worst-tone cancellation.
 4. The response is measured again at the fitted codes and the part that the bit weights missed is taken into the leakage for a new fit. This matters because at the fitted codes the taps source a few mA into `isum`, which shifts their stacks.
 
+## Using the model
+
+`model/veetapline.va` is a small-signal view of the canceller around its operating point, compiled by OpenVAF (`make model` writes `build/model/veetapline.osdi`, which ngspice loads with `osdi`). It has the 45 pins of the transistor top level in the same order and reads its codes from the pin voltages against vdd/2. It contains:
+- the input admittance at `rfin` and the splitter's gain with one zero and one pole;
+- each stage as a first-order section with its own gain, zero and pole for every tune code, followed by the follower's lag;
+- the change of each tap's input node as that tap goes from code 0 to full scale;
+- each tap's bit weights at 2 GHz in both signs, with one lag per tap that carries their slope over the band;
+- the canceller's own admittance at `isum`, moving with each tap's magnitude, and the DC current that each tap sources into `isum`;
+- the noise added at the splitter output and at each stage output, and each tap's output noise between code 0 and full scale, so that `.noise` sees the canceller at `isum`.
+
+The model leaves out every large-signal effect (compression, IIP3, the saturation margins), the taps' dependence on the DC level of `isum` (which the transistor cancellation bench corrects for in its refinement rounds), the noise of the bias generator on the taps' bias line, supply and reference sensitivity, and transients of the bias loops. The supply pin draws a constant current and `iref` is a resistor.
+
+Its parameters come from block runs at the corner being simulated, made by the model bench itself: the splitter and the three stages in place in the canceller with every tap at code 0 (so that each sees its next stage and the taps as load), 16 tune codes at five frequencies from 1.9 to 2.1 GHz, and each tap alone on the canceller's own bias and line voltages, driven with the signal mix that its input and bias pins carry in the canceller and with `isum` held. In a mismatch sample each of these runs draws its own mismatch, so the model's tap 2, for example, is the draw of its lone run. `make model-cards` writes one card a corner into `model/cards/` (committed, with its generator `veetapline/cards.py`).
+
 ## Integration
 
 - `isum` carries a code-dependent DC current of a few mA, which the 50 ohm port returns. A DC-blocked port needs its own DC return at `isum`, and `isum` must stay below about 0.34 V, where the tap cascodes keep their margin (tap block bench, schematic, at the four corners; at ff, 1.14 V and 85 C they do not, see Open items).
@@ -115,4 +160,4 @@ Every row that is not met stands in `signoff/pending` with its figure. In short:
 - Missed after three or more recorded attempts: the stage group delay, the tap full scale, IIP3 at the slow corners, the noise at `isum` (out of reach for this architecture within 36 mW), the stage gain on the extracted line, the step of the tap delays at `slow_hot`, the canceller's own load on `isum`, and the saturation margin under two tones at the slow corners.
 - The crossed corners (ff at 1.14 V and 85 C, ss with bcs passives, ff with wcs passives) were run on the block benches outside CI. The stage loses gain at the fast crossings, the bank misses the top of its range at ss with bcs, and the tap cascode leaves saturation at ff, 1.14 V and 85 C (`doc/notes/crossed-corners.md`).
 - Under mismatch the later taps lose full scale in two of five samples at `tt`; the cause is not traced.
-- The Verilog-A model is not written, so the three model rows are not measured.
+- The model leaves out the large-signal behaviour and the taps' dependence on the DC level of `isum` (see Using the model), and reads the noise at `isum` 6 to 10 % low.
