@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from veetapline import model
+from veetapline import model, spice
 
 BAND = np.linspace(1.9e9, 2.1e9, 5)
 
@@ -104,3 +104,42 @@ def test_agreement_fails_on_missing_gains():
         model.agreement(np.array([1e-3]), np.array([1e-3, 1e-3]))
     with pytest.raises(ValueError):
         model.agreement(np.array([1e-3]), np.array([0]))
+
+
+# CARDS AND PLOTS
+def test_cards_fail_without_a_run(tmp_path, monkeypatch):
+    from veetapline import cards
+    monkeypatch.setattr("sys.argv", ["cards", "--run", str(tmp_path / "none"), "--output", str(tmp_path / "out")])
+    with pytest.raises(SystemExit, match="missing"):
+        cards.main()
+
+
+def echo_lines(label, values):
+    return [f"acre {label} " + " ".join(f"{value.real:.12g}" for value in values),
+            f"acim {label} " + " ".join(f"{value.imag:.12g}" for value in values)]
+
+
+def test_model_cancellation_curve_reads_both_logs(tmp_path):
+    from veetapline import plots
+    points = model.CANCEL_BAND[2]
+    zero = np.full(points, 1e-3 + 0.5e-3j)
+    # 40 dB at every point but one, 20 dB there
+    fitted = zero * 0.01
+    fitted[7] = zero[7] * 0.1
+    (tmp_path / "model_cancel_weights.log").write_text("\n".join(echo_lines("zero.y", zero)))
+    (tmp_path / "model_cancel_check.log").write_text("\n".join(echo_lines("fitted.y", fitted)))
+    frequencies, cancellation = plots.model_cancellation(tmp_path)
+    assert frequencies[0] == pytest.approx(1.98) and frequencies[-1] == pytest.approx(2.02)
+    assert cancellation[0] == pytest.approx(40) and cancellation[7] == pytest.approx(20)
+
+
+def test_model_cancellation_curve_fails_on_a_short_log(tmp_path):
+    from veetapline import plots
+    zero = np.full(5, 1e-3 + 0j)
+    (tmp_path / "model_cancel_weights.log").write_text("\n".join(echo_lines("zero.y", zero)))
+    (tmp_path / "model_cancel_check.log").write_text("\n".join(echo_lines("fitted.y", zero * 0.01)))
+    with pytest.raises(ValueError, match="points"):
+        plots.model_cancellation(tmp_path)
+    (tmp_path / "model_cancel_check.log").write_text("acre fitted.y 1 2 x\n")
+    with pytest.raises(spice.SimulationError):
+        plots.model_cancellation(tmp_path)
