@@ -94,7 +94,7 @@ The model's rows come from `signoff sim signoff/veetapline.toml agree` at the fo
 | Best of the 8 samples (not a row) | | 54.2 dB | 49.7 dB | 41.2 dB | 52.9 dB | |
 | Noise at `isum`, every tap at +63: model against transistors (not a row) | within 10 % | 53.0 against 58.0 pA/√Hz | 46.3 against 51.1 | 49.6 against 54.4 | 54.7 against 58.3 | -6 to -10 % |
 
-The agreement is taken on each tap at +63, -63, +31, -32, +21 and -42 with the others at code 0, each against the whole transistor canceller in the same state, less the response at code 0. The worst tap is tap 3, whose input sees the most line. The model's noise reads 6 to 10 % low at every corner. The gap is within the budget's 10 %, but it is one-sided, and we expect it to be the bias generator's noise on the taps' bias line, which the lone taps in the extraction do not see (their bias pins are driven from quiet sources). We have not split it by device. The planted fault that feeds tap 3 from stage 2 at the top level moves tap 3 by 86 degrees and 5.5 dB against the model at `tt` (same bench, patched copy), far beyond the rows.
+The agreement is taken on each tap at +63, -63, +31, -32, +21 and -42 with the others at code 0, each against the whole transistor canceller in the same state, less the response at code 0. The worst tap is tap 3, whose input sees the most line. The model's noise reads 6 to 10 % low at every corner. A split by device of the transistors' noise at `tt` (the agree bench's own deck at commit `337717d`, run again with per-device output) gives 51.0 pA/√Hz from the line, 27.4 from the taps, 2.6 from the splitter and 0.7 from the bias generator. The same split of the model gives 27.9 from its taps and 45.1 from its line, splitter and source together. The taps agree within 2 %, and the model's line reads about 12 % low, which is a finding (`doc/notes/model-noise-line.md`). The model adds each stage's noise at that stage's output and carries it forward, so it leaves out noise that a stage puts back on its own input node, and we have not traced whether that is the cause. The planted fault that feeds tap 3 from stage 2 at the top level moves tap 3 by 86 degrees and 5.5 dB against the model at `tt` (same bench, patched copy), far beyond the rows.
 
 The main curves are from the same sign-off run at `tt`, drawn by `make plots` (`python3 -m veetapline.plots`).
 
