@@ -58,7 +58,10 @@ def cancellation(folder, output, model_folder):
     plot.figure(figsize=(5, 3.2))
     plot.plot(tones, checked, "o-", label="AC at the fitted codes")
     plot.plot(tones, measured, "s--", label="transient, -10 dBm")
-    plot.plot(*model_cancellation(model_folder), "-", label="model, its own codes")
+    fitted = re.search(r"(?m)^codes fitted on the model: (\[.*\])$", (model_folder / "command.log").read_text())
+    if not fitted:
+        raise ValueError(f"{model_folder}: the log does not give the model's codes")
+    plot.plot(*model_cancellation(model_folder), "-", label=f"model, codes {fitted.group(1)}")
     plot.axhline(20, color="grey", linestyle=":", label="limit")
     plot.title(f"codes {codes} on the transistors")
     save(output, "frequency (GHz)", "cancellation (dB)")

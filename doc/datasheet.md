@@ -96,11 +96,13 @@ The model's rows come from `signoff sim signoff/veetapline.toml agree` at the fo
 
 The agreement is taken on each tap at +63, -63, +31, -32, +21 and -42 with the others at code 0, each against the whole transistor canceller in the same state, less the response at code 0. The worst tap is tap 3, whose input sees the most line. The model's noise reads 6 to 10 % low at every corner. A split by device of the transistors' noise at `tt` (the agree bench's own deck at commit `337717d`, run again with per-device output) gives 51.0 pA/√Hz from the line, 27.4 from the taps, 2.6 from the splitter and 0.7 from the bias generator. The same split of the model gives 27.9 from its taps and 45.1 from its line, splitter and source together. The taps agree within 2 %, and the model's line reads about 12 % low, which is a finding (`doc/notes/model-noise-line.md`). The model adds each stage's noise at that stage's output and carries it forward, so it leaves out noise that a stage puts back on its own input node, and we have not traced whether that is the cause. The planted fault that feeds tap 3 from stage 2 at the top level moves tap 3 by 86 degrees and 5.5 dB against the model at `tt` (same bench, patched copy), far beyond the rows.
 
-The main curves are from the same sign-off run at `tt`, drawn by `make plots` (`python3 -m veetapline.plots`).
+## Curves
+
+The main curves come from `signoff sim signoff/veetapline.toml cancel gd gm agree --corner tt` at commit `337717d`, whose transistor figures equal those of the whole sign-off run of `6ae36a5` at `tt`, drawn by `python3 -m veetapline.plots --run build/plotrun/spec` (`make plots` draws them from a whole sign-off run). Transistor curves simulate the extracted line with schematic cells; the model curve uses the model extracted in the same agree run.
 
 ![Cancellation at the five tones](plots/cancellation.png)
 
-The fitted codes cancel the bench leakage (paths of 0.8 mS at 120 ps and 0.4 mS at 200 ps) across 1.98 to 2.02 GHz. The AC points use the codes on the whole circuit; the transient points are single tones at -10 dBm, where the taps' own third-order terms set the floor.
+The fitted codes cancel the bench leakage (paths of 0.8 mS at 120 ps and 0.4 mS at 200 ps) across 1.98 to 2.02 GHz. The AC points use the codes on the whole circuit; the transient points are single tones at -10 dBm, where the taps' own third-order terms set the floor. The model, with codes fitted on itself by the same integer search over 41 points, reaches 46.3 dB at worst and lands within two codes of the transistors' own fit. It is linear, so it follows the AC curve and not the transient one.
 
 ![Tap transadmittance over the codes](plots/transadmittance.png)
 
