@@ -143,3 +143,40 @@ def test_model_cancellation_curve_fails_on_a_short_log(tmp_path):
     (tmp_path / "model_cancel_check.log").write_text("acre fitted.y 1 2 x\n")
     with pytest.raises(spice.SimulationError):
         plots.model_cancellation(tmp_path)
+
+
+# EXTRACTION OF THE LINE
+def synthetic_line(lags=(12e-12, 15e-12, 9e-12)):
+    """A line of known sections: core k (1 - s tau) / (1 + s tau) with tau growing with the code, then a lag of 0.9."""
+    s = 2j * math.pi * BAND
+    line = {}
+    for code in range(16):
+        tau = 50e-12 + 6e-12 * code
+        cores = [model.section(BAND, -0.7 + 0.01 * stage, -tau, tau) for stage in range(3)]
+        line[code] = {"core": cores,
+                      "stage": [core * 0.9 / (1 + s * lag) for core, lag in zip(cores, lags)],
+                      "buffer": 0.8 / (1 + s * 20e-12),
+                      "input": 0.02 + s * 100e-15}
+    return line
+
+
+def test_line_parameters_come_back():
+    parameters = model.line_parameters(synthetic_line(), BAND, (6, 6, 6))
+    assert parameters["gin"] == pytest.approx(0.02)
+    assert parameters["cinp"] == pytest.approx(100e-15)
+    assert parameters["kin"] == pytest.approx(0.8, rel=1e-9)
+    assert parameters["tzin"] == pytest.approx(0, abs=1e-18)
+    assert parameters["tpin"] == pytest.approx(20e-12, rel=1e-9)
+    assert [parameters[f"tb{stage}"] for stage in (1, 2, 3)] == pytest.approx([12e-12, 15e-12, 9e-12], rel=1e-9)
+    for code in (0, 6, 15):
+        tau = 50e-12 + 6e-12 * code
+        assert parameters[f"k2_{code}"] == pytest.approx(0.9 * -0.69, rel=1e-9)
+        assert parameters[f"tz2_{code}"] == pytest.approx(-tau, rel=1e-9)
+        assert parameters[f"tp2_{code}"] == pytest.approx(tau, rel=1e-9)
+
+
+def test_tuned_code_is_the_core_at_ninety_degrees():
+    line = synthetic_line()
+    # tau = 1/omega at 2 GHz lies between codes 5 (80 ps) and 6 (86 ps), nearer 5
+    assert model.tuned(line, 2) == (5, 5, 5)
+    assert model.tuned(line, 0) == (6, 6, 6)
