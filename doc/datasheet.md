@@ -114,6 +114,10 @@ Full scale and code zero come from the whole canceller. The 127 codes of each ta
 
 Stage 2's group delay over the tune code at 1.75, 2 and 2.15 GHz on the extracted line. At its tuned code (core phase 90 degrees at 2 GHz) each stage reads 93 to 104 ps over the corners, above the 88 ps limit: the core gives about 1/ω (79.6 ps) and the follower adds 15 to 25 ps.
 
+![The drawn delay line](plots/layout.png)
+
+The drawn delay line, 487 × 486 µm: three `allpass` stages placed from one drawing, with the wires between the stages and to the tap ports (`make layout`, DRC clean and LVS matched in the sign-off run of `6ae36a5`).
+
 ## Saturation under signal
 
 The start-up bench also runs the line and the input splitter under input tones and prints the least Vds - Vdsat over the signal devices (pairs, tails, follower inputs, follower sources and shunts, the splitter). The CMFB trim devices and the bank switches work in triode by design and are left out. Figures from the whole sign-off run of `6ae36a5` (schematic cells, extracted line):
@@ -155,6 +159,14 @@ Its parameters come from block runs at the corner being simulated, made by the m
 - The canceller loads `isum` with about 306 fF (3.83 to 3.90 mS at 2 GHz over the corners, worst code state; `gm` bench, whole sign-off run of `6ae36a5`, extracted line), which the LNA's input match must absorb.
 - `iref` needs 50 uA into the pin.
 - The code pins are static. A code change moves the DC current in `isum`. Its settling after a code change was not simulated for this release.
+
+## What was not run
+
+- The model is compared with the transistors at 2 GHz, one tap at a time and in the tuned state. It was not compared with several taps on at once, over the band, at other tune codes, in transient, or under mismatch.
+- The long records on the model (cancellation over the band and against leakage strength, `doc/records.md`) ran at `tt` and `slow_hot` only, without mismatch, and the band record has no transistor counterpart.
+- The IIP3 sweep and the noise against tap code ran at `tt` only (`doc/records.md`).
+- Mismatch ran in 8 samples per corner on the model and in 5 samples at `tt` on the transistors (`tap_monotonic`), and no further.
+- The crossed corners ran on the block benches only. The settling of `isum` after a code change was not simulated.
 
 ## Open items
 
