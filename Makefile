@@ -5,7 +5,7 @@ CONFIG = signoff/veetapline.toml
 CELLS = inbuf allpass tap biasgen
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists budget blocks crossed bench check test ci sweeps plots clean layout layout-png
+.PHONY: all netlists budget blocks crossed bench check test ci sweeps curves iip3-record plots clean layout layout-png
 
 all: netlists
 
@@ -62,7 +62,7 @@ check: netlists layout
 	  signoff run $$config || exit 1; \
 	done
 
-# DATASHEET PLOTS (from the last whole run)
+# DATASHEET PLOTS (from the last whole run, and noise from make curves where it has run)
 plots:
 	$(PYTHON) -m veetapline.plots
 
@@ -72,6 +72,14 @@ sweeps: netlists
 	  signoff sim $(CONFIG) tune_curves --corner $$corner || exit 1; \
 	  signoff sim $(CONFIG) iip3_sweep --corner $$corner || exit 1; \
 	done
+
+# RECORDED RUNS AT TT (outside CI)
+# Each keeps its own folder, because a run in the default one would empty the whole sign-off run that make plots reads.
+curves: netlists layout
+	signoff sim $(CONFIG) noise_codes --corner tt --samples 0 -j 1 --out build/curves
+
+iip3-record: netlists layout
+	signoff sim $(CONFIG) iip3_sweep --corner tt --samples 0 -j 1 --out build/iip3-tt
 
 # CROSSED CORNERS (by hand, outside CI)
 crossed: netlists

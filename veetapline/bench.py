@@ -594,6 +594,50 @@ def noise(context):
     report("isum_pa", measure.worst(currents))
 
 
+
+# NOISE AGAINST CODE
+NOISE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+
+
+def noise_states():
+    """(label, tap codes): every tap on one positive code, then each tap alone at full scale."""
+    states = [(f"all_code{code}", (code,) * TAPS) for code in NOISE_CODES]
+    for tap in range(TAPS):
+        codes = [0] * TAPS
+        codes[tap] = fit.FULL_SCALE
+        states.append((f"tap{tap}_alone", tuple(codes)))
+    return states
+
+
+def noise_currents(log, labels):
+    """{label: pA/rtHz} of the noise runs echoed in a log."""
+    found = echoed(log, "noise")
+    missing = [label for label in labels if label not in found]
+    if missing:
+        raise spice.SimulationError(f"noise_codes: the log lacks {len(missing)} states, the first {missing[0]}")
+    currents = {label: float(found[label][0]) * 1e12 for label in labels}
+    # a zero density is a run that printed nothing useful, never a quiet canceller
+    empty = [label for label, current in currents.items() if not current > 0]
+    if empty:
+        raise spice.SimulationError(f"noise_codes: no noise in the states {', '.join(empty)}")
+    return currents
+
+
+def noise_codes(context):
+    """Noise current density at isum at 2 GHz against tap code, tuned line."""
+    tunes = tuned_state(context)
+    states = noise_states()
+    lines = fixture(context, Setting(states[0][1], tunes), noisy_load=False)
+    lines += ["hsense noise_out 0 vsense 1", ".control"]
+    for label, codes in states:
+        lines += alter_lines(context, Setting(codes, tunes))
+        lines += [f"noise v(noise_out) vrf lin 1 {CENTER} {CENTER}", f"echo \"noise {label} $&onoise_spectrum\"",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    log = context.run("\n".join(lines), "noise_codes")
+    for label, current in noise_currents(log, [label for label, _ in states]).items():
+        report(f"{label}_pa", current)
+
 # POWER
 def power(context):
     """Mean supply power over 3 ns of a 2 GHz tone, every tap at +21, tuned line.
@@ -834,7 +878,7 @@ def iip3_sweep(context):
         iip3(context, level, tunes)
 
 
-BENCHES = {"cancel": cancel, "power": power, "tune_curves": tune_curves, "iip3_sweep": iip3_sweep, "gd": gd, "gm": gm, "iip3": iip3, "loops": loops, "noise": noise, "startup": startup}
+BENCHES = {"cancel": cancel, "power": power, "tune_curves": tune_curves, "iip3_sweep": iip3_sweep, "gd": gd, "gm": gm, "iip3": iip3, "loops": loops, "noise": noise, "noise_codes": noise_codes, "startup": startup}
 
 
 def main():

@@ -80,18 +80,66 @@ def tuning(folder, output):
     save(output, "tune code", "group delay (ps)")
 
 
+NOISE_LIMIT_PA = 35.0
+
+
+def noise_levels(folder):
+    """Noise at isum of every state of the noise_codes bench: ({code: pA/rtHz} with every tap on it, [tap alone])."""
+    found = figures(folder)
+    labels = [label for label, _ in bench.noise_states()]
+    missing = [label for label in labels if f"{label}_pa" not in found]
+    if missing:
+        raise ValueError(f"{folder / 'command.log'} lacks {len(missing)} noise states, the first {missing[0]}")
+    every = {code: found[f"all_code{code}_pa"][0] for code in bench.NOISE_CODES}
+    alone = [found[f"tap{tap}_alone_pa"][0] for tap in range(bench.TAPS)]
+    return every, alone
+
+
+def noise(folder, output):
+    every, alone = noise_levels(folder)
+    plot.figure(figsize=(5, 3.2))
+    plot.plot(list(every), list(every.values()), "o-", label="every tap on the code")
+    for tap, (current, marker) in enumerate(zip(alone, "s^vD")):
+        plot.plot([fit.FULL_SCALE], [current], marker, linestyle="none", label=f"tap {tap} alone")
+    plot.axhline(NOISE_LIMIT_PA, color="grey", linestyle=":", label="limit")
+    plot.ylim(bottom=0)
+    save(output, "tap code", "noise at isum at 2 GHz (pA/√Hz)")
+
+
+WHOLE_RUN = {"cancellation": ("cancel", cancellation), "transadmittance": ("gm", transadmittance), "tuning": ("gd", tuning)}
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Draw the datasheet plots from a whole sign-off run.")
+    parser = argparse.ArgumentParser(
+        description="Draw the datasheet plots: cancellation, transadmittance and tuning from a whole sign-off run, and "
+                    "noise from the noise-against-code run of make curves. The noise plot is drawn only when that run "
+                    "exists, and otherwise is reported as not drawn.")
     parser.add_argument("--run", default="build/signoff/veetapline/spec", help="the spec folder of a sign-off run")
+    parser.add_argument("--curves", default="build/curves/spec", help="the spec folder of the make curves run")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--output", default="doc/plots")
+    parser.add_argument("--only", choices=[*WHOLE_RUN, "noise"], action="append",
+                        help="draw this plot alone (may be repeated); a named noise plot without its run fails")
     arguments = parser.parse_args()
-    run, output = Path(arguments.run), Path(arguments.output)
+    run, curves, output = Path(arguments.run), Path(arguments.curves), Path(arguments.output)
     output.mkdir(parents=True, exist_ok=True)
-    cancellation(run / "cancel" / arguments.corner, output / "cancellation.png")
-    transadmittance(run / "gm" / arguments.corner, output / "transadmittance.png")
-    tuning(run / "gd" / arguments.corner, output / "tuning.png")
-    print(f"plots written to {output}")
+    wanted = arguments.only or [*WHOLE_RUN, "noise"]
+    drawn = []
+    for name in WHOLE_RUN:
+        if name in wanted:
+            bench_name, draw = WHOLE_RUN[name]
+            draw(run / bench_name / arguments.corner, output / f"{name}.png")
+            drawn.append(f"{name}.png")
+    if "noise" in wanted:
+        folder = curves / "noise_codes" / arguments.corner
+        if (folder / "command.log").is_file():
+            noise(folder, output / "noise.png")
+            drawn.append("noise.png")
+        elif arguments.only:
+            raise SystemExit(f"plots: noise.png not drawn, {folder / 'command.log'} is missing (run make curves)")
+        else:
+            print(f"noise.png not drawn: {folder / 'command.log'} is missing (run make curves)")
+    print(f"plots written to {output}: {', '.join(drawn)}")
 
 
 if __name__ == "__main__":
