@@ -98,6 +98,8 @@ The CI run of `5fb2dc7` took 3701 s (62 minutes) on 8 cores, and the whole sign-
 | `make layout` | draws the delay line, mends its GDS and writes its LVS netlist into `build/` |
 | `make model` | compiles the Verilog-A model into `build/model/veetapline.osdi` |
 | `make model-cards` | extracts the model at the four corners and writes the cards in `model/cards/` |
+| `make curves` | the noise at `isum` against tap code at `tt`, results in `doc/records.md` and `doc/plots/noise.png` |
+| `make iip3-record` | the IIP3 sweep at `tt`, results in `doc/records.md` |
 | `make records` | the long records on the model (cancellation over the band and against leakage strength) at `tt` and `slow_hot`, results in `doc/records.md` |
 | `make layout-png` | the layout picture in `doc/plots/layout.png` |
 | `make blocks` | runs the block benches at every corner and rewrites the budget's table |
@@ -106,7 +108,7 @@ The CI run of `5fb2dc7` took 3701 s (62 minutes) on 8 cores, and the whole sign-
 | `make crossed` | the block benches at the crossed corners, outside CI (`doc/notes/crossed-corners.md`) |
 | `make ci` | tests, whole sign-off and the pending list |
 | `make sweeps` | tune curves at three frequencies and the IIP3 sweep at every corner (long) |
-| `make plots` | the datasheet plots from the last whole run |
+| `make plots` | the datasheet plots from the last whole run, and the noise plot from the `make curves` run |
 
 ## Layout of the repository
 

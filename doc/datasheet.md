@@ -94,7 +94,7 @@ The model's rows come from `signoff sim signoff/veetapline.toml agree` at the fo
 | Best of the 8 samples (not a row) | | 54.2 dB | 49.7 dB | 41.2 dB | 52.9 dB | |
 | Noise at `isum`, every tap at +63: model against transistors (not a row) | within 10 % | 53.0 against 58.0 pA/√Hz | 46.3 against 51.1 | 49.6 against 54.4 | 54.7 against 58.3 | -6 to -10 % |
 
-The agreement is taken on each tap at +63, -63, +31, -32, +21 and -42 with the others at code 0, each against the whole transistor canceller in the same state, less the response at code 0. The worst tap is tap 3, whose input sees the most line. The model's noise reads 6 to 10 % low at every corner. A split by device of the transistors' noise at `tt` (the agree bench's own deck at commit `337717d`, run again with per-device output) gives 51.0 pA/√Hz from the line, 27.4 from the taps, 2.6 from the splitter and 0.7 from the bias generator. The same split of the model gives 27.9 from its taps and 45.1 from its line, splitter and source together. The taps agree within 2 %, and the model's line reads about 12 % low, which is a finding (`doc/notes/model-noise-line.md`). The model adds each stage's noise at that stage's output and carries it forward, so it leaves out noise that a stage puts back on its own input node, and we have not traced whether that is the cause. The planted fault that feeds tap 3 from stage 2 at the top level moves tap 3 by 86 degrees and 5.5 dB against the model at `tt` (same bench, patched copy), far beyond the rows.
+The agreement is taken on each tap at +63, -63, +31, -32, +21 and -42 with the others at code 0, each against the whole transistor canceller in the same state, less the response at code 0. The worst tap is tap 3, whose input sees the most line. The model's noise reads 6 to 10 % low at every corner. A split by device of the transistors' noise at `tt` (the agree bench's own deck at commit `337717d`, run again with per-device output) gives 51.0 pA/√Hz from the line, 27.4 from the taps, 2.6 from the splitter and 0.7 from the bias generator. The same split of the model gives 27.9 from its taps and 45.1 from its line, splitter and source together. The taps agree within 2 %, and the model's line reads about 12 % low, which is a finding (`doc/notes/model-noise-line.md`). The model adds each stage's noise at that stage's output and carries it forward, so it leaves out noise that a stage puts back on its own input node, and we have not traced whether that is the cause. The planted fault that feeds tap 3 from stage 2 at the top level moves tap 3 by 86 to 89 degrees against the model at the four corners (the sign-off command's faults check on a patched copy at commit `30fc8e2`), far beyond the row.
 
 ## Curves
 
@@ -113,6 +113,10 @@ Full scale and code zero come from the whole canceller. The 127 codes of each ta
 ![Stage group delay over the tune code](plots/tuning.png)
 
 Stage 2's group delay over the tune code at 1.75, 2 and 2.15 GHz on the extracted line. At its tuned code (core phase 90 degrees at 2 GHz) each stage reads 93 to 104 ps over the corners, above the 88 ps limit: the core gives about 1/ω (79.6 ps) and the follower adds 15 to 25 ps.
+
+![Noise at isum over the tap code](plots/noise.png)
+
+The noise current at `isum` at 2 GHz with every tap on the same positive code, and each tap alone at +63, at `tt` (`make curves`, the `noise_codes` bench at commit `d9851a9`, line extracted). It rises by 6 to 7.6 pA/√Hz for every 8 codes and crosses the 35 pA/√Hz limit just above code 32. Tap 3 alone gives 49.7 pA/√Hz of the 58.0 with every tap on, because its signal, and the line's noise, has passed all three stages. The figures are in `doc/records.md`.
 
 ![The drawn delay line](plots/layout.png)
 

@@ -1,6 +1,6 @@
 # Long records
 
-These runs have no row in the sign-off table and stay outside CI because they take up to an hour each. Each has its own make target, and its figures are recorded here with the commit and the command that made them, failures too. Every figure below simulates the extracted delay line (capacitance only) with the input splitter, the taps and the bias generator as schematics with estimated wire loads. The line runs in its tuned state, each stage on the code whose core phase at 2 GHz lies nearest 90 degrees.
+These runs have no row in the sign-off table and stay outside CI because they take up to an hour each. Each has its own make target, and its figures are recorded here with the commit and the command that made them, failures too. The IIP3 and noise records simulate the transistors: the extracted delay line (capacitance only) with the input splitter, the taps and the bias generator as schematics with estimated wire loads. The two cancellation records run on the Verilog-A model, with its parameters from block runs of the same corner. The line runs in its tuned state, each stage on the code whose core phase at the centre frequency lies nearest 90 degrees.
 
 ## IIP3 against input level
 
@@ -44,8 +44,34 @@ After the first step the noise rises by 6.0 to 7.6 pA/√Hz for every 8 codes, a
 
 ## Cancellation over the band
 
-Recorded on the model, which another designer adds.
+The `band_record` bench fits the model's sections over the whole band (11 points from 1.7 to 2.2 GHz, in place of the 1.9 to 2.1 GHz that the sign-off benches use), then, at each centre frequency, sets every stage to its own tuned code for that centre and fits the tap codes on the model by the integer search over 41 points across centre +-20 MHz, with the bench leakage (0.8 mS at 120 ps and 0.4 mS at 200 ps). The figure is the worst of the 41 points. Model, no mismatch, parameters from block runs of the same corner (line extracted, other cells schematic); `make records` (`signoff sim signoff/veetapline.toml band_record strength_record --corner tt,slow_hot --samples 0 -j 2 --out build/records`) at commit `94b06e4`, both corners together in 5 minutes.
+
+| Centre (GHz) | `tt` tuned codes | `tt` tap codes | `tt` worst (dB) | `slow_hot` tuned codes | `slow_hot` tap codes | `slow_hot` worst (dB) |
+|---|---|---|---|---|---|---|
+| 1.75 | 8, 8, 8 | -20, 45, 12, 12 | 42.6 | 6, 6, 6 | -33, 55, 15, 16 | 41.4 |
+| 1.80 | 8, 7, 8 | -20, 44, 13, 10 | 43.4 | 6, 6, 6 | -32, 58, 14, 19 | 40.6 |
+| 1.85 | 7, 7, 7 | -15, 43, 16, 9 | 42.7 | 6, 6, 6 | -33, 62, 12, 23 | 42.1 |
+| 1.90 | 7, 7, 7 | -16, 46, 14, 11 | 39.8 | 5, 5, 5 | -30, 60, 15, 20 | 40.9 |
+| 1.95 | 7, 7, 7 | -16, 46, 14, 11 | 40.9 | 5, 5, 5 | -30, 60, 15, 20 | 42.3 |
+| 2.00 | 6, 6, 6 | -12, 44, 17, 8 | 47.7 | 5, 5, 5 | -32, 63, 13, 19 | 41.0 |
+| 2.05 | 6, 6, 6 | -12, 44, 17, 8 | 46.9 | 4, 4, 4 | -26, 62, 17, 18 | 40.9 |
+| 2.10 | 6, 6, 6 | -13, 45, 16, 9 | 46.5 | 4, 4, 4 | -21, 41, 29, -1 | 39.7 |
+| 2.15 | 5, 5, 5 | -12, 47, 15, 8 | 50.6 | 4, 4, 4 | -21, 41, 30, -1 | 39.2 |
+
+The model cancels at least 39.8 dB at `tt` and 39.2 dB at `slow_hot` at every centre, above the 25 dB of the model row. The tuned codes follow the rule of 90 degrees of core phase at each centre, from 8 down to 5 at `tt` and from 6 down to 4 at `slow_hot`, and the tap codes refit the leakage at each centre. At `slow_hot` tap 1 sits at 58 to 63 from 1.8 to 2.05 GHz, at the top of its range, and above 2.05 GHz the fit moves to a different tap pattern. The transistors were not run over the band, so these figures rest on the model's agreement, which was checked at 2 GHz only.
 
 ## Cancellation against leakage strength
 
-Recorded on the model, which another designer adds.
+The `strength_record` bench scales both bench leakage paths together and fits the tap codes on the model at 2 GHz (41 points over 1.98 to 2.02 GHz), with the model's sections fitted over 1.9 to 2.1 GHz as in the sign-off benches. Same run as above.
+
+| Leakage scale | `tt` worst (dB) | `tt` tap codes | `slow_hot` worst (dB) | `slow_hot` tap codes |
+|---|---|---|---|---|
+| 0.25 | 51.2 | -4, 10, 4, 1 | 40.8 | -11, 17, 0, 6 |
+| 0.5 | 42.9 | -5, 22, 10, 5 | 43.3 | -16, 32, 5, 11 |
+| 1 | 46.3 | -12, 44, 17, 8 | 40.7 | -32, 63, 13, 19 |
+| 1.5 | 38.2 | -16, 56, 29, 2 | 38.0 | -38, 61, 41, 0 |
+| 2 | 36.2 | 0, 63, 63, -2 | 17.8 | -51, 63, 57, -2 |
+| 3 | 10.1 | -35, 63, 59, -2 | 9.4 | -63, 63, 63, -2 |
+| 4 | 7.2 | -47, 63, 63, -2 | 6.1 | -63, 63, 63, -2 |
+
+Below the taps' range the figure wanders between 38 and 51 dB with the quantisation of the codes and does not fall with weaker leakage, because the codes shrink with it. The range ends between 2 and 3 times the bench leakage at `tt` (1.6 mS at 120 ps and 0.8 mS at 200 ps) and between 1.5 and 2 times at `slow_hot`, where tap 1 already sits at 63 with the bench leakage itself. This is the tap full scale that the specification's 2 mS row asks for and that the taps miss (`signoff/pending`).
