@@ -108,6 +108,16 @@ def test_noise_levels_read_back_from_the_log(tmp_path):
     assert alone == pytest.approx([10.0, 15.0, 20.0, 25.0])
 
 
+def test_model_noise_levels_take_their_own_figures(tmp_path):
+    # the agree bench prints the transistors' full-scale figure beside the model's, which must not be taken
+    modelled = {f"model_{label}": value * 0.9 for label, value in known_values().items()}
+    write_run(tmp_path / "run", modelled | {"all_code63": 99e-12})
+    every, alone = plots.noise_levels(tmp_path / "run", "model_")
+    assert every[63] == pytest.approx(51.5 * 0.9) and alone[3] == pytest.approx(25.0 * 0.9)
+    with pytest.raises(ValueError, match="the first all_code0"):
+        plots.noise_levels(tmp_path / "run")
+
+
 def test_noise_levels_refuse_an_incomplete_run(tmp_path):
     write_run(tmp_path / "run", known_values(), drop="all_code40")
     with pytest.raises(ValueError, match="all_code40"):

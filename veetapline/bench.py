@@ -642,6 +642,7 @@ def noise_codes(context):
     for label, current in noise_currents(log, [label for label, _ in states]).items():
         report(f"{label}_pa", current)
 
+
 # POWER
 def power(context):
     """Mean supply power over 3 ns of a 2 GHz tone, every tap at +21, tuned line.

@@ -348,8 +348,8 @@ def transistor_noise(context, setting):
 # BENCHES
 def agree(context):
     """The model against the whole transistor canceller: each tap's complex gain at 2 GHz at full scale in both signs
-    and at mid codes, tuned line, and the noise at isum with every tap at +63. Then the model's own cancellation
-    without mismatch, for the datasheet."""
+    and at mid codes, tuned line, and the noise at isum with every tap at +63. Then, for the datasheet, the model's
+    noise against tap code and its own cancellation without mismatch."""
     parameters, tunes, _ = extract(context, noise=True)
     states = [("zero", Setting(tunes=tunes))]
     for tap in range(TAPS):
@@ -387,6 +387,17 @@ def agree(context):
     report("noise_model_pa", ours)
     report("noise_transistor_pa", theirs)
     report("noise_err_pct", (ours / theirs - 1) * 100)
+
+    progress("model noise against code")
+    states = bench.noise_states()
+    lines = model_fixture(context, parameters, Setting(states[0][1], tunes), noisy_load=False)
+    lines += ["hsense noise_out 0 vsense 1", ".control"]
+    for label, codes in states:
+        lines += bench.alter_lines(context, Setting(codes, tunes)) + [
+            f"noise v(noise_out) vrf lin 1 {CENTER} {CENTER}", f"echo \"noise {label} $&onoise_spectrum\"", "destroy all"]
+    log = context.run("\n".join(lines + [".endc", ".end"]), "model_noise_codes")
+    for label, current in bench.noise_currents(log, [label for label, _ in states]).items():
+        report(f"model_{label}_pa", current)
 
     progress("cancellation on the model")
     codes, cancellation = cancel_on_model(context, parameters, tunes)

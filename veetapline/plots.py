@@ -97,22 +97,29 @@ def tuning(folder, output):
 NOISE_LIMIT_PA = 35.0
 
 
-def noise_levels(folder):
-    """Noise at isum of every state of the noise_codes bench: ({code: pA/rtHz} with every tap on it, [tap alone])."""
+def noise_levels(folder, prefix=""):
+    """Noise at isum of every state of the noise_codes bench: ({code: pA/rtHz} with every tap on it, [tap alone]).
+
+    prefix: "model_" for the model's figures that the agree bench prints for the same states.
+    """
     found = figures(folder)
     labels = [label for label, _ in bench.noise_states()]
-    missing = [label for label in labels if f"{label}_pa" not in found]
+    missing = [label for label in labels if f"{prefix}{label}_pa" not in found]
     if missing:
-        raise ValueError(f"{folder / 'command.log'} lacks {len(missing)} noise states, the first {missing[0]}")
-    every = {code: found[f"all_code{code}_pa"][0] for code in bench.NOISE_CODES}
-    alone = [found[f"tap{tap}_alone_pa"][0] for tap in range(bench.TAPS)]
+        raise ValueError(f"{folder / 'command.log'} lacks {len(missing)} noise states, the first {prefix}{missing[0]}")
+    every = {code: found[f"{prefix}all_code{code}_pa"][0] for code in bench.NOISE_CODES}
+    alone = [found[f"{prefix}tap{tap}_alone_pa"][0] for tap in range(bench.TAPS)]
     return every, alone
 
 
-def noise(folder, output):
+def noise(folder, output, model_folder=None):
+    """The transistors' noise against code, and the model's from an agree run where one is given."""
     every, alone = noise_levels(folder)
     plot.figure(figsize=(5, 3.2))
     plot.plot(list(every), list(every.values()), "o-", label="every tap on the code")
+    if model_folder is not None:
+        modelled, _ = noise_levels(model_folder, "model_")
+        plot.plot(list(modelled), list(modelled.values()), "--", color="grey", label="model, every tap")
     for tap, (current, marker) in enumerate(zip(alone, "s^vD")):
         plot.plot([fit.FULL_SCALE], [current], marker, linestyle="none", label=f"tap {tap} alone")
     plot.axhline(NOISE_LIMIT_PA, color="grey", linestyle=":", label="limit")
@@ -153,7 +160,12 @@ def main():
     if "noise" in wanted:
         folder = curves / "noise_codes" / arguments.corner
         if (folder / "command.log").is_file():
-            noise(folder, output / "noise.png")
+            model_folder = run / "agree" / arguments.corner
+            if (model_folder / "command.log").is_file():
+                noise(folder, output / "noise.png", model_folder)
+            else:
+                print(f"noise.png drawn without the model: {model_folder / 'command.log'} is missing")
+                noise(folder, output / "noise.png")
             drawn.append("noise.png")
         elif arguments.only:
             raise SystemExit(f"plots: noise.png not drawn, {folder / 'command.log'} is missing (run make curves)")
