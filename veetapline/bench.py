@@ -886,15 +886,20 @@ def iip3_sweep(context):
 BENCHES = {"cancel": cancel, "power": power, "tune_curves": tune_curves, "iip3_sweep": iip3_sweep, "gd": gd, "gm": gm, "iip3": iip3, "loops": loops, "noise": noise, "noise_codes": noise_codes, "startup": startup}
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Run one command bench of the whole canceller at the corner that signoff sets.")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+def run_command(benches, description, kind="bench"):
+    """Run the bench named on the command line with the sign-off command's files; a failed run exits non-zero."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("bench", choices=sorted(benches))
     arguments = parser.parse_args()
     context = Context()
     try:
-        BENCHES[arguments.bench](context)
+        benches[arguments.bench](context)
     except (spice.SimulationError, ValueError, OSError) as error:
-        sys.exit(f"bench {arguments.bench} failed: {error}")
+        sys.exit(f"{kind} {arguments.bench} failed: {error}")
+
+
+def main():
+    run_command(BENCHES, "Run one command bench of the whole canceller at the corner that signoff sets.")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,4 @@
-import argparse
 import math
-import sys
 
 import numpy as np
 from scipy import optimize
@@ -325,24 +323,14 @@ def model_states(context, parameters, states, analysis, name, leakage=False):
     return bench.ac_states(context, states, analysis, bench.TRANSADMITTANCE, name, leakage=leakage, circuit=circuit)
 
 
-def model_noise(context, parameters, setting):
-    lines = model_fixture(context, parameters, setting, noisy_load=False)
-    lines += ["hsense noise_out 0 vsense 1", ".control", f"noise v(noise_out) vrf lin 1 {CENTER} {CENTER}",
-              "echo \"noise model $&onoise_spectrum\"", ".endc", ".end"]
-    found = bench.echoed(context.run("\n".join(lines), "model_noise"), "noise")
-    if "model" not in found:
-        raise spice.SimulationError("the model's noise is missing from its log")
-    return float(found["model"][0])
-
-
-def transistor_noise(context, setting):
-    lines = bench.fixture(context, setting, noisy_load=False)
-    lines += ["hsense noise_out 0 vsense 1", ".control", f"noise v(noise_out) vrf lin 1 {CENTER} {CENTER}",
-              "echo \"noise whole $&onoise_spectrum\"", ".endc", ".end"]
-    found = bench.echoed(context.run("\n".join(lines), "whole_noise"), "noise")
-    if "whole" not in found:
-        raise spice.SimulationError("the canceller's noise is missing from its log")
-    return float(found["whole"][0])
+def isum_noise(context, circuit, name):
+    """Noise current density (A/rtHz) into the load at isum at 2 GHz, of a deck's circuit with a noiseless load."""
+    lines = circuit + ["hsense noise_out 0 vsense 1", ".control", f"noise v(noise_out) vrf lin 1 {CENTER} {CENTER}",
+                       f"echo \"noise {name} $&onoise_spectrum\"", ".endc", ".end"]
+    found = bench.echoed(context.run("\n".join(lines), name), "noise")
+    if name not in found:
+        raise spice.SimulationError(f"{name}: the noise is missing from its log")
+    return float(found[name][0])
 
 
 # BENCHES
@@ -383,7 +371,8 @@ def agree(context):
 
     progress("noise")
     full = Setting((fit.FULL_SCALE,) * TAPS, tunes)
-    ours, theirs = model_noise(context, parameters, full) * 1e12, transistor_noise(context, full) * 1e12
+    ours = isum_noise(context, model_fixture(context, parameters, full, noisy_load=False), "model_noise") * 1e12
+    theirs = isum_noise(context, bench.fixture(context, full, noisy_load=False), "whole_noise") * 1e12
     report("noise_model_pa", ours)
     report("noise_transistor_pa", theirs)
     report("noise_err_pct", (ours / theirs - 1) * 100)
@@ -488,14 +477,7 @@ BENCHES = {"agree": agree, "model_cancel": model_cancel, "model_card": model_car
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Run one model bench at the corner and sample that signoff sets.")
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    arguments = parser.parse_args()
-    context = bench.Context()
-    try:
-        BENCHES[arguments.bench](context)
-    except (spice.SimulationError, ValueError, OSError) as error:
-        sys.exit(f"model bench {arguments.bench} failed: {error}")
+    bench.run_command(BENCHES, "Run one model bench at the corner and sample that signoff sets.", "model bench")
 
 
 if __name__ == "__main__":
