@@ -116,7 +116,7 @@ Stage 2's group delay over the tune code at 1.75, 2 and 2.15 GHz on the extracte
 
 ![Noise at isum over the tap code](plots/noise.png)
 
-The noise current at `isum` at 2 GHz with every tap on the same positive code, and each tap alone at +63, at `tt` (`make curves`, the `noise_codes` bench at commit `d9851a9`, line extracted). It rises by 6 to 7.6 pA/√Hz for every 8 codes and crosses the 35 pA/√Hz limit just above code 32. Tap 3 alone gives 49.7 pA/√Hz of the 58.0 with every tap on, because its signal, and the line's noise, has passed all three stages. The figures are in `doc/records.md`.
+The noise current at `isum` at 2 GHz with every tap on the same positive code, and each tap alone at +63, at `tt` (`make curves`, the `noise_codes` bench at commit `d9851a9`, line extracted). It rises by 6 to 7.6 pA/√Hz for every 8 codes and crosses the 35 pA/√Hz limit just above code 32. Tap 3 alone gives 49.7 pA/√Hz of the 58.0 with every tap on, because its signal, and the line's noise, has passed all three stages. The figures are in `doc/records.md`. The dashed line is the model in the same states (agree bench at `tt`, commit `9593484`): 5.6 % low at code 8, 9.8 % low at code 32 and 8.6 % low at 63, and tap 3 alone reads 44.4 pA/√Hz, 10.6 % low. The model's shortfall is in the line's share of the noise, as the split by device in Results on the model shows.
 
 ![The drawn delay line](plots/layout.png)
 
