@@ -35,12 +35,14 @@ The `noise_codes` bench runs `.noise` of the whole canceller at 2 GHz with the l
 | Every tap on code | 0 | 8 | 16 | 24 | 32 | 40 | 48 | 56 | 63 |
 |---|---|---|---|---|---|---|---|---|---|
 | Noise at `isum` (pA/√Hz) | 0.16 | 12.36 | 19.99 | 27.10 | 34.06 | 40.69 | 47.13 | 53.16 | 57.97 |
+| Model, same states (pA/√Hz) | 0.14 | 11.67 | 18.43 | 24.65 | 30.73 | 36.60 | 42.44 | 48.16 | 52.99 |
 
 | One tap alone at +63 | Tap 0 | Tap 1 | Tap 2 | Tap 3 |
 |---|---|---|---|---|
 | Noise at `isum` (pA/√Hz) | 9.78 | 17.32 | 29.82 | 49.72 |
+| Model, same states (pA/√Hz) | 9.19 | 15.67 | 26.57 | 44.43 |
 
-After the first step the noise rises by 6.0 to 7.6 pA/√Hz for every 8 codes, a little less at the higher codes, and every tap on code 32 (34.1 pA/√Hz) is the last state of the sweep under the 35 pA/√Hz limit. Tap 3 alone carries most of the full-scale figure, because its signal has passed all three stages and it has the largest scale (2.65). The four lone figures add in power to 61.3 pA/√Hz, above the 58.0 pA/√Hz with every tap on, so the noise that the taps carry from the line is partly correlated. With every tap on +63 the state is the all-positive pattern of the sign-off `noise` bench. The other three corners were not run.
+After the first step the noise rises by 6.0 to 7.6 pA/√Hz for every 8 codes, a little less at the higher codes, and every tap on code 32 (34.1 pA/√Hz) is the last state of the sweep under the 35 pA/√Hz limit. Tap 3 alone carries most of the full-scale figure, because its signal has passed all three stages and it has the largest scale (2.65). The four lone figures add in power to 61.3 pA/√Hz, above the 58.0 pA/√Hz with every tap on, so the noise that the taps carry from the line is partly correlated. With every tap on +63 the state is the all-positive pattern of the sign-off `noise` bench. The model's rows come from the agree bench at `tt` (commit `9593484`, `signoff sim signoff/veetapline.toml agree --corner tt`), which runs the model in the same states. It reads 5 to 11 % low, the most on tap 3, which carries the most of the line's noise (see the datasheet, Results on the model). The other three corners were not run.
 
 ## Cancellation over the band
 
