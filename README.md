@@ -45,7 +45,7 @@ The figures come from the whole sign-off run of commit `6ae36a5` (`signoff run s
 | Least Vds - Vdsat under two -10 dBm tones (project) | at least 0 V | -0.027 V | slow_hot | -0.027 to +0.028 | missed |
 | Line alone: stage 2 delay, extracted, `biasgen` schematic (`signoff/delay_line.toml`) | 72 to 88 ps | 83.2 ps | slow_hot | 78.6 to 83.2 | met |
 
-In the same runs the drawn line is DRC clean and LVS matched, its planted fault (two C_F plates swapped between the polarities) fails LVS, and the two circuit faults fail their rows (`tune_high` and `tap_monotonic`). The fourth planted fault, which feeds tap 3 from stage 2's output at the top level, came with the model: in the sign-off command's faults check on a patched copy of commit `30fc8e2` it moves tap 3 by 86 to 89 degrees against the model at the four corners, so `model_phase` fails.
+In the same runs the drawn line is DRC clean and LVS matched, its planted fault (two C_F plates swapped between the polarities) fails LVS, and the two circuit faults fail their rows (`tune_high` and `tap_monotonic`). The fourth planted fault, which feeds tap 3 from stage 2's output at the top level, came with the model: in the patched-copy runs of the sign-off command's faults check at commit `30fc8e2` it moves tap 3 by 86 to 89 degrees against the model at the four corners, so `model_phase` fails. That check was stopped while it ran its clean baseline, so it gave no verdict, and the CI run is the first to judge the fault whole.
 
 ## Budget against simulation
 

@@ -80,7 +80,7 @@ The figures come from the whole sign-off run of commit `6ae36a5` (`signoff run s
 | Least Vds - Vdsat under two -10 dBm tones (project) | at least 0 V | -0.027 V | slow_hot | -0.027 to +0.028 | missed |
 | Line alone: stage 2 delay, extracted, `biasgen` schematic (`signoff/delay_line.toml`) | 72 to 88 ps | 83.2 ps | slow_hot | 78.6 to 83.2 | met |
 
-In the same runs the drawn line is DRC clean and LVS matched, its planted fault (two C_F plates swapped between the polarities) fails LVS, and the two circuit faults fail their rows (`tune_high` and `tap_monotonic`). The fourth planted fault, which feeds tap 3 from stage 2's output at the top level, came with the model: in the sign-off command's faults check on a patched copy of commit `30fc8e2` it moves tap 3 by 86 to 89 degrees against the model at the four corners, so `model_phase` fails.
+In the same runs the drawn line is DRC clean and LVS matched, its planted fault (two C_F plates swapped between the polarities) fails LVS, and the two circuit faults fail their rows (`tune_high` and `tap_monotonic`). The fourth planted fault, which feeds tap 3 from stage 2's output at the top level, came with the model: in the patched-copy runs of the sign-off command's faults check at commit `30fc8e2` it moves tap 3 by 86 to 89 degrees against the model at the four corners, so `model_phase` fails. That check was stopped while it ran its clean baseline, so it gave no verdict, and the CI run is the first to judge the fault whole.
 
 ## Results on the model
 
@@ -94,7 +94,7 @@ The model's rows come from `signoff sim signoff/veetapline.toml agree` at the fo
 | Best of the 8 samples (not a row) | | 54.2 dB | 49.7 dB | 41.2 dB | 52.9 dB | |
 | Noise at `isum`, every tap at +63: model against transistors (not a row) | within 10 % | 53.0 against 58.0 pA/√Hz | 46.3 against 51.1 | 49.6 against 54.4 | 54.7 against 58.3 | -6 to -10 % |
 
-The agreement is taken on each tap at +63, -63, +31, -32, +21 and -42 with the others at code 0, each against the whole transistor canceller in the same state, less the response at code 0. The worst tap is tap 3, whose input sees the most line. The model's noise reads 6 to 10 % low at every corner. A split by device of the transistors' noise at `tt` (the agree bench's own deck at commit `337717d`, run again with per-device output) gives 51.0 pA/√Hz from the line, 27.4 from the taps, 2.6 from the splitter and 0.7 from the bias generator. The same split of the model gives 27.9 from its taps and 45.1 from its line, splitter and source together. The taps agree within 2 %, and the model's line reads about 12 % low, which is a finding (`doc/notes/model-noise-line.md`). The model adds each stage's noise at that stage's output and carries it forward, so it leaves out noise that a stage puts back on its own input node, and we have not traced whether that is the cause. The planted fault that feeds tap 3 from stage 2 at the top level moves tap 3 by 86 to 89 degrees against the model at the four corners (the sign-off command's faults check on a patched copy at commit `30fc8e2`), far beyond the row.
+The agreement is taken on each tap at +63, -63, +31, -32, +21 and -42 with the others at code 0, each against the whole transistor canceller in the same state, less the response at code 0. The worst tap is tap 3, whose input sees the most line. The model's noise reads 6 to 10 % low at every corner. A split by device of the transistors' noise at `tt` (the agree bench's own deck at commit `337717d`, run again with per-device output) gives 51.0 pA/√Hz from the line, 27.4 from the taps, 2.6 from the splitter and 0.7 from the bias generator. The same split of the model gives 27.9 from its taps and 45.1 from its line, splitter and source together. The taps agree within 2 %, and the model's line reads about 12 % low, which is a finding (`doc/notes/model-noise-line.md`). The model adds each stage's noise at that stage's output and carries it forward, so it leaves out noise that a stage puts back on its own input node, and we have not traced whether that is the cause. The planted fault that feeds tap 3 from stage 2 at the top level moves tap 3 by 86 to 89 degrees against the model at the four corners (the patched-copy runs of the sign-off command's faults check at commit `30fc8e2`), far beyond the row.
 
 ## Curves
 
