@@ -9,6 +9,7 @@ The `iip3_sweep` bench drives `rfin` from the 50 ohm source with two equal tones
 | Corner | Commit | Command | Tuned codes | Time |
 |---|---|---|---|---|
 | `tt` | `ab9e8bb` | `make iip3-record` (`signoff sim signoff/veetapline.toml iip3_sweep --corner tt --samples 0 -j 1 --out build/iip3-tt`) | 6, 6, 6 | 58 min |
+| `slow_hot` | `ab9e8bb` | `signoff sim signoff/veetapline.toml iip3_sweep --corner slow_hot --samples 0 -j 1 --out build/iip3-slow_hot` | 5, 5, 5 | 53 min |
 
 Results at `tt`:
 
@@ -22,7 +23,19 @@ Results at `tt`:
 
 The IM3 currents are peak amplitudes. At -10 dBm the sweep repeats the sign-off `iip3` bench at `tt` (+11.67 dBm worst, tap 1). Taps 0 and 1 hold their intercept within 0.2 dB from -20 to -5 dBm, where their products rise 2.94 to 3.00 dB per dB as a third-order product should. Taps 2 and 3 lose 0.3 and 0.6 dB over the same range, most of it between -20 and -15 dBm (3.06 and 3.17 dB per dB). Their products at -20 dBm lie 66 dB below the fundamental, and we have not checked how far the transient's numerical floor reaches there, so we do not read that first step as a circuit effect. From -5 to 0 dBm every intercept bends down, by 0.2 to 0.7 dB. At 0 dBm the fundamental at `isum` is 1.3 to 1.8 dB below its linear growth from -20 dBm, and the products of taps 0 and 1 grow only 2.9 dB per dB, which points at fifth-order terms. The worst tap stays between +11.31 and +11.67 dBm at every level, above the +10 dBm limit at `tt`.
 
-The corners `slow_cold`, `slow_hot` and `fast_cold` were not run for this record.
+Results at `slow_hot`:
+
+| Level per tone (dBm) | Tap 0 IIP3 (dBm) | Tap 1 IIP3 (dBm) | Tap 2 IIP3 (dBm) | Tap 3 IIP3 (dBm) | Tap 0 IM3 (µA) | Tap 1 IM3 (µA) | Tap 2 IM3 (µA) | Tap 3 IM3 (µA) |
+|---|---|---|---|---|---|---|---|---|
+| -20 | +8.74 | +10.04 | +11.54 | +11.55 | 0.0493 | 0.0349 | 0.0241 | 0.0230 |
+| -15 | +8.76 | +10.06 | +11.47 | +11.41 | 0.274 | 0.194 | 0.137 | 0.133 |
+| -10 | +8.80 | +10.08 | +11.47 | +11.38 | 1.49 | 1.07 | 0.760 | 0.744 |
+| -5 | +8.98 | +10.07 | +11.34 | +11.24 | 7.40 | 5.70 | 4.23 | 4.17 |
+| 0 | +9.33 | +9.65 | +10.31 | +10.21 | 30.7 | 29.4 | 25.8 | 25.6 |
+
+At -10 dBm the sweep again repeats the sign-off figure (+8.80 dBm, tap 0). Every tap holds its intercept within 0.2 dB from -20 to -10 dBm, so the row's figure at -10 dBm is the small-signal intercept, and tap 0 reads 0.06 dB lower at -20 dBm. Above -10 dBm tap 0's intercept rises, to +9.33 dBm at 0 dBm, while its products grow only 2.8 and 2.5 dB per dB and its fundamental falls 2.9 dB below linear growth. This is compression, in which a fifth-order term works against the third, and not a gain in linearity. Taps 2 and 3 fall by 1.0 dB from -5 to 0 dBm, about twice as far as at `tt`. Their first step (3.02 and 3.05 dB per dB) is close to 3 here, unlike at `tt`.
+
+The corners `slow_cold` and `fast_cold` were not run for this record.
 
 ## Noise against tap code
 
