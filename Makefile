@@ -74,10 +74,10 @@ plots:
 	$(PYTHON) -m veetapline.plots
 
 # LONG SWEEPS
-sweeps: netlists
+# each corner keeps its own folder, since signoff sim empties the one it writes
+sweeps: netlists layout
 	for corner in tt slow_cold slow_hot fast_cold; do \
-	  signoff sim $(CONFIG) tune_curves --corner $$corner || exit 1; \
-	  signoff sim $(CONFIG) iip3_sweep --corner $$corner || exit 1; \
+	  signoff sim $(CONFIG) tune_curves iip3_sweep --corner $$corner --samples 0 -j 1 --out build/sweeps-$$corner || exit 1; \
 	done
 
 # MODEL CARDS (committed, one per corner)

@@ -876,7 +876,7 @@ def tune_curves(context):
 
 
 def iip3_sweep(context):
-    """IIP3 of the tap 3 path at input levels from -20 to 0 dBm per tone."""
+    """IIP3 of every tap's path at input levels from -20 to 0 dBm per tone."""
     tunes = tuned_state(context)
     for level in (-20.0, -15.0, -10.0, -5.0, 0.0):
         print(f"level_dbm = {level:g}")
