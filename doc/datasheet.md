@@ -168,7 +168,7 @@ Its parameters come from block runs at the corner being simulated, made by the m
 
 - The model is compared with the transistors at 2 GHz, one tap at a time and in the tuned state. It was not compared with several taps on at once, over the band, at other tune codes, in transient, or under mismatch.
 - The long records on the model (cancellation over the band and against leakage strength, `doc/records.md`) ran at `tt` and `slow_hot` only, without mismatch, and the band record has no transistor counterpart.
-- The IIP3 sweep and the noise against tap code ran at `tt` only (`doc/records.md`).
+- The IIP3 sweep ran at `tt` and `slow_hot`, and the noise against tap code at `tt`, no more (`doc/records.md`).
 - Mismatch ran in 8 samples per corner on the model and in 5 samples at `tt` on the transistors (`tap_monotonic`), and no further.
 - The crossed corners ran on the block benches only. The settling of `isum` after a code change was not simulated.
 
