@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from veetapline import model, spice
+from veetapline import bench, model, spice
 
 BAND = np.linspace(1.9e9, 2.1e9, 5)
 
@@ -178,5 +178,5 @@ def test_line_parameters_come_back():
 def test_tuned_code_is_the_core_at_ninety_degrees():
     line = synthetic_line()
     # tau = 1/omega at 2 GHz lies between codes 5 (80 ps) and 6 (86 ps), nearer 5
-    assert model.tuned(line, 2) == (5, 5, 5)
-    assert model.tuned(line, 0) == (6, 6, 6)
+    assert bench.tuned_codes(line, 2) == (5, 5, 5)
+    assert bench.tuned_codes(line, 0) == (6, 6, 6)

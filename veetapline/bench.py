@@ -222,21 +222,28 @@ def side_by_side(function, items):
 # CANCEL
 def bit_weights(context, tunes):
     """Each tap's bit weights in both signs at the five tones, and the response at code zero, with the leakage on."""
+    analysis = f"ac lin {len(TONES)} {TONES[0]} {TONES[-1]}"
+    result = ac_states(context, bit_states(tunes), analysis, TRANSADMITTANCE, "weights", leakage=True)
+    return weights_from(result)
+
+
+def bit_states(tunes):
+    """Every codes at zero, then each bit of each tap alone in both signs."""
     states = [("zero", Setting(tunes=tunes))]
     for tap in range(TAPS):
         for sign in (1, -1):
-            for bit in range(6):
+            for bit in range(fit.BITS):
                 codes = [0] * TAPS
                 codes[tap] = sign * (1 << bit)
                 states.append((f"t{tap}s{int(sign < 0)}b{bit}", Setting(codes, tunes)))
-    analysis = f"ac lin {len(TONES)} {TONES[0]} {TONES[-1]}"
-    result = ac_states(context, states, analysis, TRANSADMITTANCE, "weights", leakage=True)
+    return states
+
+
+def weights_from(result):
+    """The response at code zero and every bit weight, shape (taps, signs, bits, points), from the runs of bit_states."""
     zero = result["zero"]["y"]
-    weights = np.zeros((TAPS, 2, 6, len(TONES)), complex)
-    for tap in range(TAPS):
-        for sign in range(2):
-            for bit in range(6):
-                weights[tap, sign, bit] = result[f"t{tap}s{sign}b{bit}"]["y"] - zero
+    weights = np.array([[[result[f"t{tap}s{sign}b{bit}"]["y"] - zero for bit in range(fit.BITS)] for sign in range(2)]
+                        for tap in range(TAPS)])
     return zero, weights
 
 
@@ -373,9 +380,10 @@ def responses(result):
     return found
 
 
-def tuned_codes(sweep):
-    """Each stage's code whose core phase at the middle frequency lies nearest 90 degrees (tau nearest 1/omega)."""
-    return tuple(min(range(16), key=lambda code: abs(measure.core_lag_deg(sweep[code]["core"][stage][1]) - 90))
+def tuned_codes(sweep, index=1):
+    """Each stage's code whose core phase at one point of the sweep (the middle one of three unless given) lies
+    nearest 90 degrees (tau nearest 1/omega)."""
+    return tuple(min(range(16), key=lambda code: abs(measure.core_lag_deg(sweep[code]["core"][stage][index]) - 90))
                  for stage in range(STAGES))
 
 
@@ -578,25 +586,30 @@ def gm(context):
 
 
 # NOISE
+def isum_noise(context, circuit, states, tunes, name):
+    """{label: pA/rtHz} into the load at isum at 2 GHz for each (label, tap codes) state, from one deck.
+
+    circuit: the deck's lines up to its control block, its load noiseless, the canceller or its model.
+    """
+    lines = circuit + ["hsense noise_out 0 vsense 1", ".control"]
+    for label, codes in states:
+        lines += alter_lines(context, Setting(codes, tunes))
+        lines += [f"noise v(noise_out) vrf lin 1 {CENTER} {CENTER}", f"echo \"noise {label} $&onoise_spectrum\"", "destroy all"]
+    log = context.run("\n".join(lines + [".endc", ".end"]), name)
+    return noise_currents(log, [label for label, _ in states])
+
+
 def noise(context):
     tunes = tuned_state(context)
-    patterns = [[fit.FULL_SCALE * (-1 if (pattern >> tap) & 1 else 1) for tap in range(TAPS)] for pattern in range(16)]
-    lines = fixture(context, Setting(patterns[0], tunes), noisy_load=False)
-    lines += ["hsense noise_out 0 vsense 1", ".control"]
-    for index, codes in enumerate(patterns):
-        lines += alter_lines(context, Setting(codes, tunes))
-        lines += [f"noise v(noise_out) vrf lin 1 {CENTER} {CENTER}", f"echo \"noise p{index} $&onoise_spectrum\"", "destroy all"]
-    lines += [".endc", ".end"]
-    log = context.run("\n".join(lines), "noise")
-    found = echoed(log, "noise")
-    if len(found) != len(patterns):
-        raise spice.SimulationError(f"noise: {len(found)} of {len(patterns)} sign patterns in the log")
-    currents = [found[f"p{index}"][0] * 1e12 for index in range(len(patterns))]
+    patterns = [(f"p{pattern}", [fit.FULL_SCALE * (-1 if (pattern >> tap) & 1 else 1) for tap in range(TAPS)])
+                for pattern in range(16)]
+    found = isum_noise(context, fixture(context, Setting(patterns[0][1], tunes), noisy_load=False), patterns, tunes,
+                       "noise")
+    currents = [found[label] for label, _ in patterns]
     report("all_positive_pa", currents[0])
     worst_pattern = int(np.argmax(currents))
     report("worst_pattern", worst_pattern)
     report("isum_pa", measure.worst(currents))
-
 
 
 # NOISE AGAINST CODE
@@ -618,12 +631,12 @@ def noise_currents(log, labels):
     found = echoed(log, "noise")
     missing = [label for label in labels if label not in found]
     if missing:
-        raise spice.SimulationError(f"noise_codes: the log lacks {len(missing)} states, the first {missing[0]}")
+        raise spice.SimulationError(f"noise: the log lacks {len(missing)} states, the first {missing[0]}")
     currents = {label: float(found[label][0]) * 1e12 for label in labels}
     # a zero density is a run that printed nothing useful, never a quiet canceller
     empty = [label for label, current in currents.items() if not current > 0]
     if empty:
-        raise spice.SimulationError(f"noise_codes: no noise in the states {', '.join(empty)}")
+        raise spice.SimulationError(f"noise: no noise in the states {', '.join(empty)}")
     return currents
 
 
@@ -631,15 +644,8 @@ def noise_codes(context):
     """Noise current density at isum at 2 GHz against tap code, tuned line."""
     tunes = tuned_state(context)
     states = noise_states()
-    lines = fixture(context, Setting(states[0][1], tunes), noisy_load=False)
-    lines += ["hsense noise_out 0 vsense 1", ".control"]
-    for label, codes in states:
-        lines += alter_lines(context, Setting(codes, tunes))
-        lines += [f"noise v(noise_out) vrf lin 1 {CENTER} {CENTER}", f"echo \"noise {label} $&onoise_spectrum\"",
-                  "destroy all"]
-    lines += [".endc", ".end"]
-    log = context.run("\n".join(lines), "noise_codes")
-    for label, current in noise_currents(log, [label for label, _ in states]).items():
+    circuit = fixture(context, Setting(states[0][1], tunes), noisy_load=False)
+    for label, current in isum_noise(context, circuit, states, tunes, "noise_codes").items():
         report(f"{label}_pa", current)
 
 

@@ -104,20 +104,12 @@ def line_run(context, frequencies):
     states = [(f"code{code}", Setting(tunes=(code,) * STAGES)) for code in range(16)]
     progress("line at every tune code")
     result = bench.ac_states(context, states, ac_card(*frequencies), probes, "model_line")
-    nodes = list(bench.STAGE_PROBES)
-    found = {}
+    found = bench.responses(result)
     for code in range(16):
         probe = result[f"code{code}"]
-        found[code] = {"stage": [probe[nodes[stage + 1]] / probe[nodes[stage]] for stage in range(STAGES)],
-                       "core": [probe[f"d{stage}"] / probe[f"g{stage}"] for stage in range(1, STAGES + 1)],
-                       "buffer": probe["in"] / probe["rfin"],
-                       "input": (1 - probe["rfin"]) / bench.SOURCE_OHMS / probe["rfin"]}
+        found[code].update({"buffer": probe["in"] / probe["rfin"],
+                            "input": (1 - probe["rfin"]) / bench.SOURCE_OHMS / probe["rfin"]})
     return found
-
-
-def tuned(line, index):
-    return tuple(min(range(16), key=lambda code: abs(bench.measure.core_lag_deg(line[code]["core"][stage][index]) - 90))
-                 for stage in range(STAGES))
 
 
 def line_parameters(line, frequencies, tunes):
@@ -265,7 +257,7 @@ def extract(context, frequencies=FIT_BAND, noise=False):
     context.nodesets()
     points = band(*frequencies)
     line = line_run(context, frequencies)
-    tunes = tuned(line, int(np.argmin(abs(points - CENTER))))
+    tunes = bench.tuned_codes(line, int(np.argmin(abs(points - CENTER))))
     progress(f"tuned codes {tunes}")
     parameters = line_parameters(line, points, tunes)
     current, reference = supply(context)
@@ -323,16 +315,6 @@ def model_states(context, parameters, states, analysis, name, leakage=False):
     return bench.ac_states(context, states, analysis, bench.TRANSADMITTANCE, name, leakage=leakage, circuit=circuit)
 
 
-def isum_noise(context, circuit, name):
-    """Noise current density (A/rtHz) into the load at isum at 2 GHz, of a deck's circuit with a noiseless load."""
-    lines = circuit + ["hsense noise_out 0 vsense 1", ".control", f"noise v(noise_out) vrf lin 1 {CENTER} {CENTER}",
-                       f"echo \"noise {name} $&onoise_spectrum\"", ".endc", ".end"]
-    found = bench.echoed(context.run("\n".join(lines), name), "noise")
-    if name not in found:
-        raise spice.SimulationError(f"{name}: the noise is missing from its log")
-    return float(found[name][0])
-
-
 # BENCHES
 def agree(context):
     """The model against the whole transistor canceller: each tap's complex gain at 2 GHz at full scale in both signs
@@ -370,22 +352,17 @@ def agree(context):
     report("phase_err_deg", abs(degrees))
 
     progress("noise")
-    full = Setting((fit.FULL_SCALE,) * TAPS, tunes)
-    ours = isum_noise(context, model_fixture(context, parameters, full, noisy_load=False), "model_noise") * 1e12
-    theirs = isum_noise(context, bench.fixture(context, full, noisy_load=False), "whole_noise") * 1e12
+    states = bench.noise_states()
+    modelled = bench.isum_noise(context, model_fixture(context, parameters, Setting(states[0][1], tunes),
+                                                       noisy_load=False), states, tunes, "model_noise_codes")
+    full = ("full", (fit.FULL_SCALE,) * TAPS)
+    whole = bench.isum_noise(context, bench.fixture(context, Setting(full[1], tunes), noisy_load=False), [full], tunes,
+                             "whole_noise")
+    ours, theirs = modelled[f"all_code{fit.FULL_SCALE}"], whole["full"]
     report("noise_model_pa", ours)
     report("noise_transistor_pa", theirs)
     report("noise_err_pct", (ours / theirs - 1) * 100)
-
-    progress("model noise against code")
-    states = bench.noise_states()
-    lines = model_fixture(context, parameters, Setting(states[0][1], tunes), noisy_load=False)
-    lines += ["hsense noise_out 0 vsense 1", ".control"]
-    for label, codes in states:
-        lines += bench.alter_lines(context, Setting(codes, tunes)) + [
-            f"noise v(noise_out) vrf lin 1 {CENTER} {CENTER}", f"echo \"noise {label} $&onoise_spectrum\"", "destroy all"]
-    log = context.run("\n".join(lines + [".endc", ".end"]), "model_noise_codes")
-    for label, current in bench.noise_currents(log, [label for label, _ in states]).items():
+    for label, current in modelled.items():
         report(f"model_{label}_pa", current)
 
     progress("cancellation on the model")
@@ -396,18 +373,9 @@ def agree(context):
 
 def cancel_on_model(context, parameters, tunes, frequencies=CANCEL_BAND, name="model_cancel", leakage=True):
     """Codes fitted on the model by the integer search, then the model at those codes: cancellation at every point."""
-    states = [("zero", Setting(tunes=tunes))]
-    for tap in range(TAPS):
-        for sign in (1, -1):
-            for bit in range(fit.BITS):
-                codes = [0] * TAPS
-                codes[tap] = sign * (1 << bit)
-                states.append((f"t{tap}s{int(sign < 0)}b{bit}", Setting(codes, tunes)))
     analysis = ac_card(*frequencies)
-    result = model_states(context, parameters, states, analysis, f"{name}_weights", leakage=leakage)
-    zero = result["zero"]["y"]
-    weights = np.array([[[result[f"t{tap}s{sign}b{bit}"]["y"] - zero for bit in range(fit.BITS)] for sign in range(2)]
-                        for tap in range(TAPS)])
+    result = model_states(context, parameters, bench.bit_states(tunes), analysis, f"{name}_weights", leakage=leakage)
+    zero, weights = bench.weights_from(result)
     codes, _ = fit.fit_codes(zero, weights)
     final = model_states(context, parameters, [("fitted", Setting(codes, tunes))], analysis, f"{name}_check",
                          leakage=leakage)["fitted"]["y"]
@@ -450,7 +418,7 @@ def band_record(context):
     points = band(*WHOLE_BAND)
     parameters, _, line = extract(context, WHOLE_BAND)
     for centre in CENTRES:
-        tunes = tuned(line, int(np.argmin(abs(points - centre))))
+        tunes = bench.tuned_codes(line, int(np.argmin(abs(points - centre))))
         progress(f"centre {centre / 1e9:g} GHz, tuned codes {tunes}")
         codes, cancellation = cancel_on_model(context, parameters, tunes, (centre - 20e6, centre + 20e6, 41),
                                               f"band_{centre / 1e6:.0f}")
