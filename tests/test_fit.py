@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+from scipy import optimize
 
 from veetapline import fit
 
@@ -73,3 +74,52 @@ def test_cancellation_rejects_mismatched_inputs():
         fit.cancellation_db(channel(), channel()[:3])
     with pytest.raises(ValueError):
         fit.cancellation_db(np.zeros(5), channel())
+
+
+def weak_tap_weights(weak):
+    """Ideal weights with one tap at 8 % of the others' strength, too weak for its share of the channel."""
+    weights = ideal_weights()
+    weights[weak] *= 0.08
+    return weights
+
+
+def clamped(leakage, weights, signs):
+    """The earlier fit: unbounded non-negative least squares, then magnitudes above full scale cut to it."""
+    columns = np.array([weights[tap, sign].sum(axis=0) / fit.FULL_SCALE for tap, sign in enumerate(signs)]).T
+    stacked = np.vstack([columns.real, columns.imag])
+    magnitudes, _ = optimize.nnls(stacked, -np.concatenate([leakage.real, leakage.imag]))
+    magnitudes = np.minimum(magnitudes, fit.FULL_SCALE)
+    return np.array([-value if sign else value for value, sign in zip(magnitudes, signs)])
+
+
+@pytest.mark.parametrize("weak", [1, 2])
+def test_a_tap_beyond_full_scale_is_bounded_inside_the_solve(weak):
+    weights = weak_tap_weights(weak)
+    codes, worst = fit.fit_codes(channel(), weights)
+    signs = tuple(int(code < 0) for code in codes)
+    settings, remainder = fit.continuous(channel(), weights, signs=signs)
+    assert abs(settings[weak]) == pytest.approx(fit.FULL_SCALE)
+    assert max(abs(settings[tap]) for tap in range(4) if tap != weak) < fit.FULL_SCALE - 1
+    old = clamped(channel(), weights, signs)
+    assert abs(old[weak]) == fit.FULL_SCALE
+    old_remainder = np.sum(np.abs(fit.residual(channel(), weights, np.round(old).astype(int))) ** 2)
+    assert remainder < old_remainder / 100
+    old_db = fit.cancellation_db(channel(), fit.residual(channel(), weights, np.round(old).astype(int))).min()
+    assert worst > old_db + 6
+    assert abs(codes[weak]) >= fit.FULL_SCALE - 2
+
+
+def test_garbled_or_empty_weight_tables_fail():
+    weights = ideal_weights()
+    with pytest.raises(ValueError):
+        fit.fit_codes(channel(), [])
+    with pytest.raises(ValueError):
+        fit.fit_codes(channel(), weights[:, :, :, :3])
+    with pytest.raises(ValueError):
+        fit.fit_codes(channel(), np.zeros_like(weights))
+    broken = weights.copy()
+    broken[2, 1, 4, 0] = np.nan
+    with pytest.raises(ValueError):
+        fit.fit_codes(channel(), broken)
+    with pytest.raises(ValueError):
+        fit.continuous(channel(), [[["a"]]])

@@ -41,20 +41,35 @@ def cancellation_db(leakage, remainder):
     return 20 * np.log10(leakage / np.maximum(remainder, 1e-30))
 
 
-def continuous(leakage, weights, zero=None, signs=None):
-    """Tap magnitudes (in codes, 0 to full scale) for one sign pattern, by non-negative least squares.
+def weight_table(weights, tones):
+    """The bit weights as an array of shape (taps, 2, BITS, tones); an empty, garbled or misshapen table fails."""
+    try:
+        weights = np.asarray(weights, complex)
+    except (TypeError, ValueError):
+        raise ValueError("the weight table is not numeric") from None
+    if weights.ndim != 4 or weights.shape[1:] != (2, BITS, tones) or weights.shape[0] < 1:
+        raise ValueError(f"the weight table has shape {weights.shape}, not (taps, 2, {BITS}, {tones})")
+    if not np.all(np.isfinite(weights)) or not np.any(weights):
+        raise ValueError("the weight table holds values that are not finite, or only zeros")
+    return weights
 
-    Each sign has its own full-scale vector, because a tap's two signs are not exactly opposite.
+
+def continuous(leakage, weights, zero=None, signs=None):
+    """Tap magnitudes (in codes, 0 to full scale) for one sign pattern, by least squares bounded to the code range.
+
+    Each sign has its own full-scale vector, because a tap's two signs are not exactly opposite. The bound sits
+    inside the solve: a tap held at full scale leaves the others to take up what it cannot reach.
     Returns (signed settings, summed squared remainder).
     """
     leakage = np.asarray(leakage, complex) + (0 if zero is None else np.asarray(zero, complex))
-    weights = np.asarray(weights)
+    weights = weight_table(weights, len(leakage))
     signs = signs if signs is not None else (0,) * len(weights)
     columns = np.array([weights[tap, sign].sum(axis=0) / FULL_SCALE for tap, sign in enumerate(signs)]).T
-    stacked = np.vstack([columns.real, columns.imag])
-    target = -np.concatenate([leakage.real, leakage.imag])
-    magnitudes, _ = optimize.nnls(stacked, target)
-    magnitudes = np.minimum(magnitudes, FULL_SCALE)
+    # scaled to the leakage, so that the solver's tolerances see numbers near one
+    scale = np.max(np.abs(leakage)) or 1.0
+    stacked = np.vstack([columns.real, columns.imag]) / scale
+    target = -np.concatenate([leakage.real, leakage.imag]) / scale
+    magnitudes = optimize.lsq_linear(stacked, target, bounds=(0, FULL_SCALE), method="bvls").x
     remainder = leakage + columns @ magnitudes
     settings = np.array([-value if sign else value for value, sign in zip(magnitudes, signs)])
     return settings, float(np.sum(np.abs(remainder) ** 2))
