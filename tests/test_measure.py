@@ -6,22 +6,54 @@ import pytest
 from veetapline import measure
 
 
-def test_tone_recovers_amplitude_and_phase():
+def test_tones_recover_amplitude_and_phase():
     time = np.linspace(0, 6e-9, 6001)
     signal = 0.3 * np.cos(2 * np.pi * 2e9 * time - 0.7) + 0.05 * np.cos(2 * np.pi * 1.8e9 * time)
-    value = measure.tone(time, signal, 2e9, 1e-9, 6e-9)
-    assert abs(value) == pytest.approx(0.3, rel=2e-3)
-    assert np.angle(value) == pytest.approx(-0.7, abs=5e-3)
+    values = measure.tones(time, signal, [2e9, 1.8e9], 1e-9, 6e-9)
+    assert abs(values[0]) == pytest.approx(0.3, rel=1e-4)
+    assert np.angle(values[0]) == pytest.approx(-0.7, abs=1e-4)
+    assert values[1] == pytest.approx(0.05, abs=1e-5)
+    flipped = measure.tones(time, -signal, [2e9, 1.8e9], 1e-9, 6e-9)
+    assert flipped[0] == pytest.approx(-values[0])
 
 
-def test_tone_rejects_short_window_and_garbage():
+def test_tones_ignore_a_settling_dc_level():
+    time = np.linspace(0, 10e-9, 5001)
+    settling = 2e-3 * np.exp(-time / 3e-9)
+    signal = settling + 1e-5 * np.cos(2 * np.pi * 2e9 * time + 0.3)
+    value = measure.tones(time, signal, [2e9], 2e-9, 8e-9)[0]
+    assert abs(value) == pytest.approx(1e-5, rel=0.02)
+    assert np.angle(value) == pytest.approx(0.3, abs=0.02)
+    # a whole-period correlation without the drift terms misses by more than the tone itself
+    window = (time >= 2e-9) & (time <= 8e-9)
+    plain = 2 * np.mean(signal[window] * np.exp(-2j * np.pi * 2e9 * time[window]))
+    assert abs(plain - value) > 1e-5
+
+
+def test_two_tones_and_their_products_apart_in_a_short_window():
+    low, high = 1.95e9, 2.05e9
+    products = [2 * low - high, 2 * high - low]
+    time = np.linspace(0, 13e-9, 13001)
+    signal = (1e-3 * np.cos(2 * np.pi * low * time) + 0.9e-3 * np.cos(2 * np.pi * high * time + 1.0)
+              + 1e-5 * np.cos(2 * np.pi * products[0] * time) + 2e-5 * np.cos(2 * np.pi * products[1] * time - 2.0))
+    values = measure.tones(time, signal, [low, high] + products, 3e-9, 13e-9)
+    assert np.abs(values) == pytest.approx([1e-3, 0.9e-3, 1e-5, 2e-5], rel=1e-3)
+
+
+def test_tones_reject_short_windows_and_garbage():
     time = np.linspace(0, 1e-9, 100)
     with pytest.raises(ValueError):
-        measure.tone(time, np.sin(time), 2e9, 0.9e-9, 1e-9)
+        measure.tones(time, np.sin(time), [2e9], 0.9e-9, 1e-9)
     with pytest.raises(ValueError):
-        measure.tone(time, np.full(100, np.nan), 2e9, 0, 1e-9)
+        measure.tones(time, np.full(100, np.nan), [2e9], 0, 1e-9)
     with pytest.raises(ValueError):
-        measure.tone(time[::-1], np.sin(time), 2e9, 0, 1e-9)
+        measure.tones(time[::-1], np.sin(time), [2e9], 0, 1e-9)
+    with pytest.raises(ValueError):
+        measure.tones(time, np.sin(time), [2e9, 2.01e9], 0, 1e-9)
+    with pytest.raises(ValueError):
+        measure.tones(time, np.sin(time), [], 0, 1e-9)
+    with pytest.raises(ValueError):
+        measure.tones(time, np.sin(time[:50]), [2e9], 0, 1e-9)
 
 
 def test_group_delay_of_a_first_order_allpass_at_omega_tau_one():

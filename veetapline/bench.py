@@ -2,8 +2,10 @@ import argparse
 import math
 import os
 import re
+import resource
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -264,9 +266,9 @@ def tone_responses(context, tunes, codes, frequency, name):
     data = np.loadtxt(context.folder / f"{name}.dat")
     if data.ndim != 2 or data.shape[1] < 2:
         raise spice.SimulationError(f"{name}.dat is garbled")
-    time, current = data[:, 0], data[:, 1]
-    off = abs(measure.tone(time, current, frequency, settle, switch))
-    on = abs(measure.tone(time, current, frequency, switch + settle, stop))
+    moments, current = data[:, 0], data[:, 1]
+    off = abs(measure.tones(moments, current, [frequency], settle, switch)[0])
+    on = abs(measure.tones(moments, current, [frequency], switch + settle, stop)[0])
     return off, on
 
 
@@ -710,10 +712,9 @@ def two_tone(context, tunes, tap, level):
     data = np.loadtxt(context.folder / name)
     if data.ndim != 2 or data.shape[1] < 2:
         raise spice.SimulationError(f"{name} is garbled")
-    time, current = data[:, 0], data[:, 1]
-    fundamentals = [abs(measure.tone(time, current, frequency, start, stop)) for frequency in (low, high)]
-    products = [abs(measure.tone(time, current, frequency, start, stop)) for frequency in (2 * low - high, 2 * high - low)]
-    return min(fundamentals), max(products)
+    moments, current = data[:, 0], data[:, 1]
+    amplitudes = abs(measure.tones(moments, current, [low, high, 2 * low - high, 2 * high - low], start, stop))
+    return min(amplitudes[:2]), max(amplitudes[2:])
 
 
 def iip3(context, level=TONE_DBM, tunes=None):
@@ -898,10 +899,19 @@ def run_command(benches, description, kind="bench"):
     parser.add_argument("bench", choices=sorted(benches))
     arguments = parser.parse_args()
     context = Context()
+    started = time.monotonic()
     try:
         benches[arguments.bench](context)
     except (spice.SimulationError, ValueError, OSError) as error:
         sys.exit(f"{kind} {arguments.bench} failed: {error}")
+    finally:
+        progress(f"{arguments.bench} took {time.monotonic() - started:.0f} s wall, {cpu_seconds():.0f} s of CPU")
+
+
+def cpu_seconds():
+    """CPU time of this process and of every ngspice run it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():

@@ -3,22 +3,41 @@ import math
 import numpy as np
 
 
-def tone(time, signal, frequency, start, stop=None):
-    """Complex amplitude (peak) of one tone, by correlation over whole periods within [start, stop]."""
+def tones(time, signal, frequencies, start, stop=None, drift=3):
+    """Complex amplitudes (peak) of tones at known frequencies, from one least-squares fit over [start, stop].
+
+    A polynomial of order drift is fitted beside the tones, so that a DC level still settling in the window does not
+    leak into them. The window needs no whole number of periods, but must span at least one period of the smallest
+    difference between two of the frequencies, so that the fit can tell them apart.
+    """
     time, signal = np.asarray(time, float), np.asarray(signal, float)
+    frequencies = np.atleast_1d(np.asarray(frequencies, float))
     if time.ndim != 1 or time.shape != signal.shape or len(time) < 16 or not np.all(np.isfinite(signal)):
-        raise ValueError("tone: time and signal must be equal, finite vectors of 16 points or more")
+        raise ValueError("tones: time and signal must be equal, finite vectors of 16 points or more")
     if np.any(np.diff(time) <= 0):
-        raise ValueError("tone: time must increase")
+        raise ValueError("tones: time must increase")
+    if not len(frequencies) or np.any(frequencies <= 0) or len(set(frequencies)) != len(frequencies):
+        raise ValueError("tones: needs distinct, positive frequencies")
     stop = time[-1] if stop is None else stop
-    periods = math.floor((stop - start) * frequency + 1e-9)
-    if periods < 2 or start < time[0] or stop > time[-1] * (1 + 1e-12):
-        raise ValueError("tone: the window holds fewer than two periods or lies outside the run")
-    end = start + periods / frequency
-    samples = max(64, periods * 64)
-    grid = start + (end - start) * np.arange(samples) / samples
+    span = stop - start
+    if span <= 0 or start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise ValueError("tones: the window lies outside the run")
+    closest = np.min(np.diff(np.sort(np.concatenate([[0.0], frequencies]))))
+    if span * closest < 1 - 1e-9 or span * frequencies.min() < 2 - 1e-9:
+        raise ValueError("tones: the window is shorter than one period of the closest spacing or two of the lowest tone")
+    samples = int(math.ceil(span * frequencies.max() * 32)) + 1
+    grid = np.linspace(start, stop, samples)
     values = np.interp(grid, time, signal)
-    return 2 * np.mean(values * np.exp(-2j * np.pi * frequency * grid))
+    phase = 2 * np.pi * np.outer(grid - start, frequencies)
+    ramp = (grid - start) / span * 2 - 1
+    basis = np.hstack([np.cos(phase), -np.sin(phase), np.vander(ramp, drift + 1)])
+    solution, _, rank, singular = np.linalg.lstsq(basis, values, rcond=None)
+    if rank < basis.shape[1] or singular[0] / singular[-1] > 1e6:
+        raise ValueError("tones: the frequencies cannot be told apart in this window")
+    count = len(frequencies)
+    amplitudes = solution[:count] + 1j * solution[count:2 * count]
+    # referred to time zero, as a phasor of the whole run
+    return amplitudes * np.exp(-2j * np.pi * frequencies * start)
 
 
 def group_delay(frequencies, response):
