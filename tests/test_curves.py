@@ -25,10 +25,16 @@ class FakeContext:
     header, netlist = "header.spice", "cells.spice"
 
     def __init__(self, log):
-        self.log, self.decks = log, []
+        self.log, self.decks, self.prepared = log, [], []
 
     def nodesets(self):
         return []
+
+    def prepare(self, settings):
+        self.prepared += [tuple(setting.taps) for setting in settings]
+
+    def cards(self, setting):
+        return [f"* node sets for {tuple(setting.taps)}"]
 
     def run(self, deck, name):
         self.decks.append((name, deck))
@@ -78,15 +84,16 @@ def test_noise_codes_deck_and_figures(monkeypatch, capsys):
     assert float(printed["all_code8_pa"]) == pytest.approx(24.0)
     assert float(printed["tap2_alone_pa"]) == pytest.approx(20.0)
 
-    name, deck = context.decks[-1]
-    assert name == "noise_codes"
+    # one deck a code setting, each with node sets made for its own codes
+    names = [name for name, _ in context.decks]
+    assert sorted(names) == sorted(f"noise_codes_{index}" for index in range(13))
+    assert sorted(context.prepared) == sorted(codes for _, codes in bench.noise_states())
+    deck = dict(context.decks)[f"noise_codes_{[label for label, _ in bench.noise_states()].index('tap2_alone')}"]
+    assert "* node sets for (0, 0, 63, 0)" in deck
     assert "rload isum_load 0 50 noisy=0" in deck and "hsense noise_out 0 vsense 1" in deck
-    assert deck.count("noise v(noise_out) vrf lin 1") == 13
-
-    # the block of the tap 2 state sets tap 2's magnitude pins high and the other taps' low
-    block = deck.split('"noise tap1_alone')[1].split('"noise tap2_alone')[0]
-    assert "alter vc_tap2_mag5 dc = 1.2" in block and "alter vc_tap1_mag5 dc = 0.0" in block
-    assert "alter vc_tap2_sign dc = 0.0" in block and "alter vc_tune2_0 dc = 1.2" in block
+    assert deck.count("noise v(noise_out) vrf lin 1") == 1
+    assert "alter vc_tap2_mag5 dc = 1.2" in deck and "alter vc_tap1_mag5 dc = 0.0" in deck
+    assert "alter vc_tap2_sign dc = 0.0" in deck and "alter vc_tune2_0 dc = 1.2" in deck
 
 
 def test_noise_codes_is_a_bench():

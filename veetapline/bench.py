@@ -74,7 +74,7 @@ class Context:
         return spice.run(deck, self.folder, name, env=os.environ | {"OMP_NUM_THREADS": "1"})
 
     def nodesets(self):
-        """Node voltages of the operating point at code zero, as .nodeset cards for every later run.
+        """Node voltages of the operating point at code zero, as .nodeset cards for the runs that change tune codes.
 
         Without them every operating point of the whole canceller goes through gmin stepping, about five times slower.
         The cards only steer convergence, and the start-up bench checks the states that the loops settle in.
@@ -82,16 +82,69 @@ class Context:
         # side-by-side runs may ask first at the same moment, and the run must be made once
         with self.lock:
             if not hasattr(self, "_nodesets"):
-                self.operating = operating_point(self, fixture(self, Setting(), nodesets=False), "nodesets")
+                # direct Newton never converges from nothing here, so the first hundred iterations are skipped
+                lines = [line.replace(".options ", ".options noopiter ") if line.startswith(".options ") else line
+                         for line in fixture(self, Setting(), nodesets=False)]
+                self.operating = operating_point(self, lines, "nodesets")
                 self._nodesets = nodeset_cards(self.operating)
+                self._lone = {}
         return self._nodesets
+
+    def cards(self, setting):
+        """.nodeset cards made for one code setting, so that its operating point converges without stepping.
+
+        Node sets taken at code zero are far from a state in which taps source current or have changed sign, and
+        Newton then fails and falls back to gmin and source stepping, minutes a state at the cold corners. Here the
+        nodes of every tap away from code zero come from that tap solved alone at its code, the code pins sit at
+        their levels, and the rest comes from the canceller at code zero, whose tune codes matter little.
+        """
+        self.prepare([setting])
+        values = dict(self.operating)
+        raised = 0.0
+        for tap, code in enumerate(setting.taps):
+            if code == 0:
+                continue
+            solved = self._lone[tap, code]
+            prefix = whole_node(f"xtap{tap}") + "."
+            values.update({prefix + node[len(LONE_PREFIX):]: volts for node, volts in solved.items()
+                           if node.startswith(LONE_PREFIX) and prefix + node[len(LONE_PREFIX):] in self.operating})
+            raised += solved["isum"]
+        if raised:
+            values["isum"] = values["isum_load"] = raised
+        for pin, level in setting.levels().items():
+            values[pin] = values[f"c_{pin}"] = level * self.vdd
+        return nodeset_cards(values)
+
+    def prepare(self, settings):
+        """Solve each tap alone at each of its codes in these settings that has not been solved yet."""
+        self.solve({(tap, code) for setting in settings for tap, code in enumerate(setting.taps) if code})
+
+    def lone(self, tap, code):
+        """{node: volts} of one tap alone at one code, as lone_tap's circuit names them."""
+        self.solve({(tap, code)})
+        return self._lone[tap, code]
+
+    def solve(self, pairs):
+        self.nodesets()
+        with self.lock:
+            wanted = sorted(pair for pair in pairs if pair not in self._lone)
+            taps = sorted({tap for tap, _ in wanted})
+            runs = side_by_side(lambda tap: lone_solutions(self, tap, [code for other, code in wanted if other == tap],
+                                                           f"lone_tap{tap}_{len(self._lone)}"), taps)
+            for tap, found in zip(taps, runs):
+                self._lone.update({(tap, code): solved for code, solved in found.items()})
 
 
 def operating_point(context, lines, name):
     """{node: volts} of one operating point of a deck's circuit."""
     log = context.run("\n".join(lines + [".control", "op", "print all", ".endc", ".end"]), name)
+    return node_voltages(log, name)
+
+
+def node_voltages(text, name):
+    """{node: volts} from the lines that ngspice's print all writes after an operating point."""
     found = {}
-    for node, value in re.findall(r"(?m)^(\S+) = (\S+)$", log):
+    for node, value in re.findall(r"(?m)^(\S+) = (\S+)$", text):
         if "#" not in node and not node.startswith(("@", "i(")):
             try:
                 found[node[2:-1] if node.startswith("v(") else node] = float(value)
@@ -104,6 +157,28 @@ def operating_point(context, lines, name):
 
 def nodeset_cards(operating):
     return [f".nodeset v({node})={value:.10e}" for node, value in operating.items()]
+
+
+LONE_PREFIX = "xtap."
+
+
+def lone_solutions(context, tap, codes, name):
+    """{code: {node: volts}} of one tap alone on the canceller's own node voltages, solved at each code.
+
+    Each state is solved from nothing, which in a circuit this small takes about a second even with gmin stepping.
+    """
+    lines, pins = lone_tap(context, tap, {})
+    lines.append(".control")
+    for code in codes:
+        taps = [0] * TAPS
+        taps[tap] = code
+        lines += alter_lines(context, Setting(taps), pins) + ["op", f"echo \"solved {code}\"", "print all", "destroy all"]
+    log = context.run("\n".join(lines + [".endc", ".end"]), name)
+    parts = re.split(r'(?m)^"?solved (-?\d+)"?$', log)
+    found = {int(code): node_voltages(text, f"of tap {tap} at code {code}") for code, text in zip(parts[1::2], parts[2::2])}
+    if sorted(found) != sorted(codes):
+        raise spice.SimulationError(f"tap {tap} alone: {len(found)} of {len(codes)} codes solved")
+    return found
 
 
 # FIXTURE
@@ -152,7 +227,7 @@ def fixture(context, setting, *, top="veetapline", source="dc 0 ac 1", second_to
     else:
         lines.append(f"xdut {nodes} {breaks} veetapline_open")
     if nodesets:
-        lines += context.nodesets()
+        lines += context.cards(setting)
     return lines
 
 
@@ -183,23 +258,60 @@ def complex_echoes(log, labels, tag="ac"):
     return {label: real[label] + 1j * imaginary[label] for label in labels}
 
 
-def ac_states(context, states, analysis, probes, name, leakage=False, circuit=None, pins=PINS):
-    """One AC analysis per code setting. probes: {label: ngspice expression}. Returns {state: {probe: array}}.
+def tap_codes(setting):
+    return tuple(setting.taps)
 
-    circuit: the deck's lines up to its control block, where it is not the whole canceller.
+
+def state_decks(context, states, body, name, circuit=None, group=tap_codes, pins=PINS, **options):
+    """Run (label, setting) states and return the joined logs. body(label, setting) gives each state's control
+    lines after its code pins are set.
+
+    circuit: the deck's lines up to its control block, or a function of a setting that gives them; by default the
+    whole canceller (fixture, with options). With a function or the default the states run in one deck per group
+    (group(setting), by default the tap codes), each with node sets made for its first state. A deck with node
+    sets of one code setting cannot be trusted to converge at another without stepping.
     """
-    lines = (circuit or fixture(context, states[0][1], leakage=leakage)) + [".control"]
-    for label, setting in states:
-        lines += alter_lines(context, setting, pins) + [analysis]
-        for probe, expression in probes.items():
-            lines += [f"let re_ = real({expression})", f"let im_ = imag({expression})",
-                      f"echo \"acre {label}.{probe} $&re_\"", f"echo \"acim {label}.{probe} $&im_\""]
-        lines.append("destroy all")
-    lines += [".endc", ".end"]
-    log = context.run("\n".join(lines), name)
-    wanted = [f"{label}.{probe}" for label, _ in states for probe in probes]
-    values = complex_echoes(log, wanted)
+    if isinstance(circuit, list):
+        groups = [list(states)]
+    else:
+        keys = {}
+        for state in states:
+            keys.setdefault(group(state[1]), []).append(state)
+        groups = list(keys.values())
+        context.prepare([members[0][1] for members in groups])
+
+    def deck(index):
+        members = groups[index]
+        if isinstance(circuit, list):
+            lines = list(circuit)
+        else:
+            lines = circuit(members[0][1]) if circuit else fixture(context, members[0][1], **options)
+        lines.append(".control")
+        for label, setting in members:
+            lines += alter_lines(context, setting, pins) + body(label, setting) + ["destroy all"]
+        return context.run("\n".join(lines + [".endc", ".end"]), name if len(groups) == 1 else f"{name}_{index}")
+
+    return "\n".join(side_by_side(deck, range(len(groups))))
+
+
+def ac_lines(label, analysis, probes):
+    lines = [analysis]
+    for probe, expression in probes.items():
+        lines += [f"let re_ = real({expression})", f"let im_ = imag({expression})",
+                  f"echo \"acre {label}.{probe} $&re_\"", f"echo \"acim {label}.{probe} $&im_\""]
+    return lines
+
+
+def ac_results(log, states, probes):
+    values = complex_echoes(log, [f"{label}.{probe}" for label, _ in states for probe in probes])
     return {label: {probe: values[f"{label}.{probe}"] for probe in probes} for label, _ in states}
+
+
+def ac_states(context, states, analysis, probes, name, circuit=None, group=tap_codes, pins=PINS, **options):
+    """One AC analysis per code setting. probes: {label: ngspice expression}. Returns {state: {probe: array}}."""
+    log = state_decks(context, states, lambda label, setting: ac_lines(label, analysis, probes), name, circuit, group,
+                      pins, **options)
+    return ac_results(log, states, probes)
 
 
 TRANSADMITTANCE = {"y": "i(vsense)/v(rfin)"}
@@ -207,6 +319,23 @@ TRANSADMITTANCE = {"y": "i(vsense)/v(rfin)"}
 INJECTION = "iinject 0 isum dc 0 ac 1"
 OWN_ADMITTANCE = {"y": "(1-i(vsense))/v(isum)"}
 TRANSADMITTANCE_LONE = {"y": "i(vsense)"}
+LONE_PROBES = {"y": "i(vsense)", "v": "v(isum)"}
+GRAY_BLOCK = 16
+
+
+def signal_and_own(context, states, analysis, probes, name):
+    """For every state, probes driven from rfin, then the canceller's own admittance at isum with rfin quiet.
+
+    Both analyses share a deck and its operating point. Returns ({state: {probe: array}}, {state: {"y": array}}).
+    """
+    def body(label, setting):
+        return (ac_lines(label, analysis, probes) + ["alter vrf ac = 0", "alter iinject ac = 1"]
+                + ac_lines(f"{label}.own", analysis, OWN_ADMITTANCE) + ["alter vrf ac = 1", "alter iinject ac = 0"])
+
+    log = state_decks(context, states, body, name,
+                      lambda setting: fixture(context, setting) + [INJECTION.replace("ac 1", "ac 0")])
+    own = ac_results(log, [(f"{label}.own", setting) for label, setting in states], OWN_ADMITTANCE)
+    return ac_results(log, states, probes), {label: own[f"{label}.own"] for label, _ in states}
 
 
 def report(name, value):
@@ -225,8 +354,16 @@ def side_by_side(function, items):
 def bit_weights(context, tunes):
     """Each tap's bit weights in both signs at the five tones, and the response at code zero, with the leakage on."""
     analysis = f"ac lin {len(TONES)} {TONES[0]} {TONES[-1]}"
-    result = ac_states(context, bit_states(tunes), analysis, TRANSADMITTANCE, "weights", leakage=True)
+    result = ac_states(context, bit_states(tunes), analysis, TRANSADMITTANCE, "weights", group=bit_group, leakage=True)
     return weights_from(result)
+
+
+def bit_group(setting):
+    """The tap and sign of a state with one bit on, so that one deck holds a tap's six bits in one sign.
+
+    A state one or two slices away from its deck's node sets converges in about 30 Newton iterations; one whose
+    tap has changed sign does not converge at all."""
+    return next(((tap, code < 0) for tap, code in enumerate(setting.taps) if code), (0, False))
 
 
 def bit_states(tunes):
@@ -356,12 +493,28 @@ def tune_sweep(context, frequency=CENTER):
 
     Returns {code: {"stage": [gate-to-gate response of stage 1, 2, 3], "core": [gate-to-own-drain response, ...]}}.
     """
-    progress(f"tune sweep at {frequency / 1e9:g} GHz")
+    return tune_sweeps(context, [frequency])[frequency]
+
+
+def tune_sweeps(context, frequencies):
+    """tune_sweep at several frequencies, {frequency: sweep}, from one deck with one analysis a code.
+
+    Every analysis resets the circuit, which costs more than the points it solves, so each code takes one sweep on a
+    5 MHz grid that holds every frequency and its neighbours."""
+    progress("tune sweep at " + ", ".join(f"{frequency / 1e9:g}" for frequency in frequencies) + " GHz")
+    start, stop = min(frequencies) - STEP, max(frequencies) + STEP
+    points = round((stop - start) / STEP) + 1
     states = [(f"code{code}", Setting(tunes=(code,) * STAGES)) for code in range(16)]
     probes = STAGE_PROBES | core_probes(flat_line(context.netlist))
-    result = ac_states(context, states, f"ac lin 3 {frequency - STEP} {frequency + STEP}", probes,
-                       f"tune_{frequency / 1e9:g}")
-    return responses(result)
+    result = responses(ac_states(context, states, f"ac lin {points} {start} {stop}", probes,
+                                 "tune_" + "_".join(f"{frequency / 1e9:g}" for frequency in frequencies)))
+    found = {}
+    for frequency in frequencies:
+        middle = round((frequency - start) / STEP)
+        window = slice(middle - 1, middle + 2)
+        found[frequency] = {code: {kind: [values[window] for values in result[code][kind]] for kind in ("stage", "core")}
+                            for code in range(16)}
+    return found
 
 
 def sweep_log(log):
@@ -397,7 +550,8 @@ def tuned_state(context):
 
 
 def gd(context):
-    sweep = tune_sweep(context)
+    sweeps = tune_sweeps(context, [BAND["low"], CENTER, BAND["high"]])
+    sweep = sweeps[CENTER]
     tunes = tuned_codes(sweep)
     progress(f"tuned codes {tunes}")
     for stage in range(STAGES):
@@ -422,7 +576,7 @@ def gd(context):
 
     # BAND EDGES
     for edge, frequency in BAND.items():
-        edge_sweep = tune_sweep(context, frequency)
+        edge_sweep = sweeps[frequency]
         edge_tunes = tuned_codes(edge_sweep)
         for stage in range(STAGES):
             code = edge_tunes[stage]
@@ -530,9 +684,7 @@ def gm(context):
             states.append((f"t{tap}s{int(sign < 0)}", Setting(codes, tunes)))
     progress("full scale on the whole canceller")
     point = f"ac lin 1 {CENTER} {CENTER}"
-    whole = ac_states(context, states, point, probes, "whole")
-    own = ac_states(context, states, point, OWN_ADMITTANCE, "whole_isum",
-                    circuit=fixture(context, states[0][1], source="dc 0 ac 0") + [INJECTION])
+    whole, own = signal_and_own(context, states, point, probes, "whole")
     zero = whole["zero"]["y"][0]
     report("zero_code_ms", abs(zero) * 1e3)
     if abs(context.operating["isum"]) > 1e-3:
@@ -545,20 +697,30 @@ def gm(context):
     codes = order + [-magnitude for magnitude in reversed(order)]
 
     def sweep(tap):
-        """The tap's codes driven from the line, then the same codes with a current into isum alone; the drive
-        carries no DC, so one operating point serves both."""
-        driven_circuit, pins = lone_tap(context, tap, drives)
-        quiet_circuit, _ = lone_tap(context, tap, {})
-        cards = nodeset_cards(operating_point(context, driven_circuit, f"tap{tap}_op"))
+        """The tap's codes driven from the line, and at each code the same with 1 A into isum as well; the difference
+        of the two is the tap's own admittance, and the drive carries no DC, so one operating point serves both."""
+        circuit, pins = lone_tap(context, tap, drives)
+        circuit.append(INJECTION.replace("ac 1", "ac 0"))
         states = [("c0", Setting(tunes=tunes))]
         for code in codes:
             taps = [0] * TAPS
             taps[tap] = code
             states.append((f"c{code}", Setting(taps, tunes)))
-        return (ac_states(context, states, point, TRANSADMITTANCE_LONE, f"tap{tap}_codes", circuit=driven_circuit + cards,
-                          pins=pins),
-                ac_states(context, states, point, OWN_ADMITTANCE, f"tap{tap}_isum",
-                          circuit=quiet_circuit + cards + [INJECTION], pins=pins))
+
+        def body(label, setting):
+            return (ac_lines(label, point, LONE_PROBES) + ["alter iinject ac = 1"]
+                    + ac_lines(f"{label}.own", point, LONE_PROBES) + ["alter iinject ac = 0"])
+
+        # one deck a block of Gray codes that differ in the four smallest slices, with node sets of the tap alone at
+        # the block's first code
+        blocks = {label: index // GRAY_BLOCK for index, (label, _) in enumerate(states)}
+        log = state_decks(context, states, body, f"tap{tap}_codes", group=lambda setting: blocks[f"c{setting.taps[tap]}"],
+                          circuit=lambda setting: circuit + nodeset_cards(context.lone(tap, setting.taps[tap])), pins=pins)
+        driven = ac_results(log, states, LONE_PROBES)
+        injected = ac_results(log, [(f"{label}.own", setting) for label, setting in states], LONE_PROBES)
+        admittance = {label: (1 - (injected[f"{label}.own"]["y"] - driven[label]["y"]))
+                      / (injected[f"{label}.own"]["v"] - driven[label]["v"]) for label, _ in states}
+        return driven, admittance
 
     progress("code sweeps of the lone taps")
     results = side_by_side(sweep, range(TAPS))
@@ -566,7 +728,7 @@ def gm(context):
     for tap in range(TAPS):
         result, isum = results[tap]
         # a lone tap's own change added to the whole canceller at code zero
-        loads += [own["zero"]["y"][0] + isum[label]["y"][0] - isum["c0"]["y"][0] for label in isum]
+        loads += [own["zero"]["y"][0] + isum[label][0] - isum["c0"][0] for label in isum]
         for sign in (1, -1):
             gains = [result["c0"]["y"][0]] + [result[f"c{sign * code}"]["y"][0] for code in range(1, fit.FULL_SCALE + 1)]
             full = whole[f"t{tap}s{int(sign < 0)}"]["y"][0]
@@ -588,16 +750,20 @@ def gm(context):
 
 
 # NOISE
-def isum_noise(context, circuit, states, tunes, name):
-    """{label: pA/rtHz} into the load at isum at 2 GHz for each (label, tap codes) state, from one deck.
+def isum_noise(context, states, tunes, name, circuit=None):
+    """{label: pA/rtHz} into the load at isum at 2 GHz for each (label, tap codes) state.
 
-    circuit: the deck's lines up to its control block, its load noiseless, the canceller or its model.
+    circuit: the deck's lines up to its control block with a noiseless load (the model); by default the canceller,
+    one deck a code setting.
     """
-    lines = circuit + ["hsense noise_out 0 vsense 1", ".control"]
-    for label, codes in states:
-        lines += alter_lines(context, Setting(codes, tunes))
-        lines += [f"noise v(noise_out) vrf lin 1 {CENTER} {CENTER}", f"echo \"noise {label} $&onoise_spectrum\"", "destroy all"]
-    log = context.run("\n".join(lines + [".endc", ".end"]), name)
+    sense = ["hsense noise_out 0 vsense 1"]
+    if circuit is None:
+        circuit = lambda setting: fixture(context, setting, noisy_load=False) + sense  # noqa: E731
+    else:
+        circuit = circuit + sense
+    settings = [(label, Setting(codes, tunes)) for label, codes in states]
+    log = state_decks(context, settings, lambda label, setting: [
+        f"noise v(noise_out) vrf lin 1 {CENTER} {CENTER}", f"echo \"noise {label} $&onoise_spectrum\""], name, circuit)
     return noise_currents(log, [label for label, _ in states])
 
 
@@ -605,8 +771,7 @@ def noise(context):
     tunes = tuned_state(context)
     patterns = [(f"p{pattern}", [fit.FULL_SCALE * (-1 if (pattern >> tap) & 1 else 1) for tap in range(TAPS)])
                 for pattern in range(16)]
-    found = isum_noise(context, fixture(context, Setting(patterns[0][1], tunes), noisy_load=False), patterns, tunes,
-                       "noise")
+    found = isum_noise(context, patterns, tunes, "noise")
     currents = [found[label] for label, _ in patterns]
     report("all_positive_pa", currents[0])
     worst_pattern = int(np.argmax(currents))
@@ -645,9 +810,7 @@ def noise_currents(log, labels):
 def noise_codes(context):
     """Noise current density at isum at 2 GHz against tap code, tuned line."""
     tunes = tuned_state(context)
-    states = noise_states()
-    circuit = fixture(context, Setting(states[0][1], tunes), noisy_load=False)
-    for label, current in isum_noise(context, circuit, states, tunes, "noise_codes").items():
+    for label, current in isum_noise(context, noise_states(), tunes, "noise_codes").items():
         report(f"{label}_pa", current)
 
 
@@ -672,6 +835,7 @@ def power(context):
 
 # LOOP STABILITY
 LOOPS = ["cm1", "cm2", "cm3", "rp"]
+LOOP_SWEEP = "ac dec 20 1k 100g"
 
 
 def loops(context):
@@ -684,12 +848,12 @@ def loops(context):
             breaks += ["loop_return loop_forward"] if other == loop else [f"{other}_joined {other}_joined"]
         lines = fixture(context, Setting(tunes=tunes), top="veetapline_open", breaks=" ".join(breaks))
         lines += ["vprobe loop_forward loop_return dc 0 ac 1", "iprobe 0 loop_forward dc 0 ac 0", ".control",
-                  "ac dec 20 1k 100g", "let tv = -v(loop_return)/v(loop_forward)", "wrdata voltage_run tv",
+                  LOOP_SWEEP, "let tv = -v(loop_return)/v(loop_forward)", f"wrdata {loop}_voltage tv",
                   "alter vprobe ac = 0", "alter iprobe ac = 1",
-                  "ac dec 20 1k 100g", "let ti = i(vprobe)/(1-i(vprobe))", "wrdata current_run ti", ".endc", ".end"]
+                  LOOP_SWEEP, "let ti = i(vprobe)/(1-i(vprobe))", f"wrdata {loop}_current ti", ".endc", ".end"]
         folder = context.folder
         context.run("\n".join(lines), f"loop_{loop}")
-        voltage, current = (np.loadtxt(folder / name) for name in ("voltage_run", "current_run"))
+        voltage, current = (np.loadtxt(folder / f"{loop}_{name}") for name in ("voltage", "current"))
         if voltage.shape != current.shape or voltage.ndim != 2 or voltage.shape[1] < 3:
             raise spice.SimulationError(f"loop {loop}: the two injections gave different or garbled sweeps")
         gain = measure.tian_loop_gain(voltage[:, 1] + 1j * voltage[:, 2], current[:, 1] + 1j * current[:, 2])
@@ -872,8 +1036,9 @@ def least_margins(data, paths, start):
 # LONG SWEEPS
 def tune_curves(context):
     """Group delay and omega*tau of every stage at every tune code, at the centre and at both band edges."""
+    sweeps = tune_sweeps(context, [BAND["low"], CENTER, BAND["high"]])
     for frequency in (BAND["low"], CENTER, BAND["high"]):
-        sweep = tune_sweep(context, frequency)
+        sweep = sweeps[frequency]
         for code in range(16):
             for stage in range(STAGES):
                 response = sweep[code]["stage"][stage]
@@ -905,6 +1070,8 @@ def run_command(benches, description, kind="bench"):
     except (spice.SimulationError, ValueError, OSError) as error:
         sys.exit(f"{kind} {arguments.bench} failed: {error}")
     finally:
+        costly = sorted(spice.USAGE, key=lambda usage: -usage[2])[:6]
+        progress(f"{len(spice.USAGE)} ngspice runs, the costliest " + ", ".join(f"{name} {cpu:.0f} s" for name, _, cpu in costly))
         progress(f"{arguments.bench} took {time.monotonic() - started:.0f} s wall, {cpu_seconds():.0f} s of CPU")
 
 

@@ -135,7 +135,8 @@ def line_parameters(line, frequencies, tunes):
 
 def tuned_line(context, tunes):
     """The line in its tuned state at 2 GHz: each tap's input node with that tap at full scale over the same node at
-    code zero, and the signal on every input and bias pin of every tap at code zero.
+    code zero, the signal on every input and bias pin of every tap at code zero, and the canceller's own admittance
+    at isum at code zero.
 
     A tap's input pairs carry no current at code zero and their full current at full scale, so their gate capacitance
     on the line grows with the magnitude. The splitter's two outputs are not exact opposites and the bias line of the
@@ -150,7 +151,7 @@ def tuned_line(context, tunes):
         codes[tap] = fit.FULL_SCALE
         states.append((f"full{tap}", Setting(codes, tunes)))
     progress("tuned line, each tap at full scale")
-    result = bench.ac_states(context, states, ac_card(CENTER, CENTER, 1), probes, "model_tuned")
+    result, own = bench.signal_and_own(context, states, ac_card(CENTER, CENTER, 1), probes, "model_tuned")
     nodes = list(bench.STAGE_PROBES)
     loading = [result[f"full{tap}"][nodes[tap]][0] / result["zero"][nodes[tap]][0] for tap in range(TAPS)]
     drives = []
@@ -159,7 +160,7 @@ def tuned_line(context, tunes):
         zero = result["zero"]
         difference = zero[inputs[0]][0] - zero[inputs[1]][0]
         drives.append({node: zero[node][0] / difference for node in inputs + biases if node in zero})
-    return loading, drives
+    return loading, drives, own["zero"]["y"][0]
 
 
 def tap_circuit(context, tap, drives):
@@ -174,54 +175,48 @@ def tap_run(context, tap, drives, frequencies, noise):
     """Bit weights in both signs, and at full scale the change of the own admittance, the DC current into the held
     isum, and the output noise."""
     circuit, pins = tap_circuit(context, tap, drives)
-    cards = bench.nodeset_cards(bench.operating_point(context, circuit, f"model_tap{tap}_op"))
+    cards = bench.nodeset_cards(context.lone(tap, 0))
     states = [("zero", Setting())]
     for sign in (1, -1):
         for bit in range(fit.BITS):
             codes = [0] * TAPS
             codes[tap] = sign * (1 << bit)
             states.append((f"s{int(sign < 0)}b{bit}", Setting(codes)))
-    result = bench.ac_states(context, states, ac_card(*frequencies), bench.TRANSADMITTANCE_LONE, f"model_tap{tap}",
-                             circuit=circuit + cards, pins=pins)
-    zero = result["zero"]["y"]
-    weights = np.array([[result[f"s{sign}b{bit}"]["y"] - zero for bit in range(fit.BITS)] for sign in range(2)])
-
-    quiet, _ = bench.lone_tap(context, tap, {})
     full = [("zero", Setting())] + [(f"s{int(sign < 0)}", Setting([sign * fit.FULL_SCALE if index == tap else 0
                                                                    for index in range(TAPS)])) for sign in (1, -1)]
-    own = bench.ac_states(context, full, ac_card(CENTER, CENTER, 1), bench.OWN_ADMITTANCE, f"model_tap{tap}_isum",
-                          circuit=quiet + [bench.INJECTION], pins=pins)
-    changes = [own[f"s{sign}"]["y"][0] - own["zero"]["y"][0] for sign in range(2)]
 
-    lines = circuit + cards + [".control"]
+    # BIT WEIGHTS, DC CURRENT AND NOISE IN ONE DECK
+    lines = circuit + cards + ["hsense noise_out 0 vsense 1", ".control"]
+    for label, setting in states:
+        lines += bench.alter_lines(context, setting, pins) + bench.ac_lines(label, ac_card(*frequencies),
+                                                                            bench.TRANSADMITTANCE_LONE) + ["destroy all"]
     for label, setting in full:
         lines += bench.alter_lines(context, setting, pins) + ["op", "let dc_ = i(vsense)", f"echo \"dc {label} $&dc_\"",
                                                               "destroy all"]
-    found = bench.echoed(context.run("\n".join(lines + [".endc", ".end"]), f"model_tap{tap}_dc"), "dc")
+        if noise:
+            lines += [f"noise v(noise_out) vport0 lin 1 {CENTER} {CENTER}", f"echo \"noise {label} $&onoise_spectrum\"",
+                      "destroy all"]
+    log = context.run("\n".join(lines + [".endc", ".end"]), f"model_tap{tap}")
+    result = bench.ac_results(log, states, bench.TRANSADMITTANCE_LONE)
+    zero = result["zero"]["y"]
+    weights = np.array([[result[f"s{sign}b{bit}"]["y"] - zero for bit in range(fit.BITS)] for sign in range(2)])
+    found = bench.echoed(log, "dc")
     if sorted(found) != sorted(label for label, _ in full):
         raise spice.SimulationError(f"tap {tap} DC: {len(found)} of {len(full)} states in the log")
     currents = [float(found[f"s{sign}"][0] - found["zero"][0]) for sign in range(2)]
-
     noises = None
     if noise:
-        lines = circuit + cards + ["hsense noise_out 0 vsense 1", ".control"]
-        for label, setting in full:
-            lines += bench.alter_lines(context, setting, pins) + [
-                f"noise v(noise_out) vport0 lin 1 {CENTER} {CENTER}", f"echo \"noise {label} $&onoise_spectrum\"",
-                "destroy all"]
-        log = context.run("\n".join(lines + [".endc", ".end"]), f"model_tap{tap}_noise")
         found = bench.echoed(log, "noise")
         if sorted(found) != sorted(label for label, _ in full):
             raise spice.SimulationError(f"tap {tap} noise: {len(found)} of {len(full)} states in the log")
         noises = {label: float(value[0]) for label, value in found.items()}
+
+    # OWN ADMITTANCE, with isum on its load
+    quiet, _ = bench.lone_tap(context, tap, {})
+    own = bench.ac_states(context, full, ac_card(CENTER, CENTER, 1), bench.OWN_ADMITTANCE, f"model_tap{tap}_isum",
+                          circuit=quiet + [bench.INJECTION], pins=pins)
+    changes = [own[f"s{sign}"]["y"][0] - own["zero"]["y"][0] for sign in range(2)]
     return weights, changes, currents, noises
-
-
-def own_admittance(context, tunes):
-    circuit = bench.fixture(context, Setting(tunes=tunes), source="dc 0 ac 0") + [bench.INJECTION]
-    result = bench.ac_states(context, [("zero", Setting(tunes=tunes))], ac_card(CENTER, CENTER, 1),
-                             bench.OWN_ADMITTANCE, "model_isum", circuit=circuit)
-    return result["zero"]["y"][0]
 
 
 def line_noise(context, tunes):
@@ -263,7 +258,9 @@ def extract(context, frequencies=FIT_BAND, noise=False):
     current, reference = supply(context)
     parameters.update({"idd": current, "riref": reference / (bench.REFERENCE_UA * 1e-6), "fref": CENTER})
 
-    loading, drives = tuned_line(context, tunes)
+    # each tap alone at code zero and full scale in one run, for the node sets that follow
+    context.solve({(tap, code) for tap in range(TAPS) for code in (0, fit.FULL_SCALE)})
+    loading, drives, own = tuned_line(context, tunes)
     progress("taps alone")
     taps = bench.side_by_side(lambda tap: tap_run(context, tap, drives[tap], frequencies, noise), range(TAPS))
     omega = 2 * np.pi * CENTER
@@ -282,7 +279,6 @@ def extract(context, frequencies=FIT_BAND, noise=False):
             parameters[f"in{tap}f"] = math.sqrt((noises["s0"] ** 2 + noises["s1"] ** 2) / 2)
     for tap, ratio in enumerate(loading):
         parameters[f"ld{tap}r"], parameters[f"ld{tap}i"] = ratio.real - 1, ratio.imag
-    own = own_admittance(context, tunes)
     parameters.update({"gout": own.real, "cout": own.imag / omega})
 
     if noise:
@@ -331,11 +327,9 @@ def agree(context):
     progress("model")
     model = model_states(context, parameters, states, point, "model_agree")
     progress("whole canceller at each state")
-    halves = [states[:1] + states[1::2], states[:1] + states[2::2]]
-    whole = {}
-    for part in bench.side_by_side(lambda half: bench.ac_states(context, halves[half], point, bench.TRANSADMITTANCE,
-                                                                f"whole_agree{half}"), range(2)):
-        whole.update(part)
+    # one deck a tap and sign, with node sets of its full-scale code, which the mid codes lie a few slices from
+    whole = bench.ac_states(context, states, point, bench.TRANSADMITTANCE, "whole_agree",
+                            group=lambda setting: bench.bit_group(setting) if any(setting.taps) else None)
     labels = [label for label, _ in states[1:]]
     modelled = np.array([model[label]["y"][0] - model["zero"]["y"][0] for label in labels])
     measured = np.array([whole[label]["y"][0] - whole["zero"]["y"][0] for label in labels])
@@ -353,11 +347,10 @@ def agree(context):
 
     progress("noise")
     states = bench.noise_states()
-    modelled = bench.isum_noise(context, model_fixture(context, parameters, Setting(states[0][1], tunes),
-                                                       noisy_load=False), states, tunes, "model_noise_codes")
+    modelled = bench.isum_noise(context, states, tunes, "model_noise_codes",
+                                model_fixture(context, parameters, Setting(states[0][1], tunes), noisy_load=False))
     full = ("full", (fit.FULL_SCALE,) * TAPS)
-    whole = bench.isum_noise(context, bench.fixture(context, Setting(full[1], tunes), noisy_load=False), [full], tunes,
-                             "whole_noise")
+    whole = bench.isum_noise(context, [full], tunes, "whole_noise")
     ours, theirs = modelled[f"all_code{fit.FULL_SCALE}"], whole["full"]
     report("noise_model_pa", ours)
     report("noise_transistor_pa", theirs)

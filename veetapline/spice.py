@@ -1,6 +1,8 @@
 import os
 import re
 import subprocess
+import tempfile
+import time
 from pathlib import Path
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice")
@@ -35,17 +37,28 @@ def environment(folder):
     return os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
 
 
+USAGE = []  # (deck name, wall seconds, CPU seconds) of every run of this process
+
+
 def run(deck, folder, name="run", env=None):
     """Run one deck in its folder and return the log. Any ngspice error raises, so no figure is read from a broken run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          env=env or environment(folder))
-    log = done.stdout + done.stderr
+    started = time.monotonic()
+    # waited for here rather than by subprocess, so that this run's own CPU time can be read
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err,
+                                   env=env or environment(folder))
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        log = out.read() + err.read()
+    USAGE.append((name, time.monotonic() - started, usage.ru_utime + usage.ru_stime))
     (folder / f"{name}.log").write_text(log)
     problems = [line for line in log.split("\n") if ERROR.search(line)]
-    if done.returncode != 0 or problems:
-        raise SimulationError(f"ngspice failed in {path}: {(problems or ['exit code %d' % done.returncode])[0].strip()}")
+    if process.returncode != 0 or problems:
+        raise SimulationError(f"ngspice failed in {path}: {(problems or ['exit code %d' % process.returncode])[0].strip()}")
     return log
