@@ -740,39 +740,36 @@ WATCHED = {"vbn": "v(xdut.xcore.vbn)", "vbf": "v(xdut.xcore.vbf)", "vbb": "v(xdu
 def startup(context):
     """Supply ramp of 1 us, iref on time and 1 us late; every watched node and the supply current at 10 us.
 
-    Both ramps are held against the operating point with the supplies on and against each other.
+    Both ramps are held against the operating point with the supplies on and against each other. The operating
+    point is the first point of the two-tone margin run, which starts from it with the code-zero node sets.
     """
     tunes = tuned_state(context)
-    lines = fixture(context, Setting(tunes=tunes), nodesets=False) + [".control", "op"]
-    lines += [f"let op_{name} = {expression}" for name, expression in WATCHED.items()]
-    lines += ["let op_supply = -i(vsup)"] + [f"echo \"op {name} $&op_{name}\"" for name in [*WATCHED, "supply"]]
-    lines += [".endc", ".end"]
-    found = echoed(context.run("\n".join(lines), "startup_op"), "op")
-    missing = [name for name in [*WATCHED, "supply"] if name not in found]
-    if missing:
-        raise spice.SimulationError(f"startup: the operating point lacks {', '.join(missing)}")
-    operating = {name: float(value[0]) for name, value in found.items()}
-    if operating["supply"] <= 0:
-        raise spice.SimulationError("startup: the operating point draws no supply current")
+    devices = signal_devices(context.netlist)
+    watched = [*WATCHED, "supply"]
 
     def ramp(case, delay):
         reference = f"dc 0 pwl(0 0 {delay + 1e-6} {REFERENCE_UA}u)" if not delay else \
             f"dc 0 pwl(0 0 {delay} 0 {delay + 1e-6} {REFERENCE_UA}u)"
         lines = fixture(context, Setting(tunes=tunes), supply="dc 0 pwl(0 0 1u {vdd})", reference=reference, nodesets=False)
-        lines += [".tran 10n 10u uic", ".control", "run"]
+        # steps up to 50 ns, where the tt ramps ended on the same node voltages as with 10 ns
+        lines += [".tran 10n 10u 0 50n uic", ".control", "save " + " ".join([*WATCHED.values(), "i(vsup)"]), "run"]
         lines += [f"let end_{name} = {expression}[length({expression})-1]" for name, expression in WATCHED.items()]
         lines += ["let supply_wave = -i(vsup)", "let end_supply = supply_wave[length(supply_wave)-1]"]
-        lines += [f"echo \"end {name} $&end_{name}\"" for name in [*WATCHED, "supply"]]
+        lines += [f"echo \"end {name} $&end_{name}\"" for name in watched]
         lines += [".endc", ".end"]
         end = echoed(context.run("\n".join(lines), f"startup_{case}"), "end")
-        missing = [name for name in [*WATCHED, "supply"] if name not in end]
+        missing = [name for name in watched if name not in end]
         if missing:
             raise spice.SimulationError(f"startup: the {case} ramp lacks {', '.join(missing)}")
         return {name: float(value[0]) for name, value in end.items()}
 
-    progress("supply ramps")
-    cases = (("on_time", 0.0), ("late", 1e-6))
-    results = dict(zip([case for case, _ in cases], side_by_side(lambda case: ramp(*case), cases)))
+    # the long margin runs go first, so that the ramps share the second worker
+    progress("margins under signal and supply ramps")
+    jobs = [lambda: signal_margins(context, tunes, devices, "two_tone", TONE_DBM, True, watch=True),
+            lambda: signal_margins(context, tunes, devices, "full_power", 0.0, False),
+            lambda: ramp("on_time", 0.0), lambda: ramp("late", 1e-6)]
+    (two_tone, operating), (full_power, _), on_time, late = side_by_side(lambda job: job(), jobs)
+    results = {"on_time": on_time, "late": late}
 
     errors = []
     for name in operating:
@@ -782,10 +779,7 @@ def startup(context):
     report("supply_ma", results["on_time"]["supply"] * 1e3)
     report("error_pct", measure.worst(errors))
 
-    devices = signal_devices(context.netlist)
-    cases = (("two_tone", TONE_DBM, True), ("full_power", 0.0, False))
-    progress("margins under signal")
-    for (case, _, _), margins in zip(cases, side_by_side(lambda case: signal_margins(context, tunes, devices, *case), cases)):
+    for case, margins in (("two_tone", two_tone), ("full_power", full_power)):
         device = min(margins, key=margins.get)
         print(f"least margin under {case.replace('_', ' ')}: {device}")
         report(f"{case}_margin_v", margins[device])
@@ -843,20 +837,44 @@ def extracted_device(text, stage, device):
     raise spice.SimulationError(f"the extracted line has no {model} of stage {stage} from {drain} to {source}")
 
 
-def signal_margins(context, tunes, devices, case, level, two_tones):
-    """Least |Vds| - |Vdsat| of every signal device over 10 ns of input tones, after 3 ns."""
+def signal_margins(context, tunes, devices, case, level, two_tones, watch=False):
+    """Least |Vds| - |Vdsat| of every signal device over input tones, after 3 ns.
+
+    Two tones are held up to 11 ns, past the peak of their 100 MHz beat at 10 ns. One tone is held up to 6 ns,
+    because its swing is steady after 3 ns and the least margin drifts upward from there. Returns the margins, and
+    with watch the watched nodes and the supply current at the first point, which is the operating point.
+    """
     amplitude = source_amplitude(level)
     if two_tones:
-        source, second = f"dc 0 sin(0 {amplitude} 1.95e9)", f"dc 0 sin(0 {amplitude} 2.05e9)"
+        source, second, stop = f"dc 0 sin(0 {amplitude} 1.95e9)", f"dc 0 sin(0 {amplitude} 2.05e9)", "11n"
     else:
-        source, second = f"dc 0 sin(0 {amplitude} {CENTER})", None
+        source, second, stop = f"dc 0 sin(0 {amplitude} {CENTER})", None, "6n"
     lines = fixture(context, Setting(tunes=tunes), source=source, second_tone=second)
     instances = [f"@n.xdut.xcore.{path}.n{model}" for path, model in devices.values()]
-    lines += [".tran 4p 13n 0 4p", ".control", "save " + " ".join(f"{device}[vds] {device}[vdss]" for device in instances), "run"]
+    saved = [f"{device}[{value}]" for device in instances for value in ("vds", "vdss")]
+    if watch:
+        saved += [*WATCHED.values(), "i(vsup)"]
+    # steps up to 6 ps, where the tt margins moved by under 0.1 mV against 4 ps
+    lines += [f".tran 4p {stop} 0 6p", ".control", "save " + " ".join(saved), "run"]
     lines += [f"let margin{index} = abs({device}[vds]) - abs({device}[vdss])" for index, device in enumerate(instances)]
-    lines += [f"wrdata {case}_margins " + " ".join(f"margin{index}" for index in range(len(instances))), ".endc", ".end"]
-    context.run("\n".join(lines), f"margins_{case}")
-    return least_margins(np.loadtxt(context.folder / f"{case}_margins"), list(devices), 3e-9)
+    lines += [f"wrdata {case}_margins " + " ".join(f"margin{index}" for index in range(len(instances)))]
+    if watch:
+        lines += [f"let op_{name} = {expression}[0]" for name, expression in WATCHED.items()]
+        lines += ["let supply_wave = -i(vsup)", "let op_supply = supply_wave[0]"]
+        lines += [f"echo \"op {name} $&op_{name}\"" for name in [*WATCHED, "supply"]]
+    lines += [".endc", ".end"]
+    log = context.run("\n".join(lines), f"margins_{case}")
+    margins = least_margins(np.loadtxt(context.folder / f"{case}_margins"), list(devices), 3e-9)
+    if not watch:
+        return margins, None
+    found = echoed(log, "op")
+    missing = [name for name in [*WATCHED, "supply"] if name not in found]
+    if missing:
+        raise spice.SimulationError(f"startup: the operating point lacks {', '.join(missing)}")
+    operating = {name: float(value[0]) for name, value in found.items()}
+    if operating["supply"] <= 0:
+        raise spice.SimulationError("startup: the operating point draws no supply current")
+    return margins, operating
 
 
 def least_margins(data, paths, start):
