@@ -483,9 +483,14 @@ def near(frequency):
 NEAR = near(CENTER)
 
 
+STARTED = time.monotonic()
+
+
 def progress(text):
-    """One line a phase on standard error, so that a long bench shows where it is."""
-    print(f"[{os.environ.get('SIGNOFF_CORNER', '?')}] {text}", file=sys.stderr, flush=True)
+    """One line a phase on standard error, with the seconds since the bench started, so that a long bench shows
+    where it is and where its time goes."""
+    print(f"[{os.environ.get('SIGNOFF_CORNER', '?')} {time.monotonic() - STARTED:5.0f} s] {text}", file=sys.stderr,
+          flush=True)
 
 
 def tune_sweep(context, frequency=CENTER):
