@@ -141,19 +141,20 @@ def tuned_line(context, tunes):
     A tap's input pairs carry no current at code zero and their full current at full scale, so their gate capacitance
     on the line grows with the magnitude. The splitter's two outputs are not exact opposites and the bias line of the
     taps carries some of the signal, so each tap is later driven with the mix that it sees here.
+
+    Every tap is at full scale at once, and each tap's loading is taken from the step of the node ratio at its own
+    node, since each stage's follower keeps a tap's load off the nodes before it. At tt this matched the loading of
+    each tap on its own within 4e-4 of the ratio (agree bench with both runs beside each other), and saves three
+    runs of the whole canceller.
     """
     wiring = bench.tap_wiring()
     driven = sorted({node for inputs, biases, _ in wiring.values() for node in inputs + biases if bench.whole_node(node)})
     probes = bench.STAGE_PROBES | {node: f"v({bench.whole_node(node)})" for node in driven}
-    states = [("zero", Setting(tunes=tunes))]
-    for tap in range(TAPS):
-        codes = [0] * TAPS
-        codes[tap] = fit.FULL_SCALE
-        states.append((f"full{tap}", Setting(codes, tunes)))
-    progress("tuned line, each tap at full scale")
+    states = [("zero", Setting(tunes=tunes)), ("full", Setting((fit.FULL_SCALE,) * TAPS, tunes))]
+    progress("tuned line, every tap at full scale")
     result, own = bench.signal_and_own(context, states, ac_card(CENTER, CENTER, 1), probes, "model_tuned")
-    nodes = list(bench.STAGE_PROBES)
-    loading = [result[f"full{tap}"][nodes[tap]][0] / result["zero"][nodes[tap]][0] for tap in range(TAPS)]
+    ratios = [result["full"][node][0] / result["zero"][node][0] for node in bench.STAGE_PROBES]
+    loading = [ratios[0]] + [ratios[tap] / ratios[tap - 1] for tap in range(1, TAPS)]
     drives = []
     for tap in range(TAPS):
         inputs, biases, _ = wiring[tap]
