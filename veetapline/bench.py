@@ -227,8 +227,28 @@ def fixture(context, setting, *, top="veetapline", source="dc 0 ac 1", second_to
     else:
         lines.append(f"xdut {nodes} {breaks} veetapline_open")
     if nodesets:
-        lines += context.cards(setting)
+        cards = context.cards(setting)
+        lines += cards if top == "veetapline" else open_cards(cards, breaks)
     return lines
+
+
+def open_cards(cards, breaks):
+    """Node sets of the closed canceller renamed for the open one, whose loops are joined or broken at the top
+    level. A probe source of 0 V DC sits across each break, so both of its sides take the joined node's voltage."""
+    ports = breaks.split()
+    joined = {}
+    for index, loop in enumerate(LOOPS):
+        joined[f"xdut.{loop}"] = ports[2 * index: 2 * index + 2]
+    renamed = []
+    for card in cards:
+        node, value = re.match(r"\.nodeset v\((.*)\)=(\S+)$", card).groups()
+        if node in joined:
+            renamed += [f".nodeset v({port})={value}" for port in sorted(set(joined[node]))]
+        elif node.startswith("xdut.xcore."):
+            renamed.append(f".nodeset v(xdut.{node[len('xdut.xcore.'):]})={value}")
+        elif not node.startswith("xdut."):
+            renamed.append(card)
+    return renamed
 
 
 def alter_lines(context, setting, pins=PINS):
@@ -493,15 +513,15 @@ def progress(text):
           flush=True)
 
 
-def tune_sweep(context, frequency=CENTER):
+def tune_sweep(context, frequency=CENTER, codes=range(16)):
     """Every stage's response and core response at frequency +-5 MHz for every tune code, all stages on one code.
 
     Returns {code: {"stage": [gate-to-gate response of stage 1, 2, 3], "core": [gate-to-own-drain response, ...]}}.
     """
-    return tune_sweeps(context, [frequency])[frequency]
+    return tune_sweeps(context, [frequency], codes)[frequency]
 
 
-def tune_sweeps(context, frequencies):
+def tune_sweeps(context, frequencies, codes=range(16)):
     """tune_sweep at several frequencies, {frequency: sweep}, from one deck with one analysis a code.
 
     Every analysis resets the circuit, which costs more than the points it solves, so each code takes one sweep on a
@@ -509,31 +529,42 @@ def tune_sweeps(context, frequencies):
     progress("tune sweep at " + ", ".join(f"{frequency / 1e9:g}" for frequency in frequencies) + " GHz")
     start, stop = min(frequencies) - STEP, max(frequencies) + STEP
     points = round((stop - start) / STEP) + 1
-    states = [(f"code{code}", Setting(tunes=(code,) * STAGES)) for code in range(16)]
+    states = [(f"code{code}", Setting(tunes=(code,) * STAGES)) for code in codes]
     probes = STAGE_PROBES | core_probes(flat_line(context.netlist))
+    name = "tune_" + "_".join(f"{frequency / 1e9:g}" for frequency in frequencies)
     result = responses(ac_states(context, states, f"ac lin {points} {start} {stop}", probes,
-                                 "tune_" + "_".join(f"{frequency / 1e9:g}" for frequency in frequencies)))
+                                 name if list(codes) == list(range(16)) else f"{name}_codes{min(codes)}_{max(codes)}"))
+    return sweep_windows(result, frequencies)
+
+
+def sweep_windows(result, frequencies):
+    """{frequency: sweep} of the three points around each frequency, from responses over tune_sweeps' grid."""
+    start = min(frequencies) - STEP
     found = {}
     for frequency in frequencies:
         middle = round((frequency - start) / STEP)
         window = slice(middle - 1, middle + 2)
         found[frequency] = {code: {kind: [values[window] for values in result[code][kind]] for kind in ("stage", "core")}
-                            for code in range(16)}
+                            for code in result}
     return found
 
 
-def sweep_log(log):
-    """A tune sweep read back from its ngspice log."""
+def sweep_log(log, frequencies):
+    """A tune sweep of every code read back from its ngspice log, as tune_sweeps returns it."""
     labels = [f"code{code}.{probe}" for code in range(16) for probe in STAGE_PROBES | CORE_PROBES]
     values = complex_echoes(log, labels)
-    return responses({f"code{code}": {probe: values[f"code{code}.{probe}"] for probe in STAGE_PROBES | CORE_PROBES}
-                      for code in range(16)})
+    result = responses({f"code{code}": {probe: values[f"code{code}.{probe}"] for probe in STAGE_PROBES | CORE_PROBES}
+                        for code in range(16)})
+    points = round((max(frequencies) - min(frequencies)) / STEP) + 3
+    if any(len(values) != points for sweep in result.values() for values in sweep["stage"]):
+        raise spice.SimulationError(f"the tune sweep does not hold {points} points from {min(frequencies) - STEP:g} Hz")
+    return sweep_windows(result, frequencies)
 
 
 def responses(result):
     found = {}
-    for code in range(16):
-        probes = result[f"code{code}"]
+    for label, probes in result.items():
+        code = int(label[len("code"):])
         nodes = [probes[name] for name in STAGE_PROBES]
         found[code] = {"stage": [nodes[stage + 1] / nodes[stage] for stage in range(STAGES)],
                        "core": [probes[f"d{stage}"] / probes[f"g{stage}"] for stage in range(1, STAGES + 1)]}
@@ -543,13 +574,25 @@ def responses(result):
 def tuned_codes(sweep, index=1):
     """Each stage's code whose core phase at one point of the sweep (the middle one of three unless given) lies
     nearest 90 degrees (tau nearest 1/omega)."""
-    return tuple(min(range(16), key=lambda code: abs(measure.core_lag_deg(sweep[code]["core"][stage][index]) - 90))
+    return tuple(min(sorted(sweep), key=lambda code: abs(measure.core_lag_deg(sweep[code]["core"][stage][index]) - 90))
                  for stage in range(STAGES))
 
 
+SEARCHED = range(4, 12)  # the codes that the tuned_code row allows
+
+
 def tuned_state(context):
-    """The tune codes that every bench runs the line at, chosen at this corner."""
-    tunes = tuned_codes(tune_sweep(context))
+    """The tune codes that every bench runs the line at, chosen at this corner.
+
+    Each analysis costs about a second of circuit set-up, so the codes that the tuned_code row allows are swept
+    first. The core lag rises with the code, so a stage whose nearest code lies inside them has found the code of the
+    whole sweep. One at an end of them has the remaining codes swept too, and then the choice is over all sixteen.
+    """
+    sweep = tune_sweep(context, codes=SEARCHED)
+    tunes = tuned_codes(sweep)
+    if any(code in (SEARCHED[0], SEARCHED[-1]) for code in tunes):
+        sweep |= tune_sweep(context, codes=[code for code in range(16) if code not in SEARCHED])
+        tunes = tuned_codes(sweep)
     progress(f"tuned codes {tunes}")
     return tunes
 

@@ -20,6 +20,17 @@ def figures(folder):
     return found
 
 
+def joined_log(folder, name):
+    """The log of one deck, or the logs of the decks that a bench split it into (name_0, name_1 and so on)."""
+    single = folder / f"{name}.log"
+    if single.is_file():
+        return single.read_text()
+    parts = sorted(folder.glob(f"{name}_[0-9]*.log"), key=lambda path: int(path.stem.rsplit("_", 1)[1]))
+    if not parts:
+        raise ValueError(f"{folder} holds no log of {name}")
+    return "\n".join(path.read_text() for path in parts)
+
+
 def save(output, xlabel, ylabel):
     plot.xlabel(xlabel)
     plot.ylabel(ylabel)
@@ -40,8 +51,7 @@ def model_cancellation(folder):
 
 
 def cancellation(folder, output, model_folder):
-    log = (folder / "weights.log").read_text()
-    zero = bench.complex_echoes(log, ["zero.y"])["zero.y"]
+    zero = bench.complex_echoes(joined_log(folder, "weights"), ["zero.y"])["zero.y"]
     found = figures(folder)
     codes = [int(found[f"code_tap{tap}"][0]) for tap in range(4)]
     # the AC check of the refinement round whose result the bench reported
@@ -70,11 +80,11 @@ def cancellation(folder, output, model_folder):
 def transadmittance(folder, output):
     """Each lone tap's sweep, scaled to the whole canceller's full scale of the same tap."""
     whole_labels = ["zero.y"] + [f"t{tap}s{sign}.y" for tap in range(4) for sign in range(2)]
-    whole = bench.complex_echoes((folder / "whole.log").read_text(), whole_labels)
+    whole = bench.complex_echoes(joined_log(folder, "whole"), whole_labels)
     codes = list(range(-63, 64))
     plot.figure(figsize=(5, 3.2))
     for tap in range(4):
-        values = bench.complex_echoes((folder / f"tap{tap}_codes.log").read_text(), [f"c{code}.y" for code in codes])
+        values = bench.complex_echoes(joined_log(folder, f"tap{tap}_codes"), [f"c{code}.y" for code in codes])
         gains = np.array([values[f"c{code}.y"][0] for code in codes])
         ratios = [bench.lone_to_whole(gains[end], gains[63], whole[f"t{tap}s{sign}.y"][0], whole["zero.y"][0])
                   for end, sign in ((-1, 0), (0, 1))]
@@ -86,8 +96,11 @@ def transadmittance(folder, output):
 
 def tuning(folder, output):
     plot.figure(figsize=(5, 3.2))
-    for frequency in (bench.BAND["low"], bench.CENTER, bench.BAND["high"]):
-        sweep = bench.sweep_log((folder / f"tune_{frequency / 1e9:g}.log").read_text())
+    frequencies = [bench.BAND["low"], bench.CENTER, bench.BAND["high"]]
+    name = "tune_" + "_".join(f"{frequency / 1e9:g}" for frequency in frequencies)
+    sweeps = bench.sweep_log((folder / f"{name}.log").read_text(), frequencies)
+    for frequency in frequencies:
+        sweep = sweeps[frequency]
         delays = [measure.group_delay(bench.near(frequency), sweep[code]["stage"][1]) * 1e12 for code in range(16)]
         plot.plot(range(16), delays, "o-", label=f"stage 2, {frequency / 1e9:g} GHz")
     plot.axhspan(72, 88, color="grey", alpha=0.2, label="limit at 2 GHz")
