@@ -53,3 +53,21 @@ def test_a_tune_sweep_of_another_grid_fails():
         bench.sweep_log(text, [1.75e9, 2.0e9])
     with pytest.raises(spice.SimulationError):
         bench.sweep_log(text.replace("code7.d2", "code7.x2"), [2.0e9])
+
+
+@pytest.mark.parametrize("offset, tuned, extended", [(61, 7, False), (77, 3, True), (30, 15, True), (73, 4, True)])
+def test_the_tuned_state_sweeps_the_remaining_codes_only_from_an_end(monkeypatch, offset, tuned, extended):
+    # core lag offset + 4 code degrees at 2 GHz
+    full = bench.sweep_log(sweep_text([2.0e9], lambda code: offset + 4 * code), [2.0e9])[2.0e9]
+    asked = []
+
+    def fake_sweep(context, frequency=bench.CENTER, codes=range(16)):
+        asked.append(list(codes))
+        return {code: full[code] for code in codes}
+
+    monkeypatch.setattr(bench, "tune_sweep", fake_sweep)
+    assert bench.tuned_state(None) == (tuned,) * 3
+    assert asked[0] == list(bench.SEARCHED)
+    assert len(asked) == (2 if extended else 1)
+    if extended:
+        assert sorted(asked[0] + asked[1]) == list(range(16))
