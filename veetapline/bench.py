@@ -1136,6 +1136,8 @@ def run_command(benches, description, kind="bench"):
     except (spice.SimulationError, ValueError, OSError) as error:
         sys.exit(f"{kind} {arguments.bench} failed: {error}")
     finally:
+        # every run's CPU time beside the bench's own logs, for the CI time record
+        (context.folder / "usage.txt").write_text("".join(f"{name} {wall:.2f} {cpu:.2f}\n" for name, wall, cpu in spice.USAGE))
         costly = sorted(spice.USAGE, key=lambda usage: -usage[2])[:6]
         progress(f"{len(spice.USAGE)} ngspice runs, the costliest " + ", ".join(f"{name} {cpu:.0f} s" for name, _, cpu in costly))
         progress(f"{arguments.bench} took {time.monotonic() - started:.0f} s wall, {cpu_seconds():.0f} s of CPU")
