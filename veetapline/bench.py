@@ -712,9 +712,7 @@ def two_tone(context, tunes, tap, level):
     data = np.loadtxt(context.folder / name)
     if data.ndim != 2 or data.shape[1] < 2:
         raise spice.SimulationError(f"{name} is garbled")
-    moments, current = data[:, 0], data[:, 1]
-    amplitudes = abs(measure.tones(moments, current, [low, high, 2 * low - high, 2 * high - low], start, stop))
-    return min(amplitudes[:2]), max(amplitudes[2:])
+    return measure.two_tone_levels(data[:, 0], data[:, 1], low, high, start, stop)
 
 
 def iip3(context, level=TONE_DBM, tunes=None):

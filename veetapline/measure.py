@@ -40,6 +40,17 @@ def tones(time, signal, frequencies, start, stop=None, drift=3):
     return amplitudes * np.exp(-2j * np.pi * frequencies * start)
 
 
+def two_tone_levels(time, signal, low, high, start, stop=None):
+    """Weaker fundamental and larger third-order product (peak) of a two-tone run, by tones over [start, stop].
+
+    The second-order products are fitted too. The beat at high - low is several times the third-order products at
+    isum, and the drift polynomial alone takes up only part of it and hands the rest to the products.
+    """
+    frequencies = [low, high, 2 * low - high, 2 * high - low, high - low, 2 * low, low + high, 2 * high]
+    amplitudes = abs(tones(time, signal, frequencies, start, stop))
+    return min(amplitudes[:2]), max(amplitudes[2:4])
+
+
 def group_delay(frequencies, response):
     """Group delay at the middle point, from the phase at the outer points (seconds)."""
     frequencies, response = np.asarray(frequencies, float), np.asarray(response, complex)
