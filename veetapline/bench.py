@@ -707,8 +707,7 @@ def two_tone(context, tunes, tap, level):
     lines = fixture(context, Setting(codes, tunes), source=f"dc 0 sin(0 {amplitude} {low})",
                     second_tone=f"dc 0 sin(0 {amplitude} {high})")
     name = f"iip3_tap{tap}_{level:+.0f}dbm"
-    # 8 ps steps give the figures of 4 ps steps to the printed digits, 12 ps steps no longer do
-    lines += [f".tran 8p {stop} 0 8p", ".control", "run", f"wrdata {name} i(vsense)", ".endc", ".end"]
+    lines += [f".tran 4p {stop} 0 4p", ".control", "run", f"wrdata {name} i(vsense)", ".endc", ".end"]
     context.run("\n".join(lines), name)
     data = np.loadtxt(context.folder / name)
     if data.ndim != 2 or data.shape[1] < 2:
