@@ -84,16 +84,18 @@ def test_noise_codes_deck_and_figures(monkeypatch, capsys):
     assert float(printed["all_code8_pa"]) == pytest.approx(24.0)
     assert float(printed["tap2_alone_pa"]) == pytest.approx(20.0)
 
-    # one deck a code setting, each with node sets made for its own codes
-    names = [name for name, _ in context.decks]
-    assert sorted(names) == sorted(f"noise_codes_{index}" for index in range(13))
-    assert sorted(context.prepared) == sorted(codes for _, codes in bench.noise_states())
-    deck = dict(context.decks)[f"noise_codes_{[label for label, _ in bench.noise_states()].index('tap2_alone')}"]
-    assert "* node sets for (0, 0, 63, 0)" in deck
+    # every state is positive, so one deck holds them, with node sets of every tap at its largest code among them
+    assert [name for name, _ in context.decks] == ["noise_codes"]
+    assert context.prepared == [(63, 63, 63, 63)]
+    deck = context.decks[0][1]
+    assert "* node sets for (63, 63, 63, 63)" in deck
     assert "rload isum_load 0 50 noisy=0" in deck and "hsense noise_out 0 vsense 1" in deck
-    assert deck.count("noise v(noise_out) vrf lin 1") == 1
-    assert "alter vc_tap2_mag5 dc = 1.2" in deck and "alter vc_tap1_mag5 dc = 0.0" in deck
-    assert "alter vc_tap2_sign dc = 0.0" in deck and "alter vc_tune2_0 dc = 1.2" in deck
+    assert deck.count("noise v(noise_out) vrf lin 1") == 13
+
+    # the block of the tap 2 state sets tap 2's magnitude pins high and the other taps' low
+    block = deck.split('"noise tap1_alone')[1].split('"noise tap2_alone')[0]
+    assert "alter vc_tap2_mag5 dc = 1.2" in block and "alter vc_tap1_mag5 dc = 0.0" in block
+    assert "alter vc_tap2_sign dc = 0.0" in block and "alter vc_tune2_0 dc = 1.2" in block
 
 
 def test_noise_codes_is_a_bench():

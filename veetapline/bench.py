@@ -278,18 +278,39 @@ def complex_echoes(log, labels, tag="ac"):
     return {label: real[label] + 1j * imaginary[label] for label in labels}
 
 
-def tap_codes(setting):
+def sign_group(setting):
+    """States whose codes are all zero or positive share one deck. A state with a negative code shares a deck only with
+    states of the same single tap and sign, and one with several taps on and a negative code has a deck of its own.
+
+    A deck's node sets hold at a few slices' distance and at a tap turned off, but a tap whose sign changes, or several
+    taps that turn on at once, send Newton to gmin and source stepping.
+    """
+    nonzero = [tap for tap, code in enumerate(setting.taps) if code]
+    if all(code >= 0 for code in setting.taps):
+        return "positive"
+    if len(nonzero) == 1:
+        return nonzero[0], "negative"
     return tuple(setting.taps)
 
 
-def state_decks(context, states, body, name, circuit=None, group=tap_codes, pins=PINS, **options):
+def representative(members):
+    """The code setting whose node sets a deck takes: its first state, or for a group of positive states the code
+    zero where each state turns on one tap at most, and else every tap at the largest code it takes in the group."""
+    first = members[0][1]
+    if any(code < 0 for _, setting in members for code in setting.taps):
+        return first
+    if all(sum(1 for code in setting.taps if code) <= 1 for _, setting in members):
+        return Setting(tunes=first.tunes)
+    return Setting([max(setting.taps[tap] for _, setting in members) for tap in range(TAPS)], first.tunes)
+
+
+def state_decks(context, states, body, name, circuit=None, group=sign_group, pins=PINS, **options):
     """Run (label, setting) states and return the joined logs. body(label, setting) gives each state's control
     lines after its code pins are set.
 
     circuit: the deck's lines up to its control block, or a function of a setting that gives them; by default the
     whole canceller (fixture, with options). With a function or the default the states run in one deck per group
-    (group(setting), by default the tap codes), each with node sets made for its first state. A deck with node
-    sets of one code setting cannot be trusted to converge at another without stepping.
+    (group(setting)), each with node sets made for the group's representative setting.
     """
     if isinstance(circuit, list):
         groups = [list(states)]
@@ -298,14 +319,15 @@ def state_decks(context, states, body, name, circuit=None, group=tap_codes, pins
         for state in states:
             keys.setdefault(group(state[1]), []).append(state)
         groups = list(keys.values())
-        context.prepare([members[0][1] for members in groups])
+        context.prepare([representative(members) for members in groups])
 
     def deck(index):
         members = groups[index]
         if isinstance(circuit, list):
             lines = list(circuit)
         else:
-            lines = circuit(members[0][1]) if circuit else fixture(context, members[0][1], **options)
+            chosen = representative(members)
+            lines = circuit(chosen) if circuit else fixture(context, chosen, **options)
         lines.append(".control")
         for label, setting in members:
             lines += alter_lines(context, setting, pins) + body(label, setting) + ["destroy all"]
@@ -327,7 +349,7 @@ def ac_results(log, states, probes):
     return {label: {probe: values[f"{label}.{probe}"] for probe in probes} for label, _ in states}
 
 
-def ac_states(context, states, analysis, probes, name, circuit=None, group=tap_codes, pins=PINS, **options):
+def ac_states(context, states, analysis, probes, name, circuit=None, group=sign_group, pins=PINS, **options):
     """One AC analysis per code setting. probes: {label: ngspice expression}. Returns {state: {probe: array}}."""
     log = state_decks(context, states, lambda label, setting: ac_lines(label, analysis, probes), name, circuit, group,
                       pins, **options)
@@ -374,28 +396,8 @@ def side_by_side(function, items):
 def bit_weights(context, tunes):
     """Each tap's bit weights in both signs at the five tones, and the response at code zero, with the leakage on."""
     analysis = f"ac lin {len(TONES)} {TONES[0]} {TONES[-1]}"
-    result = ac_states(context, bit_states(tunes), analysis, TRANSADMITTANCE, "weights", group=bit_group, leakage=True)
+    result = ac_states(context, bit_states(tunes), analysis, TRANSADMITTANCE, "weights", leakage=True)
     return weights_from(result)
-
-
-def bit_group(setting):
-    """The tap and sign of a state with one bit on, so that one deck holds a tap's six bits in one sign.
-
-    A state one or two slices away from its deck's node sets converges in about 30 Newton iterations; one whose
-    tap has changed sign does not converge at all."""
-    return next(((tap, code < 0) for tap, code in enumerate(setting.taps) if code), (0, False))
-
-
-def bit_states(tunes):
-    """Every codes at zero, then each bit of each tap alone in both signs."""
-    states = [("zero", Setting(tunes=tunes))]
-    for tap in range(TAPS):
-        for sign in (1, -1):
-            for bit in range(fit.BITS):
-                codes = [0] * TAPS
-                codes[tap] = sign * (1 << bit)
-                states.append((f"t{tap}s{int(sign < 0)}b{bit}", Setting(codes, tunes)))
-    return states
 
 
 def weights_from(result):

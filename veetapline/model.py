@@ -328,9 +328,7 @@ def agree(context):
     progress("model")
     model = model_states(context, parameters, states, point, "model_agree")
     progress("whole canceller at each state")
-    # one deck a tap and sign, with node sets of its full-scale code, which the mid codes lie a few slices from
-    whole = bench.ac_states(context, states, point, bench.TRANSADMITTANCE, "whole_agree",
-                            group=lambda setting: bench.bit_group(setting) if any(setting.taps) else None)
+    whole = bench.ac_states(context, states, point, bench.TRANSADMITTANCE, "whole_agree")
     labels = [label for label, _ in states[1:]]
     modelled = np.array([model[label]["y"][0] - model["zero"]["y"][0] for label in labels])
     measured = np.array([whole[label]["y"][0] - whole["zero"]["y"][0] for label in labels])
