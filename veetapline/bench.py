@@ -362,7 +362,6 @@ INJECTION = "iinject 0 isum dc 0 ac 1"
 OWN_ADMITTANCE = {"y": "(1-i(vsense))/v(isum)"}
 TRANSADMITTANCE_LONE = {"y": "i(vsense)"}
 LONE_PROBES = {"y": "i(vsense)", "v": "v(isum)"}
-GRAY_BLOCK = 16
 
 
 def signal_and_own(context, states, analysis, probes, name):
@@ -761,11 +760,9 @@ def gm(context):
             return (ac_lines(label, point, LONE_PROBES) + ["alter iinject ac = 1"]
                     + ac_lines(f"{label}.own", point, LONE_PROBES) + ["alter iinject ac = 0"])
 
-        # one deck a block of Gray codes that differ in the four smallest slices, with node sets of the tap alone at
-        # the block's first code
-        blocks = {label: index // GRAY_BLOCK for index, (label, _) in enumerate(states)}
-        log = state_decks(context, states, body, f"tap{tap}_codes", group=lambda setting: blocks[f"c{setting.taps[tap]}"],
-                          circuit=lambda setting: circuit + nodeset_cards(context.lone(tap, setting.taps[tap])), pins=pins)
+        # one deck a sign, with node sets of the tap alone at the deck's representative code
+        log = state_decks(context, states, body, f"tap{tap}_codes", pins=pins,
+                          circuit=lambda setting: circuit + nodeset_cards(context.lone(tap, setting.taps[tap])))
         driven = ac_results(log, states, LONE_PROBES)
         injected = ac_results(log, [(f"{label}.own", setting) for label, setting in states], LONE_PROBES)
         admittance = {label: (1 - (injected[f"{label}.own"]["y"] - driven[label]["y"]))
