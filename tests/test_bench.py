@@ -274,19 +274,18 @@ def states_of(*codes):
 
 def test_positive_states_share_a_deck_and_negative_ones_go_by_tap():
     keys = [bench.sign_group(setting) for _, setting in states_of(
-        (0, 0, 0, 0), (63, 0, 0, 0), (0, 0, 21, 0), (63, 63, 63, 63), (-1, 0, 0, 0), (-32, 0, 0, 0), (0, 0, 0, -42),
-        (63, -63, 0, 0), (-63, 63, 0, 0))]
-    assert keys[:4] == ["positive"] * 4
-    assert keys[4] == keys[5] == (0, "negative") and keys[6] == (3, "negative")
-    assert keys[7] == (63, -63, 0, 0) and keys[8] == (-63, 63, 0, 0)
+        (0, 0, 0, 0), (63, 0, 0, 0), (0, 0, 21, 0), (-1, 0, 0, 0), (-32, 0, 0, 0), (0, 0, 0, -42),
+        (63, 63, 63, 63), (63, -63, 0, 0), (-63, 63, 0, 0))]
+    assert keys[:3] == ["positive"] * 3
+    assert keys[3] == keys[4] == (0, "negative") and keys[5] == (3, "negative")
+    assert keys[6] == (63, 63, 63, 63) and keys[7] == (63, -63, 0, 0) and keys[8] == (-63, 63, 0, 0)
 
 
 def test_the_node_sets_of_a_deck_come_from_its_representative_setting():
-    single = bench.representative(states_of((0, 0, 0, 0), (63, 0, 0, 0), (0, 0, 0, 21)))
-    assert single.taps == [0, 0, 0, 0] and single.tunes == [5, 6, 7]
-    # every tap at its largest code among the states, whichever order they come in
     for order in (1, -1):
-        several = bench.representative(states_of((8, 8, 8, 8), (63, 0, 40, 0), (0, 21, 0, 0))[::order])
-        assert several.taps == [63, 21, 40, 8]
+        positive = bench.representative(states_of((0, 0, 0, 0), (63, 0, 0, 0), (0, 0, 0, 21))[::order])
+        assert positive.taps == [0, 0, 0, 0] and positive.tunes == [5, 6, 7]
     negative = bench.representative(states_of((-1, 0, 0, 0), (-32, 0, 0, 0)))
     assert negative.taps == [-1, 0, 0, 0]
+    alone = bench.representative(states_of((8, 8, 8, 8)))
+    assert alone.taps == [8, 8, 8, 8]

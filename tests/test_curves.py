@@ -84,13 +84,13 @@ def test_noise_codes_deck_and_figures(monkeypatch, capsys):
     assert float(printed["all_code8_pa"]) == pytest.approx(24.0)
     assert float(printed["tap2_alone_pa"]) == pytest.approx(20.0)
 
-    # every state is positive, so one deck holds them, with node sets of every tap at its largest code among them
-    assert [name for name, _ in context.decks] == ["noise_codes"]
-    assert context.prepared == [(63, 63, 63, 63)]
-    deck = context.decks[0][1]
-    assert "* node sets for (63, 63, 63, 63)" in deck
+    # the states of several taps on have a deck each, and code zero and the taps alone share one
+    assert sorted(name for name, _ in context.decks) == sorted(f"noise_codes_{index}" for index in range(9))
+    assert sorted(context.prepared) == sorted([(code,) * 4 for code in CODES[1:]] + [(0, 0, 0, 0)])
+    shared = [deck for _, deck in context.decks if "* node sets for (0, 0, 0, 0)" in deck]
+    assert len(shared) == 1 and shared[0].count("noise v(noise_out) vrf lin 1") == 5
+    deck = shared[0]
     assert "rload isum_load 0 50 noisy=0" in deck and "hsense noise_out 0 vsense 1" in deck
-    assert deck.count("noise v(noise_out) vrf lin 1") == 13
 
     # the block of the tap 2 state sets tap 2's magnitude pins high and the other taps' low
     block = deck.split('"noise tap1_alone')[1].split('"noise tap2_alone')[0]

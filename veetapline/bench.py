@@ -279,29 +279,28 @@ def complex_echoes(log, labels, tag="ac"):
 
 
 def sign_group(setting):
-    """States whose codes are all zero or positive share one deck. A state with a negative code shares a deck only with
-    states of the same single tap and sign, and one with several taps on and a negative code has a deck of its own.
+    """Code zero and the states with one tap on at a positive code share one deck, with node sets of code zero. The
+    states with one tap on at a negative code share a deck a tap, with node sets of the first of them, and a state
+    with several taps on has a deck of its own.
 
-    A deck's node sets hold at a few slices' distance and at a tap turned off, but a tap whose sign changes, or several
-    taps that turn on at once, send Newton to gmin and source stepping.
+    At the cold corners and in mismatch samples node sets of code zero hold any one tap turned on positive, and those
+    of one negative code hold the other codes of that sign, but a tap whose sign changes, or several taps that turn on
+    or off at once, send Newton to gmin and source stepping.
     """
-    nonzero = [tap for tap, code in enumerate(setting.taps) if code]
-    if all(code >= 0 for code in setting.taps):
+    nonzero = [(tap, code) for tap, code in enumerate(setting.taps) if code]
+    if not nonzero or (len(nonzero) == 1 and nonzero[0][1] > 0):
         return "positive"
     if len(nonzero) == 1:
-        return nonzero[0], "negative"
+        return nonzero[0][0], "negative"
     return tuple(setting.taps)
 
 
 def representative(members):
-    """The code setting whose node sets a deck takes: its first state, or for a group of positive states the code
-    zero where each state turns on one tap at most, and else every tap at the largest code it takes in the group."""
+    """The code setting whose node sets a deck takes: code zero for the positive group, else its first state."""
     first = members[0][1]
-    if any(code < 0 for _, setting in members for code in setting.taps):
-        return first
-    if all(sum(1 for code in setting.taps if code) <= 1 for _, setting in members):
+    if sign_group(first) == "positive":
         return Setting(tunes=first.tunes)
-    return Setting([max(setting.taps[tap] for _, setting in members) for tap in range(TAPS)], first.tunes)
+    return first
 
 
 def state_decks(context, states, body, name, circuit=None, group=sign_group, pins=PINS, **options):
