@@ -289,3 +289,10 @@ def test_the_node_sets_of_a_deck_come_from_its_representative_setting():
     assert negative.taps == [-1, 0, 0, 0]
     alone = bench.representative(states_of((8, 8, 8, 8)))
     assert alone.taps == [8, 8, 8, 8]
+
+
+def test_bit_states_take_each_bit_of_each_tap_alone_in_both_signs():
+    states = dict(bench.bit_states((5, 6, 7)))
+    assert len(states) == 49 and states["zero"].taps == [0, 0, 0, 0]
+    assert states["t2s1b4"].taps == [0, 0, -16, 0] and states["t0s0b5"].taps == [32, 0, 0, 0]
+    assert all(setting.tunes == [5, 6, 7] for setting in states.values())

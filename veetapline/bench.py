@@ -398,6 +398,18 @@ def bit_weights(context, tunes):
     return weights_from(result)
 
 
+def bit_states(tunes):
+    """Every code at zero, then each bit of each tap alone in both signs."""
+    states = [("zero", Setting(tunes=tunes))]
+    for tap in range(TAPS):
+        for sign in (1, -1):
+            for bit in range(fit.BITS):
+                codes = [0] * TAPS
+                codes[tap] = sign * (1 << bit)
+                states.append((f"t{tap}s{int(sign < 0)}b{bit}", Setting(codes, tunes)))
+    return states
+
+
 def weights_from(result):
     """The response at code zero and every bit weight, shape (taps, signs, bits, points), from the runs of bit_states."""
     zero = result["zero"]["y"]
