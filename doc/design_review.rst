@@ -5,7 +5,10 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 requirements and the plan. Each finding below comes with the case that broke the plan, its severity,
 the fix taken, and the test or run that now covers it. A second round of cases (S1 to S4) came after
 the first cut was planned and is kept in the same form. A third round (R14 to R25) was held on the first
-transistor cut, and a fourth (R26 to R29) on the second plan that came out of it.
+transistor cut, and a fourth (R26 to R29) on the second plan that came out of it. A fifth round
+(R30 to R37) measured the second cut with probe decks on copies of the sign-off netlists, and a sixth
+(R38 to R42) reviewed the third plan. Findings whose fix is the third cut name the row that will cover
+them once that cut lands; until then the row stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -231,3 +234,77 @@ transistor cut, and a fourth (R26 to R29) on the second plan that came out of it
      - ``tap_monotonic``, the ``isum_admittance`` row, and the model's ``agree`` bench, which sums the bit
        weights at +63, -63, +31, -32, +21 and -42 on every tap and meets the transistors within 0.12 dB
        and 0.33 degree at every corner.
+   * - R30
+     - A tap uses half of its pair (one drain to ``isum``, the other to vss) and holds its current, not
+       its transadmittance, over corners: 1.22 to 1.37 mS per mA at ``tt`` and 1.10 to 1.22 at
+       ``slow_hot``, so 2 mS on every tap at ``slow_hot`` would take 29.8 mA at ``tt``.
+     - high
+     - Third cut: the dumped drain reaches ``isum`` through a mirror chosen by the sign bit, and the tap
+       bias holds its transadmittance over corners.
+     - ``tap_full_scale`` and ``power`` (both on the whole canceller), once the third cut lands.
+   * - R31
+     - The core's degeneration costs gain for nothing: halving R_S lifts the stage from 0.556 to 0.630 at
+       ``tt`` and tap 3's full scale by 43 %, at 0.95 dB of IIP3 on the stage 1 path.
+     - high
+     - Third cut: R_S cut to between a half and a third with the replica retuned, and stage 1 keeping its
+       IIP3 by its own degeneration or the splitter's attenuation.
+     - ``stage_gain`` and ``iip3``, once the third cut lands.
+   * - R32
+     - The follower's lag is the whole stage delay miss: at ``slow_hot`` stage 2's core gives 79.4 ps and
+       its follower 23.4 ps into 0.6 pF a side.
+     - high
+     - Third cut: R_S cut, a capacitor across R_S, the stage's wiring halved, the follower grown and its
+       gm held over corners, the tap's input capacitance halved.
+     - ``group_delay`` and ``tap_delay_step``, once the third cut lands.
+   * - R33
+     - The code fit solved without bounds and then clamped a magnitude above 63, leaving the other taps
+       where the unbounded solve had put them (41.2 dB by AC at the fitted codes at ``slow_hot``, against
+       49.8 dB with the bound inside the solve).
+     - high
+     - Bounded least squares on the bit weights, then the integer search around the result.
+     - Unit tests of the fit: one tap too weak for its share of the channel, in either place, must sit at
+       full scale with the others moved to take up the rest and cancel at least 6 dB better than the
+       clamp; an empty or garbled weight table fails. ``cancel`` (``ac_min_db``) at every corner.
+   * - R34
+     - Noise at full scale is out of reach within 36 mW: the taps alone give about 35 pA/√Hz at
+       ``slow_hot`` with a noiseless line, and the line 51 pA/√Hz at ``tt``.
+     - high
+     - None within the power row. The row stays pending with its best figure, and the locked limits name
+       its three records.
+     - The ``noise`` row (out of reach, pending) and the datasheet's noise at the codes that cancel the
+       specification's channel, once the third cut lands.
+   * - R37
+     - The taps source up to 7 mA of DC into ``isum`` with every tap at +63, which lifts the bench's 50 Ω
+       to +0.35 V, and a DC-blocked antenna port leaves ``isum`` without a return.
+     - medium
+     - Third cut: ``gm`` prints the DC into ``isum`` at full scale and at the codes of the specification's
+       channel, and the datasheet states both.
+     - ``gm``, once the third cut lands.
+   * - R38
+     - A mirror half holds ``isum`` near ground, where the mirror cannot saturate: with 6.4 mA of tap
+       current the node settles near 46 mV and the mirror loads ``isum`` with about 34 mS.
+     - high
+     - Third cut: a code-independent DC source holds ``isum`` at 0.125 V or more, with its noise, power and
+       capacitance in the budgets, and the tap block bench loads ``isum`` with 50 Ω as the canceller does.
+     - The tap block bench's mirror saturation at every code and ``isum_admittance``, once the third cut
+       lands.
+   * - R39
+     - The tap 1 path has no IIP3 to give to less degeneration: the record at ``slow_hot`` reads +8.80,
+       +10.08, +11.47 and +11.38 dBm for taps 0 to 3.
+     - high
+     - Third cut: tap 1 keeps or raises its I/G, tap 0 takes about 1.3 times its own, and taps 2 and 3 take
+       less degeneration only where an IM3 probe at each node shows room.
+     - ``iip3`` on every tap path, once the third cut lands.
+   * - R40
+     - Without the mirror the taps need 12.8 to 17.2 mA, not 11.6, because holding G over corners saves
+       only the ratio of mS per mA between them.
+     - high
+     - The mirror half is a condition of the power row; its block bench comes before the other tap levers.
+     - ``power`` and ``tap_full_scale``, once the third cut lands.
+   * - R41
+     - The stage misses its gain row and its delay has no margin at the third cut's tap size: the combined
+       probe gives 83.2 to 88.8 ps and 0.61 at ``slow_hot`` with today's smaller taps.
+     - high
+     - The combined probe is rerun with every tap at its third-cut transadmittance before any cell
+       changes, and the budget carries each stage at ``slow_hot`` and ``slow_cold``.
+     - ``stage_gain`` and ``group_delay``, once the third cut lands, and ``make budget``.

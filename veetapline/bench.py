@@ -881,7 +881,7 @@ def power(context):
     """
     tunes = tuned_state(context)
     lines = fixture(context, Setting((21,) * TAPS, tunes), source=f"dc 0 sin(0 0.2 {CENTER})")
-    lines += [".tran 5p 4n", ".control", "run", "meas tran supply_avg avg i(vsup) from=1n to=4n",
+    lines += [".tran 5p 4n", ".control", "save i(vsup)", "run", "meas tran supply_avg avg i(vsup) from=1n to=4n",
               "echo \"power supply_avg $&supply_avg\"", ".endc", ".end"]
     found = echoed(context.run("\n".join(lines), "power"), "power")
     if "supply_avg" not in found:
@@ -929,7 +929,8 @@ def two_tone(context, tunes, tap, level):
     lines = fixture(context, Setting(codes, tunes), source=f"dc 0 sin(0 {amplitude} {low})",
                     second_tone=f"dc 0 sin(0 {amplitude} {high})")
     name = f"iip3_tap{tap}_{level:+.0f}dbm"
-    lines += [f".tran 4p {stop} 0 4p", ".control", "run", f"wrdata {name} i(vsense)", ".endc", ".end"]
+    # only the load current is kept, which saves a few percent of the run
+    lines += [f".tran 4p {stop} 0 4p", ".control", "save i(vsense)", "run", f"wrdata {name} i(vsense)", ".endc", ".end"]
     context.run("\n".join(lines), name)
     data = np.loadtxt(context.folder / name)
     if data.ndim != 2 or data.shape[1] < 2:
