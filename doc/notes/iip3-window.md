@@ -1,6 +1,6 @@
 # IIP3 bench: fit, window and time step
 
-The `iip3` bench drives `rfin` with two -10 dBm tones at 1.95 and 2.05 GHz, sets one tap at a time to +63, and runs a transient of the whole canceller (`.tran 4p 25n 0 4p`, extracted line, schematic taps, splitter and bias generator). It fits the tones and their products to `i(vsense)` over 5 to 25 ns with `measure.tones`, which carries a cubic drift polynomial beside them. The 20 ns window puts every tone and product on an orthogonal 50 MHz grid. Its 16 transients (four taps at four corners) cost about 75 CPU-minutes of the sign-off run, so we looked for a shorter settle or window and a larger time step. Neither holds the figures, and the bench keeps both. The fit, however, was missing a product that is larger than the ones it measures, and it now carries it.
+The `iip3` bench drives `rfin` with two -10 dBm tones at 1.95 and 2.05 GHz, sets one tap at a time to +63, and runs a transient of the whole canceller (`.tran 4p 25n 0 4p`, extracted line, schematic taps, splitter and bias generator). It fits the tones and their products to `i(vsense)` over 5 to 25 ns with `measure.tones`, which carries a cubic drift polynomial beside them. The 20 ns window puts every tone and product on an orthogonal 50 MHz grid. Its 16 transients (four taps at four corners) cost about 75 CPU-minutes of the sign-off run, so we looked for a shorter settle or window and a larger time step. No shorter window holds the figures, and the bench keeps it. With gear the step could not grow either, but the trapezoidal rule at 8 ps holds every tap to its printed digits at half the cost, and the bench now runs so. The fit, too, was missing a product that is larger than the ones it measures, and it now carries it.
 
 ## What the fit must carry
 
@@ -41,6 +41,21 @@ No window shorter than 19.5 ns holds every tap to its printed digits at `tt` and
 
 Tap 1 at `tt` (the deck of the sign-off run, rerun by hand with ngspice and the same start-up file) read 11.6663 dBm at 4 ps, 11.6652 dBm at 8 ps and 11.6646 dBm at 12 ps. The 4 ps rerun gave the sign-off run's waveform to the last digit. 8 ps was within 0.1 dB, so we ran the bench at 8 ps at `tt` and `slow_cold`. Every tap stayed within 0.008 dB of its 4 ps figure, but four printed figures changed, among them the row's figure at `slow_cold` (9.18 to 9.19 dBm), so the step went back to 4 ps. 12 ps already changes tap 1's printed figure at `tt`.
 
+Gear damps a tone a little at every step, and its error grows with the square of the step. The cancellation bench found that the trapezoidal rule, which does not damp, misses by about a quarter of gear's error at the same step (`cancel-transient-ac.md`). We reran the bench's own decks by hand with `.options method=trap` at 8 and 12 ps, every tap at `tt` and `slow_cold`, and fitted them as the bench does:
+
+| Corner | Tap | Gear, 4 ps | Trapezoidal, 8 ps | Trapezoidal, 12 ps |
+|---|---|---|---|---|
+| `tt` | 0 | 11.7743 | 11.7736 | 11.7740 |
+| `tt` | 1 | 11.6663 | 11.6656 | 11.6640 |
+| `tt` | 2 | 12.7935 | 12.7926 | 12.7936 |
+| `tt` | 3 | 12.4315 | 12.4309 | 12.4301 |
+| `slow_cold` | 0 | 9.1845 | 9.1838 | 9.1842 |
+| `slow_cold` | 1 | 9.7096 | 9.7089 | 9.7077 |
+| `slow_cold` | 2 | 11.1147 | 11.1138 | 11.1154 |
+| `slow_cold` | 3 | 10.8784 | 10.8779 | 10.8774 |
+
+At 8 ps every tap lies within 0.001 dB of gear at 4 ps and prints the same, and the row's figure reads 11.67 and 9.18 dBm as before. The gear runs at 4 and 8 ps put the converged value of tap 0 at `slow_cold` near 9.1834 dBm, and the trapezoidal rule at 8 ps lies 0.0004 dB from it. At 12 ps tap 1 at `tt` prints 11.66. The bench now runs the trapezoidal rule at 8 ps (175 to 179 CPU-seconds a transient by hand, against 341 s for gear at 4 ps on the same machine, load about 2).
+
 ## Figures
 
 IIP3 per tap in dBm. Extracted delay line, schematic taps, splitter and bias generator. The first three columns come from the waveforms of the sign-off run of `4036738`, the last two from `signoff sim signoff/veetapline.toml iip3 --corner CORNER --samples 0 -j 1` on this branch. The 4 ps runs gave the sign-off run's waveforms to the last digit for every tap at both corners.
@@ -78,4 +93,4 @@ The row's figure (worst tap) with the new fit is +11.67 dBm at `tt`, +9.18 at `s
 | bench at `tt` | 8 ps | 762 s |
 | bench at `slow_cold` | 8 ps | 691 s |
 
-The machine carried other runs at the time (load average 5 to 18 on 8 cores). Neither the window nor the step changed, so a transient still costs about 340 CPU-seconds.
+The machine carried other runs at the time (load average 5 to 18 on 8 cores). Of these, only the trapezoidal rule at 8 ps was kept, at about 176 CPU-seconds a transient (rerun of the bench's decks by hand, load about 2).
