@@ -41,7 +41,7 @@ No window shorter than 19.5 ns holds every tap to its printed digits at `tt` and
 
 Tap 1 at `tt` (the deck of the sign-off run, rerun by hand with ngspice and the same start-up file) read 11.6663 dBm at 4 ps, 11.6652 dBm at 8 ps and 11.6646 dBm at 12 ps. The 4 ps rerun gave the sign-off run's waveform to the last digit. 8 ps was within 0.1 dB, so we ran the bench at 8 ps at `tt` and `slow_cold`. Every tap stayed within 0.008 dB of its 4 ps figure, but four printed figures changed, among them the row's figure at `slow_cold` (9.18 to 9.19 dBm), so the step went back to 4 ps. 12 ps already changes tap 1's printed figure at `tt`.
 
-Gear damps a tone a little at every step, and its error grows with the square of the step. The cancellation bench found that the trapezoidal rule, which does not damp, misses by about a quarter of gear's error at the same step (`cancel-transient-ac.md`). We reran the bench's own decks by hand with `.options method=trap` at 8 and 12 ps, every tap at `tt` and `slow_cold`, and fitted them as the bench does:
+Gear damps a tone a little at every step, and its error grows with the square of the step. The cancellation bench found that the trapezoidal rule, which does not damp, misses by about a quarter of gear's error at the same step (note "Cancellation: tone transients against the AC prediction"). We reran the bench's own decks by hand with `.options method=trap` at 8 and 12 ps, every tap at `tt` and `slow_cold`, and fitted them as the bench does:
 
 | Corner | Tap | Gear, 4 ps | Trapezoidal, 8 ps | Trapezoidal, 12 ps |
 |---|---|---|---|---|
