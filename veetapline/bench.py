@@ -1077,8 +1077,8 @@ def signal_margins(context, tunes, devices, case, level, two_tones, watch=False)
     saved = [f"{device}[{value}]" for device in instances for value in ("vds", "vdss")]
     if watch:
         saved += [*WATCHED.values(), "i(vsup)"]
-    # steps up to 6 ps, where the tt and slow_cold margins moved by under 0.1 mV against 4 ps
-    lines += [f".tran 4p {stop} 0 6p", ".control", "save " + " ".join(saved), "run"]
+    # Trapezoidal with steps up to 12 ps: the tt and slow_cold margins moved by at most 0.12 mV against gear at 6 ps
+    lines += [".options method=trap", f".tran 4p {stop} 0 12p", ".control", "save " + " ".join(saved), "run"]
     lines += [f"let margin{index} = abs({device}[vds]) - abs({device}[vdss])" for index, device in enumerate(instances)]
     lines += [f"wrdata {case}_margins " + " ".join(f"margin{index}" for index in range(len(instances)))]
     if watch:

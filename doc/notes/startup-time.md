@@ -23,7 +23,7 @@ The margin runs took 72 % of the bench. Nearly every step of the transients was 
 - The ramps take steps up to 50 ns and save only the twelve watched nodes and the supply current.
 - The two-tone run stops at 11 ns. The tones start in phase and beat at 100 MHz, so their envelope peaks again at 10 ns, and the least margin of every corner lies at 10.01 to 10.02 ns.
 - The one-tone run stops at 6 ns. Its least margin (stage 1's `MSP`) rises after the 3 ns settling time, by 0.05 to 0.07 mV/ns at `tt` and `slow_cold`, so it lies at 3.26 to 3.27 ns at every corner.
-- Both margin runs take steps up to 6 ps and keep the window start at 3 ns.
+- Both margin runs take the trapezoidal rule with steps up to 12 ps (first gear at 6 ps, below) and keep the window start at 3 ns.
 - The separate operating point is gone. The ramps are now held against the first point of the two-tone run, which is the same circuit at rest solved with the code-zero node sets that every other bench uses. The ramps still start from zero, which is what shows a wrong stable state.
 - The four transients run as one batch on the bench's two workers, the margin runs first.
 
@@ -52,7 +52,18 @@ At `tt` the error figure is a residue of 9 µV on `vbg` in the late ramp, and st
 | one tone, 6 ns | 8 ps | 760 | | -0.030530 |
 | one tone, 6 ns | 6 ps | 1009 | | -0.030612 |
 
-The change comes from the waveform itself and not from sampling its minimum, because the two-tone waveform at 4 ps, taken at 8 ps points, loses under 0.01 mV on `MSP`. At 8 ps the one-tone figure moves by 0.12 mV, to 0.03 mV from the rounding of its third decimal, so both runs take 6 ps.
+The change comes from the waveform itself and not from sampling its minimum, because the two-tone waveform at 4 ps, taken at 8 ps points, loses under 0.01 mV on `MSP`. At 8 ps the one-tone figure moves by 0.12 mV, to 0.03 mV from the rounding of its third decimal, so both runs first took 6 ps with gear.
+
+Gear damps a tone a little at every step, and the trapezoidal rule does not (the IIP3 and cancellation benches found the same). The margin decks of gear at 6 ps were then run again by hand at `tt` and `slow_cold` with `.options method=trap` (least margin over every signal device after 3 ns, mV):
+
+| Corner | Run | Gear, 6 ps | Trapezoidal, 8 ps | Trapezoidal, 12 ps |
+|---|---|---|---|---|
+| `tt` | two tones | 1.2115 | 1.1827 | 1.3257 |
+| `tt` | one tone | -30.6119 | -30.6222 | -30.5912 |
+| `slow_cold` | two tones | -18.2256 | -18.2091 | -18.2431 |
+| `slow_cold` | one tone | -51.5635 | -51.6380 | -51.5427 |
+
+At 12 ps every figure keeps its printed digits (0.001, -0.031, -0.018 and -0.052 V), so both runs take the trapezoidal rule at 12 ps. The two-tone run then cost 59 and 56 CPU-seconds against about 105 s, and the one-tone run 34 and 33 s against about 62 s (load about 2).
 
 ## Figures
 
