@@ -250,26 +250,41 @@ def weights_from(result):
 
 
 def tone_responses(context, tunes, codes, frequency, name):
-    """Peak current into the load at one tone with the leakage on, first at code zero and then at the fitted codes.
+    """Peak current into the load at one tone with the leakage on, at code zero and at the fitted codes.
 
-    One transient serves both: the codes switch after the first window with 100 ps edges.
+    Each state is a run of its own from its operating point, with its codes held. After a switch from code zero to
+    the fitted codes the taps take tens of ns to settle, far longer than any window we can afford.
     """
     progress(f"tone at {frequency / 1e9:g} GHz")
-    amplitude = source_amplitude(TONE_DBM)
-    settle, window = 3 / frequency, 6 / frequency
-    switch = settle + window
-    stop = 2 * switch
-    lines = fixture(context, Setting(tunes=tunes), source=f"dc 0 sin(0 {amplitude} {frequency})", leakage=True,
-                    later=(Setting(codes, tunes), switch))
-    lines += [f".tran 4p {stop + 0.5 / frequency} 0 4p", ".control", "run", f"wrdata {name}.dat i(vsense)", ".endc", ".end"]
-    context.run("\n".join(lines), name)
-    data = np.loadtxt(context.folder / f"{name}.dat")
-    if data.ndim != 2 or data.shape[1] < 2:
-        raise spice.SimulationError(f"{name}.dat is garbled")
-    moments, current = data[:, 0], data[:, 1]
-    off = abs(measure.tones(moments, current, [frequency], settle, switch)[0])
-    on = abs(measure.tones(moments, current, [frequency], switch + settle, stop)[0])
+    off = tone_amplitude(context, Setting(tunes=tunes), frequency, f"{name}_off", **TONE_OFF)
+    on = tone_amplitude(context, Setting(codes, tunes), frequency, f"{name}_on", **TONE_ON)
     return off, on
+
+
+# settle and window in periods of the tone, step in seconds
+TONE_ON = {"settle": 5, "window": 6, "step": 4e-12}
+TONE_OFF = {"settle": 5, "window": 6, "step": 4e-12}
+
+
+def tone_amplitude(context, setting, frequency, name, settle, window, step):
+    """Peak current into the load at one tone of TONE_DBM with the leakage on, from the operating point at setting."""
+    amplitude = source_amplitude(TONE_DBM)
+    start, stop = settle / frequency, (settle + window) / frequency
+    lines = fixture(context, setting, source=f"dc 0 sin(0 {amplitude} {frequency})", leakage=True)
+    # Gear at 4 ps misses the taps' response by about -57 dB of the leakage, as much as the residual at the best
+    # corners. The trapezoidal rule misses by a quarter of that and does not damp.
+    lines += [".options method=trap", f".tran {step:g} {stop + 2 * step:g} 0 {step:g}", ".control", "run",
+              f"wrdata {name}.dat i(vsense)", ".endc", ".end"]
+    context.run("\n".join(lines), name)
+    try:
+        data = np.loadtxt(context.folder / f"{name}.dat", ndmin=2)
+    except ValueError:
+        raise spice.SimulationError(f"{name}.dat is garbled") from None
+    if data.shape[1] < 2 or len(data) < 16:
+        raise spice.SimulationError(f"{name}.dat is garbled")
+    # the taps' second harmonic is about half the residual, and leaks into a fit that leaves it out
+    found = measure.tones(data[:, 0], data[:, 1], [frequency, 2 * frequency, 3 * frequency], start, stop)
+    return abs(found[0])
 
 
 def refine(context, tunes, zero, weights, rounds=3):
