@@ -43,8 +43,8 @@ class ToneContext:
 def test_tone_responses_read_the_leakage_and_the_residual_of_their_own_runs(tmp_path):
     context = ToneContext(tmp_path, {"off": leakage, "on": residual})
     off, on = bench.tone_responses(context, (6, 6, 6), (-12, 46, 17, 10), FREQUENCY, "tone2")
-    # linear interpolation between the points of the run costs the code-zero state 8e-4 at 8 ps
-    assert off == pytest.approx(100e-6, rel=1.5e-3)
+    # linear interpolation between 4 ps points costs both states the same 2e-4
+    assert off == pytest.approx(100e-6, rel=5e-4)
     assert on == pytest.approx(1e-6, rel=2e-3)
     assert off / on == pytest.approx(100, rel=2e-3)
     assert sorted(context.decks) == ["tone2_off", "tone2_on"]

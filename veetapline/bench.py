@@ -263,8 +263,7 @@ def tone_responses(context, tunes, codes, frequency, name):
 
 # settle and window in periods of the tone, step in seconds
 TONE_ON = {"settle": 4, "window": 2, "step": 4e-12}
-# Code zero leaves the leakage alone, a hundred times the residual, and it reads the same within 0.005 dB at 8 ps.
-TONE_OFF = {"settle": 2, "window": 2, "step": 8e-12}
+TONE_OFF = {"settle": 2, "window": 2, "step": 4e-12}
 
 
 def tone_amplitude(context, setting, frequency, name, settle, window, step):
