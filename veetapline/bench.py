@@ -249,15 +249,25 @@ def weights_from(result):
     return zero, weights
 
 
-def tone_responses(context, tunes, codes, frequency, name):
+def held_nodesets(context, tunes, codes):
+    """.nodeset cards of the operating point at the fitted codes with the leakage on.
+
+    From the code-zero node sets this operating point can fall back to gmin and source stepping and a transient ramp,
+    over a minute at slow_cold, so the tones take it from one run.
+    """
+    return nodeset_cards(operating_point(context, fixture(context, Setting(codes, tunes), leakage=True), "held"))
+
+
+def tone_responses(context, tunes, codes, frequency, name, held=None):
     """Peak current into the load at one tone with the leakage on, at code zero and at the fitted codes.
 
     Each state is a run of its own from its operating point, with its codes held. After a switch from code zero to
     the fitted codes the taps take tens of ns to settle, far longer than any window we can afford.
+    held: .nodeset cards of the operating point at the fitted codes, in place of those at code zero.
     """
     progress(f"tone at {frequency / 1e9:g} GHz")
     off = tone_amplitude(context, Setting(tunes=tunes), frequency, f"{name}_off", **TONE_OFF)
-    on = tone_amplitude(context, Setting(codes, tunes), frequency, f"{name}_on", **TONE_ON)
+    on = tone_amplitude(context, Setting(codes, tunes), frequency, f"{name}_on", nodesets=held, **TONE_ON)
     return off, on
 
 
@@ -266,11 +276,12 @@ TONE_ON = {"settle": 4, "window": 2, "step": 4e-12}
 TONE_OFF = {"settle": 2, "window": 2, "step": 4e-12}
 
 
-def tone_amplitude(context, setting, frequency, name, settle, window, step):
+def tone_amplitude(context, setting, frequency, name, settle, window, step, nodesets=None):
     """Peak current into the load at one tone of TONE_DBM with the leakage on, from the operating point at setting."""
     amplitude = source_amplitude(TONE_DBM)
     start, stop = settle / frequency, (settle + window) / frequency
-    lines = fixture(context, setting, source=f"dc 0 sin(0 {amplitude} {frequency})", leakage=True)
+    lines = fixture(context, setting, source=f"dc 0 sin(0 {amplitude} {frequency})", leakage=True,
+                    nodesets=nodesets is None) + (nodesets or [])
     # Gear at 4 ps misses the taps' response by about -57 dB of the leakage, as much as the residual at the best
     # corners. The trapezoidal rule misses by a quarter of that and does not damp.
     lines += [".options method=trap", f".tran {step:g} {stop + 2 * step:g} 0 {step:g}", ".control", "run",
@@ -319,7 +330,9 @@ def cancel(context):
     for tap, code in enumerate(codes):
         report(f"code_tap{tap}", code)
     report("ac_min_db", checked)
-    responses = side_by_side(lambda index: tone_responses(context, tunes, codes, TONES[index], f"tone{index}"),
+
+    held = held_nodesets(context, tunes, codes)
+    responses = side_by_side(lambda index: tone_responses(context, tunes, codes, TONES[index], f"tone{index}", held),
                              range(len(TONES)))
     results = [20 * math.log10(off / on) for off, on in responses]
     for index, result in enumerate(results):
