@@ -262,7 +262,7 @@ def tone_responses(context, tunes, codes, frequency, name, held=None):
     """Peak current into the load at one tone with the leakage on, at code zero and at the fitted codes.
 
     Each state is a run of its own from its operating point, with its codes held. After a switch from code zero to
-    the fitted codes the taps take tens of ns to settle, far longer than any window we can afford.
+    the fitted codes the residual at tt still read 4 % high 45 ns later, far longer than any window we can afford.
     held: .nodeset cards of the operating point at the fitted codes, in place of those at code zero.
     """
     progress(f"tone at {frequency / 1e9:g} GHz")
