@@ -418,27 +418,53 @@ def weights_from(result):
     return zero, weights
 
 
-def tone_responses(context, tunes, codes, frequency, name):
-    """Peak current into the load at one tone with the leakage on, first at code zero and then at the fitted codes.
+def held_nodesets(context, tunes, codes):
+    """.nodeset cards of the operating point at the fitted codes with the leakage on.
 
-    One transient serves both: the codes switch after the first window with 100 ps edges.
+    From the code-zero node sets this operating point can fall back to gmin and source stepping and a transient ramp,
+    over a minute at slow_cold, so the tones take it from one run.
+    """
+    return nodeset_cards(operating_point(context, fixture(context, Setting(codes, tunes), leakage=True), "held"))
+
+
+def tone_responses(context, tunes, codes, frequency, name, held=None):
+    """Peak current into the load at one tone with the leakage on, at code zero and at the fitted codes.
+
+    Each state is a run of its own from its operating point, with its codes held. After a switch from code zero to
+    the fitted codes the residual at tt still read 4 % high 45 ns later, far longer than any window we can afford.
+    held: .nodeset cards of the operating point at the fitted codes, in place of those at code zero.
     """
     progress(f"tone at {frequency / 1e9:g} GHz")
-    amplitude = source_amplitude(TONE_DBM)
-    settle, window = 3 / frequency, 6 / frequency
-    switch = settle + window
-    stop = 2 * switch
-    lines = fixture(context, Setting(tunes=tunes), source=f"dc 0 sin(0 {amplitude} {frequency})", leakage=True,
-                    later=(Setting(codes, tunes), switch))
-    lines += [f".tran 4p {stop + 0.5 / frequency} 0 4p", ".control", "run", f"wrdata {name}.dat i(vsense)", ".endc", ".end"]
-    context.run("\n".join(lines), name)
-    data = np.loadtxt(context.folder / f"{name}.dat")
-    if data.ndim != 2 or data.shape[1] < 2:
-        raise spice.SimulationError(f"{name}.dat is garbled")
-    moments, current = data[:, 0], data[:, 1]
-    off = abs(measure.tones(moments, current, [frequency], settle, switch)[0])
-    on = abs(measure.tones(moments, current, [frequency], switch + settle, stop)[0])
+    off = tone_amplitude(context, Setting(tunes=tunes), frequency, f"{name}_off", **TONE_OFF)
+    on = tone_amplitude(context, Setting(codes, tunes), frequency, f"{name}_on", nodesets=held, **TONE_ON)
     return off, on
+
+
+# settle and window in periods of the tone, step in seconds
+TONE_ON = {"settle": 4, "window": 2, "step": 4e-12}
+TONE_OFF = {"settle": 2, "window": 2, "step": 4e-12}
+
+
+def tone_amplitude(context, setting, frequency, name, settle, window, step, nodesets=None):
+    """Peak current into the load at one tone of TONE_DBM with the leakage on, from the operating point at setting."""
+    amplitude = source_amplitude(TONE_DBM)
+    start, stop = settle / frequency, (settle + window) / frequency
+    lines = fixture(context, setting, source=f"dc 0 sin(0 {amplitude} {frequency})", leakage=True,
+                    nodesets=nodesets is None) + (nodesets or [])
+    # Gear at 4 ps misses the taps' response by about -57 dB of the leakage, as much as the residual at the best
+    # corners. The trapezoidal rule misses by a quarter of that and does not damp.
+    lines += [".options method=trap", f".tran {step:g} {stop + 2 * step:g} 0 {step:g}", ".control", "run",
+              f"wrdata {name}.dat i(vsense)", ".endc", ".end"]
+    context.run("\n".join(lines), name)
+    try:
+        data = np.loadtxt(context.folder / f"{name}.dat", ndmin=2)
+    except ValueError:
+        raise spice.SimulationError(f"{name}.dat is garbled") from None
+    if data.shape[1] < 2 or len(data) < 16:
+        raise spice.SimulationError(f"{name}.dat is garbled")
+    # the taps' second harmonic is about half the residual, and leaks into a fit that leaves it out
+    found = measure.tones(data[:, 0], data[:, 1], [frequency, 2 * frequency, 3 * frequency], start, stop)
+    return abs(found[0])
 
 
 def refine(context, tunes, zero, weights, rounds=3):
@@ -473,7 +499,9 @@ def cancel(context):
     for tap, code in enumerate(codes):
         report(f"code_tap{tap}", code)
     report("ac_min_db", checked)
-    responses = side_by_side(lambda index: tone_responses(context, tunes, codes, TONES[index], f"tone{index}"),
+
+    held = held_nodesets(context, tunes, codes)
+    responses = side_by_side(lambda index: tone_responses(context, tunes, codes, TONES[index], f"tone{index}", held),
                              range(len(TONES)))
     results = [20 * math.log10(off / on) for off, on in responses]
     for index, result in enumerate(results):
