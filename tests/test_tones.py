@@ -25,8 +25,8 @@ class ToneContext:
     def __init__(self, folder, waves):
         self.folder, self.waves, self.decks = folder, waves, {}
 
-    def nodesets(self):
-        return [".nodeset v(zero)=0.1"]
+    def cards(self, setting):
+        return [f"* node sets for {tuple(setting.taps)}"]
 
     def run(self, deck, name):
         self.decks[name] = deck
@@ -61,27 +61,12 @@ def test_each_state_holds_its_codes_from_the_operating_point(tmp_path):
     assert "vc_tap0_sign c_tap0_sign 0 0.0" in off and "vc_tap1_mag5 c_tap1_mag5 0 0.0" in off
 
 
-def test_the_run_at_the_codes_starts_from_their_own_operating_point(tmp_path):
+def test_each_run_takes_node_sets_made_for_its_own_codes(tmp_path):
     context = ToneContext(tmp_path, {"off": leakage, "on": residual})
-    held = [".nodeset v(held)=0.2"]
-    bench.tone_responses(context, (6, 6, 6), (-12, 46, 17, 10), FREQUENCY, "tone0", held)
-    assert "v(held)" in context.decks["tone0_on"] and "v(zero)" not in context.decks["tone0_on"]
-    assert "v(zero)" in context.decks["tone0_off"] and "v(held)" not in context.decks["tone0_off"]
-    bench.tone_responses(context, (6, 6, 6), (-12, 46, 17, 10), FREQUENCY, "tone1")
-    assert "v(zero)" in context.decks["tone1_on"]
-
-
-def test_held_node_sets_come_from_the_codes_with_the_leakage_on(monkeypatch):
-    asked = []
-
-    def operating(context, lines, name):
-        asked.append("\n".join(lines))
-        return {"isum": 0.098, "xdut.n1": 0.5}
-
-    monkeypatch.setattr(bench, "operating_point", operating)
-    cards = bench.held_nodesets(ToneContext(None, {}), (6, 6, 6), (-12, 46, 17, 10))
-    assert cards == [".nodeset v(isum)=9.8000000000e-02", ".nodeset v(xdut.n1)=5.0000000000e-01"]
-    assert "tleak0" in asked[0] and "vc_tap1_mag5 c_tap1_mag5 0 1.2" in asked[0] and "v(zero)" in asked[0]
+    bench.tone_responses(context, (6, 6, 6), (-12, 46, 17, 10), FREQUENCY, "tone0")
+    assert "* node sets for (-12, 46, 17, 10)" in context.decks["tone0_on"]
+    assert "* node sets for (0, 0, 0, 0)" in context.decks["tone0_off"]
+    assert "(-12, 46, 17, 10)" not in context.decks["tone0_off"]
 
 
 def test_a_garbled_short_or_missing_waveform_fails(tmp_path):
@@ -114,9 +99,8 @@ def test_cancel_reports_every_tone_and_the_worst(monkeypatch, capsys):
         monkeypatch.setattr(bench, "tuned_state", lambda context: (6, 6, 6))
         monkeypatch.setattr(bench, "bit_weights", lambda context, tunes: (None, None))
         monkeypatch.setattr(bench, "refine", lambda context, tunes, zero, weights: ([-12, 46, 17, 10], 45.0))
-        monkeypatch.setattr(bench, "held_nodesets", lambda context, tunes, codes: [f".nodeset v(held)={codes[1]}"])
-        monkeypatch.setattr(bench, "tone_responses", lambda context, tunes, codes, frequency, name, held:
-                            (100e-6, residuals[bench.TONES.index(frequency)] * (held == [".nodeset v(held)=46"])))
+        monkeypatch.setattr(bench, "tone_responses", lambda context, tunes, codes, frequency, name:
+                            (100e-6, residuals[bench.TONES.index(frequency)] * (codes == [-12, 46, 17, 10])))
         bench.cancel(None)
         found = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
         assert [found[f"code_tap{tap}"] for tap in range(4)] == ["-12", "46", "17", "10"]

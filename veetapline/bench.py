@@ -197,7 +197,7 @@ def source_amplitude(dbm):
 
 
 def fixture(context, setting, *, top="veetapline", source="dc 0 ac 1", second_tone=None, leakage=False, noisy_load=True,
-            breaks=None, supply="dc {vdd}", reference=f"dc {REFERENCE_UA}u", later=None, nodesets=True):
+            breaks=None, supply="dc {vdd}", reference=f"dc {REFERENCE_UA}u", nodesets=True):
     """Supply, reference, 50 ohm source, load and code pins around the whole canceller.
 
     leakage: the two leakage paths from rfin to isum, True for their own strength or a number that scales them.
@@ -207,12 +207,8 @@ def fixture(context, setting, *, top="veetapline", source="dc 0 ac 1", second_to
              f"vrf src {'0' if second_tone is None else 'tone2'} {source}", f"rsrc src rfin {SOURCE_OHMS}",
              "vsense isum isum_load 0",
              f"rload isum_load 0 50{'' if noisy_load else ' noisy=0'}", "cload isum_load 0 100f"]
-    # codes that change during a transient take 100 ps edges
-    changed = later[0].levels() if later else {}
     for pin, level in setting.levels().items():
-        volts, after = level * context.vdd, changed.get(pin, level) * context.vdd
-        drive = f"{volts}" if after == volts else f"dc {volts} pwl(0 {volts} {later[1]} {volts} {later[1] + 100e-12} {after})"
-        lines += code_pin(pin, drive)
+        lines += code_pin(pin, level * context.vdd)
     if leakage:
         for index, (delay, transadmittance) in enumerate(LEAKAGE):
             lines += [f"eleak{index} leak_in{index} 0 rfin 0 1", f"tleak{index} leak_in{index} 0 leak_out{index} 0 z0=50 td={delay}",
@@ -418,25 +414,15 @@ def weights_from(result):
     return zero, weights
 
 
-def held_nodesets(context, tunes, codes):
-    """.nodeset cards of the operating point at the fitted codes with the leakage on.
-
-    From the code-zero node sets this operating point can fall back to gmin and source stepping and a transient ramp,
-    over a minute at slow_cold, so the tones take it from one run.
-    """
-    return nodeset_cards(operating_point(context, fixture(context, Setting(codes, tunes), leakage=True), "held"))
-
-
-def tone_responses(context, tunes, codes, frequency, name, held=None):
+def tone_responses(context, tunes, codes, frequency, name):
     """Peak current into the load at one tone with the leakage on, at code zero and at the fitted codes.
 
     Each state is a run of its own from its operating point, with its codes held. After a switch from code zero to
     the fitted codes the residual at tt still read 4 % high 45 ns later, far longer than any window we can afford.
-    held: .nodeset cards of the operating point at the fitted codes, in place of those at code zero.
     """
     progress(f"tone at {frequency / 1e9:g} GHz")
     off = tone_amplitude(context, Setting(tunes=tunes), frequency, f"{name}_off", **TONE_OFF)
-    on = tone_amplitude(context, Setting(codes, tunes), frequency, f"{name}_on", nodesets=held, **TONE_ON)
+    on = tone_amplitude(context, Setting(codes, tunes), frequency, f"{name}_on", **TONE_ON)
     return off, on
 
 
@@ -445,12 +431,11 @@ TONE_ON = {"settle": 4, "window": 2, "step": 4e-12}
 TONE_OFF = {"settle": 2, "window": 2, "step": 4e-12}
 
 
-def tone_amplitude(context, setting, frequency, name, settle, window, step, nodesets=None):
+def tone_amplitude(context, setting, frequency, name, settle, window, step):
     """Peak current into the load at one tone of TONE_DBM with the leakage on, from the operating point at setting."""
     amplitude = source_amplitude(TONE_DBM)
     start, stop = settle / frequency, (settle + window) / frequency
-    lines = fixture(context, setting, source=f"dc 0 sin(0 {amplitude} {frequency})", leakage=True,
-                    nodesets=nodesets is None) + (nodesets or [])
+    lines = fixture(context, setting, source=f"dc 0 sin(0 {amplitude} {frequency})", leakage=True)
     # Gear at 4 ps misses the taps' response by about -57 dB of the leakage, as much as the residual at the best
     # corners. The trapezoidal rule misses by a quarter of that and does not damp.
     lines += [".options method=trap", f".tran {step:g} {stop + 2 * step:g} 0 {step:g}", ".control", "run",
@@ -500,8 +485,7 @@ def cancel(context):
         report(f"code_tap{tap}", code)
     report("ac_min_db", checked)
 
-    held = held_nodesets(context, tunes, codes)
-    responses = side_by_side(lambda index: tone_responses(context, tunes, codes, TONES[index], f"tone{index}", held),
+    responses = side_by_side(lambda index: tone_responses(context, tunes, codes, TONES[index], f"tone{index}"),
                              range(len(TONES)))
     results = [20 * math.log10(off / on) for off, on in responses]
     for index, result in enumerate(results):

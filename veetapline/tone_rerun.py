@@ -65,13 +65,13 @@ def main():
     context = context_in(out, run, corner, vdd)
     print(f"{corner}: tunes {tunes}, codes {codes}")
     before = cpu_seconds()
-    context.nodesets()
-    held = bench.held_nodesets(context, tunes, codes)
-    print(f"operating points at code zero and at the codes: {cpu_seconds() - before:.0f} s of CPU", flush=True)
+    context.prepare([bench.Setting(codes, tunes)])
+    print(f"operating point at code zero and the taps alone at the codes: {cpu_seconds() - before:.0f} s of CPU",
+          flush=True)
     for index in arguments.tones:
         frequency = bench.TONES[index]
         before = cpu_seconds()
-        off, on = bench.tone_responses(context, tunes, codes, frequency, f"tone{index}", held)
+        off, on = bench.tone_responses(context, tunes, codes, frequency, f"tone{index}")
         line = f"tone{index}_db = {20 * math.log10(off / on):.2f}  ({cpu_seconds() - before:.0f} s of CPU)"
         for pair in arguments.windows:
             settle, window = (float(value) for value in pair.split(":"))

@@ -64,7 +64,7 @@ So the gap is the circuit's large-signal behaviour at every corner, and the old 
 - Each tone state is a run of its own from its operating point, the fitted codes in one and code zero in the other, and no code switches during a run.
 - The fit takes the second and third harmonics beside the tone, as well as the cubic drift.
 - Both runs use the trapezoidal rule at 4 ps. Against the known answer at `tt` (AC at -30 dBm) it reads 45.00 against 45.05 dB.
-- The operating point at the fitted codes is found once, and its node sets start the five runs at those codes. From the code-zero node sets it fails gmin and source stepping at `slow_cold` and ends in ngspice's transient operating point, 73 s of CPU each time.
+- The runs at the fitted codes start from node sets made for those codes. From the code-zero node sets their operating point failed gmin and source stepping at `slow_cold` and ended in ngspice's transient operating point, 73 s of CPU each time. At first the bench solved that operating point once and passed it to the five runs (307b1e7). Every canceller bench now makes node sets for each code setting from the taps solved alone, and the tone runs take those.
 - The run at the codes settles 4 periods and fits 2, and the run at code zero settles 2 and fits 2.
 
 The last two items make the bench cheaper (commits 488b052 and 307b1e7). Against the mended bench with 5 periods of settling and 6 of window in both runs (dec57b4) they give the same figure to the printed digit at every tone of `tt` and `slow_cold`:
