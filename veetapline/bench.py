@@ -533,8 +533,9 @@ STARTED = time.monotonic()
 def progress(text):
     """One line a phase on standard error, with the seconds since the bench started, so that a long bench shows
     where it is and where its time goes."""
-    print(f"[{os.environ.get('SIGNOFF_CORNER', '?')} {time.monotonic() - STARTED:5.0f} s] {text}", file=sys.stderr,
-          flush=True)
+    # one write a line, so that lines from side-by-side runs do not run into each other
+    sys.stderr.write(f"[{os.environ.get('SIGNOFF_CORNER', '?')} {time.monotonic() - STARTED:5.0f} s] {text}\n")
+    sys.stderr.flush()
 
 
 def tune_sweep(context, frequency=CENTER, codes=range(16)):
