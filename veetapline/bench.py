@@ -74,7 +74,8 @@ class Context:
         return spice.run(deck, self.folder, name, env=os.environ | {"OMP_NUM_THREADS": "1"})
 
     def nodesets(self):
-        """Node voltages of the operating point at code zero, as .nodeset cards for the runs that change tune codes.
+        """Node voltages of the operating point at code zero, solved once, as .nodeset cards; every deck's node sets
+        start from them.
 
         Without them every operating point of the whole canceller goes through gmin stepping, about five times slower.
         The cards only steer convergence, and the start-up bench checks the states that the loops settle in.
