@@ -175,6 +175,13 @@ def test_line_parameters_come_back():
         assert parameters[f"tp2_{code}"] == pytest.approx(tau, rel=1e-9)
 
 
+def test_a_line_of_some_codes_gives_their_sections_alone():
+    line = {code: value for code, value in synthetic_line().items() if 4 <= code <= 11}
+    parameters = model.line_parameters(line, BAND, (6, 6, 6))
+    assert parameters["tp3_11"] == pytest.approx(50e-12 + 66e-12, rel=1e-9)
+    assert not any(f"k{stage}_{code}" in parameters for stage in (1, 2, 3) for code in (0, 3, 12, 15))
+
+
 def test_tuned_code_is_the_core_at_ninety_degrees():
     line = synthetic_line()
     # tau = 1/omega at 2 GHz lies between codes 5 (80 ps) and 6 (86 ps), nearer 5

@@ -98,14 +98,15 @@ def agreement(model, transistor):
 # The line's blocks are measured in place, in the canceller with every tap at code zero, so that the splitter and
 # each stage see their next stage and the taps as load. Each tap is measured alone on the canceller's own bias and
 # line voltages, with isum held, which gives its short-circuit current per bit.
-def line_run(context, frequencies):
+def line_run(context, frequencies, codes=range(16)):
     flat = bench.flat_line(context.netlist)
     probes = bench.STAGE_PROBES | bench.core_probes(flat) | {"rfin": "v(rfin)"}
-    states = [(f"code{code}", Setting(tunes=(code,) * STAGES)) for code in range(16)]
-    progress("line at every tune code")
-    result = bench.ac_states(context, states, ac_card(*frequencies), probes, "model_line")
+    states = [(f"code{code}", Setting(tunes=(code,) * STAGES)) for code in codes]
+    progress(f"line at tune codes {min(codes)} to {max(codes)}")
+    name = "model_line" if list(codes) == list(range(16)) else f"model_line_codes{min(codes)}_{max(codes)}"
+    result = bench.ac_states(context, states, ac_card(*frequencies), probes, name)
     found = bench.responses(result)
-    for code in range(16):
+    for code in codes:
         probe = result[f"code{code}"]
         found[code].update({"buffer": probe["in"] / probe["rfin"],
                             "input": (1 - probe["rfin"]) / bench.SOURCE_OHMS / probe["rfin"]})
@@ -114,7 +115,8 @@ def line_run(context, frequencies):
 
 def line_parameters(line, frequencies, tunes):
     """Input, buffer and the three stages. Each stage's lag after its core comes from the split of its response at
-    the tuned code into core and the rest; every code then gets its own zero and pole with that lag taken out."""
+    the tuned code into core and the rest; every code of the line then gets its own zero and pole with that lag
+    taken out. A code that the line does not hold keeps the model's own default section."""
     index = int(np.argmin(abs(frequencies - CENTER)))
     omega = 2 * np.pi * frequencies[index]
     first = line[tunes[0]]
@@ -126,7 +128,7 @@ def line_parameters(line, frequencies, tunes):
         rest = chosen["stage"][stage] / chosen["core"][stage]
         _, _, lag = fit_section(frequencies, rest, zero=False)
         parameters[f"tb{number}"] = lag
-        for code in range(16):
+        for code in sorted(line):
             response = line[code]["stage"][stage] * (1 + 2j * np.pi * frequencies * lag)
             gain, tz, tp = fit_section(frequencies, response)
             parameters.update({f"k{number}_{code}": gain, f"tz{number}_{code}": tz, f"tp{number}_{code}": tp})
@@ -245,15 +247,22 @@ def supply(context):
     return -float(current.group(1)), context.operating["iref"]
 
 
-def extract(context, frequencies=FIT_BAND, noise=False):
+def extract(context, frequencies=FIT_BAND, noise=False, every_code=True):
     """The model's parameters from block runs at this corner (and mismatch sample).
 
-    Returns the parameters, the tuned codes at 2 GHz and the line's responses at every tune code.
+    every_code: False for a bench that runs the model at the tuned codes alone. The line is then run first at the
+    codes that the tuned_code row allows and at the others only if a tuned code lies at an end of them, as in
+    bench.tuned_state, and the codes not run keep the model's default sections.
+    Returns the parameters, the tuned codes at 2 GHz and the line's responses at every tune code run.
     """
     context.nodesets()
     points = band(*frequencies)
-    line = line_run(context, frequencies)
-    tunes = bench.tuned_codes(line, int(np.argmin(abs(points - CENTER))))
+    index = int(np.argmin(abs(points - CENTER)))
+    line = line_run(context, frequencies, range(16) if every_code else bench.SEARCHED)
+    tunes = bench.tuned_codes(line, index)
+    if not every_code and any(code in (bench.SEARCHED[0], bench.SEARCHED[-1]) for code in tunes):
+        line |= line_run(context, frequencies, [code for code in range(16) if code not in bench.SEARCHED])
+        tunes = bench.tuned_codes(line, index)
     progress(f"tuned codes {tunes}")
     parameters = line_parameters(line, points, tunes)
     current, reference = supply(context)
@@ -376,7 +385,7 @@ def cancel_on_model(context, parameters, tunes, frequencies=CANCEL_BAND, name="m
 
 def model_cancel(context):
     """Cancellation over 40 MHz on the model, its parameters from block runs of this corner and sample."""
-    parameters, tunes, line = extract(context)
+    parameters, tunes, line = extract(context, every_code=False)
     index = int(np.argmin(abs(band(*FIT_BAND) - CENTER)))
     for stage, code in enumerate(tunes):
         report(f"stage{stage + 1}_tuned_code", code)
