@@ -63,11 +63,18 @@ bench: netlists layout model
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, because the drawn line's own run keeps only four of the cores busy. Each one
+# writes its report to a log that is printed whole once both have ended.
 check: netlists layout model
+	@mkdir -p build; pids=""; logs=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; logs="$$logs $$log"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in $$logs; do cat $$log; done; \
+	exit $$status
 
 # DATASHEET PLOTS (from the last whole run, and noise from make curves where it has run)
 plots:
