@@ -16,16 +16,18 @@ This is the second cut of the blocks with the third cut of the all-pass stage, s
 
 ## Results
 
-The figures come from the whole sign-off run of commit `6ae36a5` (`signoff run signoff/veetapline.toml` and `signoff run signoff/delay_line.toml`, 8 cores, the benches 4153 s with other runs beside them), whose sign-off table they repeat, rounded. The CI run of commit `ab9e8bb` (`bash .ci/run` on a fresh clone with `shared/` beside it and an empty HOME, 8 cores, 3834 s) gave the same figures, and the circuits and these benches have not changed since. Every canceller figure simulates the extracted delay line (capacitance only) with the input splitter, the taps and the bias generator as schematics with estimated wire loads, which is why the sign-off table says "on the schematic". The two model rows come from `signoff sim` runs of the model benches at the four corners (`agree`, and `model_cancel` with 8 mismatch samples) at commits `f220c8b` to `4d44121`, in which the model and its extraction did not change; they take the model's parameters from block runs of the same corner and sample. The rows that are not met stand in `signoff/pending` with their reasons.
+The figures come from the CI run of commit `24b49d4` (`bash .ci/run` on a fresh clone with `shared/` beside it and an empty HOME, 8 cores, nothing else running), whose sign-off tables they repeat, rounded. Every canceller figure simulates the extracted delay line (capacitance only) with the input splitter, the taps and the bias generator as schematics with estimated wire loads, which is why the sign-off table says "on the schematic". The model rows take the model's parameters from block runs of the same corner and sample in the same run. The rows that are not met stand in `signoff/pending` with their reasons.
+
+Against the earlier runs (`6ae36a5` and `4036738`) only the benches changed: the code fit now bounds the magnitudes inside its solve, the cancellation tones run each state from its own operating point with the trapezoidal rule, and the IIP3 fit carries the second-order products (notes "Cancellation: tone transients against the AC prediction" and "IIP3 bench: fit, window and time step"). The circuits did not change, and every other figure is the same to its printed digits.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
-| Cancellation, five tones 1.98 to 2.02 GHz, `tt` | at least 20 dB | 37.7 dB | tt | | met |
-| Cancellation, five tones, every corner, line extracted | at least 20 dB | 33.6 dB | slow_hot | 33.6 to 51.8 (38.0 at `slow_cold`) | met |
-| Cancellation on the model, 41 points, worst of 8 mismatch samples | at least 25 dB | 36.9 dB | slow_hot | 36.9 to 41.9 (worst sample of each corner) | met, stretch 30 dB met |
-| Model against transistors, each tap's gain at 2 GHz | 0.5 dB, 5 deg | 0.122 dB, 0.33 deg | slow_hot, fast_cold | 0.090 to 0.122 dB, 0.26 to 0.33 deg | met |
+| Cancellation, five tones 1.98 to 2.02 GHz, `tt` | at least 20 dB | 38.6 dB | tt | | met |
+| Cancellation, five tones, every corner, line extracted | at least 20 dB | 38.0 dB | slow_hot | 38.0 to 54.6 (39.2 at `slow_cold`) | met |
+| Cancellation on the model, 41 points, worst of 8 mismatch samples | at least 25 dB | 39.5 dB | tt | 39.5 to 41.9 (worst sample of each corner) | met, stretch 30 dB met |
+| Model against transistors, each tap's gain at 2 GHz | 0.5 dB, 5 deg | 0.122 dB, 0.36 deg | slow_hot, fast_cold | 0.090 to 0.122 dB, 0.29 to 0.36 deg | met |
 | Stage group delay at the tuned code, line extracted | 72 to 88 ps | 104.4 ps | slow_hot | 93.4 to 104.4 | missed |
-| IIP3, one tap at full scale, line extracted | at least +10 dBm | +8.80 dBm | slow_hot | +8.80 to +13.03 | missed (+11.67 at tt) |
+| IIP3, one tap at full scale, line extracted | at least +10 dBm | +8.78 dBm | slow_hot | +8.78 to +13.06 | missed (+11.67 at tt) |
 | Noise at `isum`, full scale, worst sign pattern | at most 35 pA/√Hz | 61.3 pA/√Hz | fast_cold | 53.8 to 61.3 | missed, out of reach |
 | Tap full scale, either sign | at least 2 mS | 0.93 mS | slow_hot | 0.93 to 1.80 | missed |
 | Non-monotonic steps, both signs, every tap | 0 | 0 | every corner | | met |
@@ -45,19 +47,19 @@ The figures come from the whole sign-off run of commit `6ae36a5` (`signoff run s
 | Least Vds - Vdsat under two -10 dBm tones (project) | at least 0 V | -0.027 V | slow_hot | -0.027 to +0.028 | missed |
 | Line alone: stage 2 delay, extracted, `biasgen` schematic (`signoff/delay_line.toml`) | 72 to 88 ps | 83.2 ps | slow_hot | 78.6 to 83.2 | met |
 
-In the same runs the drawn line is DRC clean and LVS matched, its planted fault (two C_F plates swapped between the polarities) fails LVS, and the two circuit faults fail their rows (`tune_high` and `tap_monotonic`). The fourth planted fault, which feeds tap 3 from stage 2's output at the top level, came with the model: in the patched-copy runs of the sign-off command's faults check at commit `30fc8e2` it moves tap 3 by 86 to 89 degrees against the model at the four corners, so `model_phase` fails. That check was stopped while it ran its clean baseline, so it gave no verdict, and the CI run is the first to judge the fault whole.
+In the same run the drawn line is DRC clean and LVS matched, its planted fault (two C_F plates swapped between the polarities) fails LVS, and the three circuit faults fail their rows: C_F on the opposite drain fails `tune_high`, the slice that never sees the sign fails `tap_monotonic`, and tap 3 fed from stage 2's output at the top level fails `model_phase`.
 
 ## Budget against simulation
 
 The error budget (`make budget`) reads the block benches' own figures at each corner from `veetapline/data/blocks.csv`, which `make blocks` regenerates (committed with its generator, `veetapline/blocks.py`). It predicts the stage from its measured admittances (the core at its 90 degree lag gives the geometric mean of g/G and C_F/(C_F + C_p)), the buffer gain and the coupling to the next gate, the tap levels from the input splitter's gain and the stage gain, every tap's full scale from the tap bench's transadmittance per unit of scale, and the noise at `isum` from the taps' own noise ratio and each stage's input-referred noise referred through the level at its input. The table sets the budget's prediction for the built circuit (taps at their top-level scales) beside the simulated worst figure.
 
-| Row | Budget, worst over corners (`make budget`, block table of the third cut) | Simulated, worst (sign-off run of `6ae36a5`, line extracted) | Gap |
+| Row | Budget, worst over corners (`make budget`, block table of the third cut) | Simulated, worst (CI run of `24b49d4`, line extracted) | Gap |
 |---|---|---|---|
 | stage gain, gate to gate | 0.527 at slow_hot (0.545 at tt) | 0.537 at fast_cold (0.547 at slow_hot, 0.556 at tt) | -2 % |
 | stage group delay | 104.5 ps at slow_hot | 104.4 ps at slow_hot | 0 % |
 | tap full scale | 0.79 mS at slow_hot | 0.93 mS at slow_hot | -15 %, finding |
 | noise at `isum`, worst pattern | 53.7 pA/√Hz at fast_cold | 61.3 pA/√Hz at fast_cold | -12 %, finding |
-| IIP3, tap 0 path | +10.4 dBm at slow_cold | +8.80 dBm at slow_hot | 1.6 dB high, finding |
+| IIP3, tap 0 path | +10.4 dBm at slow_cold | +8.78 dBm at slow_hot | 1.6 dB high, finding |
 | own admittance at `isum` | 3.89 mS at fast_cold | 3.90 mS at slow_hot | 0 % |
 | power at `tt` | 34.1 mW | 35.34 mW | -4 % |
 

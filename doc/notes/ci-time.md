@@ -35,3 +35,47 @@ Transients:
 Every bench now prints its own wall and CPU time at the end of its log, writes every ngspice run's CPU time into `usage.txt` beside it, and `python3 -m veetapline.timing` gathers them from a sign-off run. `.ci/run` prints its wall time and its children's CPU time.
 
 ## Before and after
+
+CPU seconds of each bench at each corner, before (the `.ci/run` of 4036738 described above, ngspice processes only, sampled once a second) and after (the `.ci/run` of 24b49d4 on a fresh clone with an empty HOME and `shared/` beside it, 8 cores and nothing else running, as each bench prints it at the end of its log, `python3 -m veetapline.timing`). Both simulate the extracted line with schematic taps, splitter and bias generator, at the same rows, corners, samples, tones and faults.
+
+| Bench | `tt` | `slow_cold` | `slow_hot` | `fast_cold` | Mismatch samples | In all |
+|---|---|---|---|---|---|---|
+| `cancel` | 862 → 602 | 1770 → 604 | 663 → 597 | 643 → 586 | | 3938 → 2389 |
+| `iip3` | 1114 → 736 | 1179 → 736 | 1197 → 735 | 1171 → 743 | | 4661 → 2950 |
+| `gm` | 565 → 163 | 867 → 162 | 265 → 150 | 187 → 151 | five at `tt`: 2369 → 825 | 4253 → 1451 |
+| `model_cancel` | | | | | eight a corner: `tt` 152 (four) → 589, `slow_cold` 481 → 695, `slow_hot` 481 → 592, `fast_cold` 622 → 560 | 1736 → 2436 |
+| `agree` | 362 → 152 | 662 → 165 | 118 → 151 | 103 → 155 | | 1245 → 623 |
+| `startup` | 532 → 171 | 534 → 174 | 531 → 167 | 530 → 161 | | 2127 → 673 |
+| `noise` | 421 → 131 | 999 (no value) → 136 | 113 → 132 | 77 → 137 | | 1610 → 536 |
+| `loops` | 538 (no value) → 61 | 525 (no value) → 66 | 517 (no value) → 64 | 204 → 64 | | 1784 → 255 |
+| `gd` | 73 → 57 | 71 → 61 | 69 → 61 | 73 → 63 | | 286 → 242 |
+| `power` | 90 → 81 | | | | | 90 → 81 |
+| fault, C_F on the opposite drain (`gd`) | 108 → 44 | 112 → 49 | 92 → 54 | 103 → 48 | | 415 → 195 |
+| fault, tap 3 from stage 2 (`agree`) | 449 → 128 | 1083 → 138 | 180 → 138 | 143 → 138 | | 1855 → 542 |
+| fault, sign slice (`gm`) | 356 → 140 | 752 → 149 | 258 → 125 | 198 → 147 | | 1564 → 561 |
+
+The before figures are high by the load beside them and low where a bench ran out of time or the sampling missed the start (the first four `model_cancel` samples at `tt`). Wall time of each bench at each corner, from the times of its files before and from its log after (seconds):
+
+| Bench | `tt` | `slow_cold` | `slow_hot` | `fast_cold` |
+|---|---|---|---|---|
+| `cancel` | 985 → 559 | 2370 → 556 | 627 → 554 | 612 → 542 |
+| `iip3` | 1092 → 694 | 1130 → 698 | 1142 → 686 | 1118 → 695 |
+| `gm` | 681 → 151 | 1464 → 158 | 309 → 161 | 205 → 160 |
+| `agree` | 593 → 134 | 1125 → 150 | 155 → 145 | 137 → 144 |
+| `startup` | 989 → 126 | 993 → 121 | 1159 → 109 | 1155 → 106 |
+| `noise` | 768 → 134 | no value → 147 | 225 → 151 | 165 → 158 |
+| `loops` | 1663 → 101 | 1430 → 104 | 1490 → 91 | 558 → 80 |
+| `gd` | 110 → 73 | 110 → 80 | 118 → 78 | 125 → 81 |
+
+No bench at any corner now runs past 12 minutes of wall time. The longest, `iip3` (four transients two at a time) and `cancel` (five tones of two runs, two at a time), take 740 and 600 CPU-seconds, 12 and 10 minutes on one idle core.
+
+The whole run went from 6296 s and 25778 CPU-seconds (with the load beside it; the clean CI runs of 4036738 took 5065 to 5117 s) to 1963 s and 13691 CPU-seconds: 11636 in the benches, 1298 in the planted faults, and the rest in the drawn line's own configuration, the layout, the netlists, the model and the tests. The sign-off run of the canceller kept the 8 cores busy for its 1517 s (11636 CPU-seconds), and the drawn line's configuration, which ran before it, kept only four busy for 194 s. The two configurations now run side by side.
+
+## Against the aim
+
+The aim is at most 9000 CPU-seconds and 1800 s of wall time. The run above missed both. The three largest items:
+- `iip3`, 2950 s: sixteen transients of 25 ns, each of about 176 s. No window shorter than 19.5 ns keeps the figures (the bias still settles under the tones), and steps beyond 8 ps change tap 1's printed figure at `tt`.
+- `model_cancel`, 2436 s: 32 extractions of the model, each its own sample, about 75 s apiece (the code-zero operating point, the line at eight tune codes, the tuned line twice, and each tap alone).
+- `cancel`, 2389 s: about 100 s of bit weights and code fit, and five tones of two runs each, about 87 s a tone at 4 ps. The cancellation note found that 8 ps moves the figures, and 4 ps already leaves about 1 dB of uncertainty at `fast_cold`.
+
+Together they hold 7775 CPU-seconds, and the other benches, the faults and the rest 5900. Meeting 9000 s would take another third off the whole, which we have not found without a larger step, a shorter window or fewer samples, and none of those keeps the figures. The row `ci-time` in `signoff/pending` carries the miss.
