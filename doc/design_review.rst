@@ -273,6 +273,31 @@ them once that cut lands; until then the row stands in the pending list.
        its three records.
      - The ``noise`` row (out of reach, pending) and the datasheet's noise at the codes that cancel the
        specification's channel, once the third cut lands.
+   * - R35
+     - At the bench's own codes the AC figure and the -10 dBm transient disagreed in both directions: 45.1
+       against 37.7 dB at ``tt``, 59.1 against 38.0 at ``slow_cold``, 41.2 against 33.6 at ``slow_hot``
+       (the tones tilting from 43.5 to 33.6 dB), and 46.6 against 51.8 at ``fast_cold``.
+     - medium
+     - Runs at the same codes split the gap. The circuit adds a large-signal vector of 0.45 to 1.1 % of the
+       leakage at -90 to -95 degrees against ``v(rfin)`` (at ``tt`` the compression that the IIP3 row
+       implies), which adds to or opposes the AC residual, so a transient above AC is the circuit and not
+       the bench. The bench added 0.2 to 2.7 dB of its own: the code switch before the window, gear at
+       4 ps, and the taps' second harmonic in the fit. Each tone state now runs from its own operating
+       point with the trapezoidal rule, and the fit carries the harmonics.
+     - ``cancel`` (``ac_min_db`` beside the five tones), the unit tests of the tone runs and their fit,
+       and the note "Cancellation: tone transients against the AC prediction" with the gap and its cause
+       per corner. The CI run of ``24b49d4`` reads 38.6, 39.2, 38.0 and 54.6 dB.
+   * - R36
+     - CI took 85 minutes on 8 cores: ``cancel`` at ``slow_cold`` alone 44 minutes, with gmin stepping at
+       every bit-weight state, and ``noise`` at ``slow_cold`` out of time on a loaded machine.
+     - medium
+     - Node sets made for each code setting from the taps solved alone, decks grouped so that every
+       operating point converges without stepping, fewer decks and analyses, and cheaper transients, with
+       every row, corner, sample, tone and fault kept.
+     - The CI wall time and CPU time that ``.ci/run`` prints, every bench's own time at the end of its
+       log, and the note "CI time": the CI run of ``24b49d4`` took 1963 s and 13691 CPU-seconds against
+       5065 to 5117 s before. Both stay above the aim of 1800 s and 9000 s, and the project row
+       ``ci-time`` in the pending list carries it.
    * - R37
      - The taps source up to 7 mA of DC into ``isum`` with every tap at +63, which lifts the bench's 50 Ω
        to +0.35 V, and a DC-blocked antenna port leaves ``isum`` without a return.
@@ -308,3 +333,14 @@ them once that cut lands; until then the row stands in the pending list.
      - The combined probe is rerun with every tap at its third-cut transadmittance before any cell
        changes, and the budget carries each stage at ``slow_hot`` and ``slow_cold``.
      - ``stage_gain`` and ``group_delay``, once the third cut lands, and ``make budget``.
+   * - R42
+     - Transients fill the CI time: 20 ``cancel`` tones of about 4 CPU-minutes, 16 ``iip3`` runs of 5.3 to
+       5.8, and the ``startup`` transients, about 198 of the 240 CPU-minutes that 8 cores give in 30 minutes.
+     - medium
+     - The IIP3 fit at the known tones and products found no window shorter than 19.5 ns that keeps the
+       figures, and the bench keeps 20 ns; the trapezoidal rule at 8 ps reads every tap within 0.001 dB of
+       gear at 4 ps. The tones run as two short runs each, and the start-up margins with the trapezoidal
+       rule at 12 ps and shorter windows.
+     - The CI run of ``24b49d4``: the IIP3 transients at about 176 CPU-seconds each, the tones at about 87,
+       the start-up bench at 161 to 174 s a corner, and the notes "IIP3 bench: fit, window and time step"
+       and "Start-up bench: CPU time" with their known-answer runs.

@@ -92,7 +92,9 @@ bash .ci/run
 
 which installs what it uses and calls the test command `make ci`. `make ci` also compiles the model.
 
-The CI run of `5fb2dc7` took 3701 s (62 minutes) on 8 cores, and the whole sign-off run of `6ae36a5` took 348 CPU-minutes, most of it in the canceller benches on the extracted line (the cancellation bench at `slow_cold` alone runs about 45 minutes). On a 2-core machine that CPU time points to about three hours, beyond CI's two-hour limit, which we have not run; the benches must get faster before the project moves to such a machine.
+On a fresh clone of `857c76b` on 8 otherwise idle cores the first command took 402 s: the netlists, the drawn line and the model, then the bench itself, 373 s of wall time and 595 CPU-seconds. `signoff sim` prints the figures and the row verdicts at the end. The bench writes a line per phase into its log as it goes, with the seconds since it started (`build/signoff/veetapline.sim.cancel/spec/cancel/tt/command.log`): the tuned state at 26 s, the bit weights at 75 s, three rounds of code fit at 106 s and the five tones, two at a time, at 373 s.
+
+The CI run of `24b49d4` took 1963 s on 8 cores and 13691 CPU-seconds, against 5065 to 5117 s for the CI of `4036738`. That is still above the aim of 1800 s and 9000 CPU-seconds, which a 2-core machine needs to finish within CI's two hours, and the row `ci-time` in `signoff/pending` carries it (`doc/notes/ci-time.md`). Every bench prints its own wall and CPU time at the end of its log and keeps each ngspice run's CPU time in `usage.txt` beside it, and `python3 -m veetapline.timing RUN/build/signoff/veetapline/spec` gathers them from a whole run.
 
 | Target | What it does |
 |---|---|

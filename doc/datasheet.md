@@ -53,14 +53,14 @@ The block benches simulate each cell alone on its schematic, with estimated wire
 
 ## Results with the extracted line
 
-The figures come from the whole sign-off run of commit `6ae36a5` (`signoff run signoff/veetapline.toml` and `signoff run signoff/delay_line.toml`, 8 cores, the benches 4153 s with other runs beside them), whose sign-off table they repeat, rounded. The CI run of commit `ab9e8bb` (`bash .ci/run` on a fresh clone with `shared/` beside it and an empty HOME, 8 cores, 3834 s) gave the same figures, and the circuits and these benches have not changed since. Every canceller figure simulates the extracted delay line (capacitance only) with the input splitter, the taps and the bias generator as schematics with estimated wire loads, which is why the sign-off table says "on the schematic". The rows that are not met stand in `signoff/pending` with their reasons.
+The figures come from the CI run of commit `24b49d4` (`bash .ci/run` on a fresh clone with `shared/` beside it and an empty HOME, 8 cores), whose sign-off tables they repeat, rounded. Against the earlier runs only the benches changed (the bounded code fit, the cancellation tones and the IIP3 fit), so the cancellation and IIP3 figures moved and every other figure is the same to its printed digits. Every canceller figure simulates the extracted delay line (capacitance only) with the input splitter, the taps and the bias generator as schematics with estimated wire loads, which is why the sign-off table says "on the schematic". The rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
-| Cancellation, five tones 1.98 to 2.02 GHz, `tt` | at least 20 dB | 37.7 dB | tt | | met |
-| Cancellation, five tones, every corner, line extracted | at least 20 dB | 33.6 dB | slow_hot | 33.6 to 51.8 (38.0 at `slow_cold`) | met |
+| Cancellation, five tones 1.98 to 2.02 GHz, `tt` | at least 20 dB | 38.6 dB | tt | | met |
+| Cancellation, five tones, every corner, line extracted | at least 20 dB | 38.0 dB | slow_hot | 38.0 to 54.6 (39.2 at `slow_cold`) | met |
 | Stage group delay at the tuned code, line extracted | 72 to 88 ps | 104.4 ps | slow_hot | 93.4 to 104.4 | missed |
-| IIP3, one tap at full scale, line extracted | at least +10 dBm | +8.80 dBm | slow_hot | +8.80 to +13.03 | missed (+11.67 at tt) |
+| IIP3, one tap at full scale, line extracted | at least +10 dBm | +8.78 dBm | slow_hot | +8.78 to +13.06 | missed (+11.67 at tt) |
 | Noise at `isum`, full scale, worst sign pattern | at most 35 pA/√Hz | 61.3 pA/√Hz | fast_cold | 53.8 to 61.3 | missed, out of reach |
 | Tap full scale, either sign | at least 2 mS | 0.93 mS | slow_hot | 0.93 to 1.80 | missed |
 | Non-monotonic steps, both signs, every tap | 0 | 0 | every corner | | met |
@@ -80,29 +80,29 @@ The figures come from the whole sign-off run of commit `6ae36a5` (`signoff run s
 | Least Vds - Vdsat under two -10 dBm tones (project) | at least 0 V | -0.027 V | slow_hot | -0.027 to +0.028 | missed |
 | Line alone: stage 2 delay, extracted, `biasgen` schematic (`signoff/delay_line.toml`) | 72 to 88 ps | 83.2 ps | slow_hot | 78.6 to 83.2 | met |
 
-In the same runs the drawn line is DRC clean and LVS matched, its planted fault (two C_F plates swapped between the polarities) fails LVS, and the two circuit faults fail their rows (`tune_high` and `tap_monotonic`). The fourth planted fault, which feeds tap 3 from stage 2's output at the top level, came with the model: in the patched-copy runs of the sign-off command's faults check at commit `30fc8e2` it moves tap 3 by 86 to 89 degrees against the model at the four corners, so `model_phase` fails. That check was stopped while it ran its clean baseline, so it gave no verdict, and the CI run is the first to judge the fault whole.
+In the same run the drawn line is DRC clean and LVS matched, its planted fault (two C_F plates swapped between the polarities) fails LVS, and the three circuit faults fail their rows: C_F on the opposite drain fails `tune_high`, the slice that never sees the sign fails `tap_monotonic`, and tap 3 fed from stage 2's output at the top level fails `model_phase`.
 
 ## Results on the model
 
-The model's rows come from `signoff sim signoff/veetapline.toml agree` at the four corners and `signoff sim signoff/veetapline.toml model_cancel --samples 8` at the four corners, run at commits `f220c8b` to `4d44121` (the model and its extraction did not change between them). Every model figure takes its parameters from block runs of the same corner and sample, with the line extracted and the other cells as schematics.
+The model's rows come from the same CI run of `24b49d4` (`agree` at the four corners, `model_cancel` with 8 mismatch samples at each). Every model figure takes its parameters from block runs of the same corner and sample, with the line extracted and the other cells as schematics. `model_cancel` runs the line at tune codes 4 to 11 alone and its model keeps default sections at the others, which it never sets.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
 | Model against transistors, each tap's gain at 2 GHz, worst magnitude error | at most 0.5 dB | 0.095 dB | 0.103 dB | 0.122 dB | 0.090 dB | met |
-| Model against transistors, worst phase error | at most 5 deg | 0.30 deg | 0.27 deg | 0.26 deg | 0.33 deg | met |
-| Cancellation over 41 points, 1.98 to 2.02 GHz, on the model, worst of 8 mismatch samples | at least 25 dB (stretch 30) | 39.6 dB | 41.9 dB | 36.9 dB | 41.1 dB | met, stretch met |
-| Best of the 8 samples (not a row) | | 54.2 dB | 49.7 dB | 41.2 dB | 52.9 dB | |
+| Model against transistors, worst phase error | at most 5 deg | 0.32 deg | 0.29 deg | 0.29 deg | 0.36 deg | met |
+| Cancellation over 41 points, 1.98 to 2.02 GHz, on the model, worst of 8 mismatch samples | at least 25 dB (stretch 30) | 39.5 dB | 41.9 dB | 40.8 dB | 41.1 dB | met, stretch met |
+| Best of the 8 samples (not a row) | | 53.9 dB | 49.5 dB | 44.3 dB | 52.8 dB | |
 | Noise at `isum`, every tap at +63: model against transistors (not a row) | within 10 % | 53.0 against 58.0 pA/√Hz | 46.3 against 51.1 | 49.6 against 54.4 | 54.7 against 58.3 | -6 to -10 % |
 
-The agreement is taken on each tap at +63, -63, +31, -32, +21 and -42 with the others at code 0, each against the whole transistor canceller in the same state, less the response at code 0. The worst tap is tap 3, whose input sees the most line. The model's noise reads 6 to 10 % low at every corner. A split by device of the transistors' noise at `tt` (the agree bench's own deck at commit `337717d`, run again with per-device output) gives 51.0 pA/√Hz from the line, 27.4 from the taps, 2.6 from the splitter and 0.7 from the bias generator. The same split of the model gives 27.9 from its taps and 45.1 from its line, splitter and source together. The taps agree within 2 %, and the model's line reads about 12 % low, which is a finding (`doc/notes/model-noise-line.md`). The model adds each stage's noise at that stage's output and carries it forward, so it leaves out noise that a stage puts back on its own input node, and we have not traced whether that is the cause. The planted fault that feeds tap 3 from stage 2 at the top level moves tap 3 by 86 to 89 degrees against the model at the four corners (the patched-copy runs of the sign-off command's faults check at commit `30fc8e2`), far beyond the row.
+The agreement is taken on each tap at +63, -63, +31, -32, +21 and -42 with the others at code 0, each against the whole transistor canceller in the same state, less the response at code 0. The worst tap is tap 3, whose input sees the most line. The model's noise reads 6 to 10 % low at every corner. A split by device of the transistors' noise at `tt` (the agree bench's own deck at commit `337717d`, run again with per-device output) gives 51.0 pA/√Hz from the line, 27.4 from the taps, 2.6 from the splitter and 0.7 from the bias generator. The same split of the model gives 27.9 from its taps and 45.1 from its line, splitter and source together. The taps agree within 2 %, and the model's line reads about 12 % low, which is a finding (`doc/notes/model-noise-line.md`). The model adds each stage's noise at that stage's output and carries it forward, so it leaves out noise that a stage puts back on its own input node, and we have not traced whether that is the cause. The planted fault that feeds tap 3 from stage 2 at the top level moves tap 3 by 86 to 89 degrees against the model at the four corners (the patched-copy runs of the sign-off command's faults check at commit `30fc8e2`), far beyond the row, and the CI run of `24b49d4` finds `model_phase` failed with it.
 
 ## Curves
 
-The main curves come from `signoff sim signoff/veetapline.toml cancel gd gm agree --corner tt` at commit `337717d`, whose transistor figures equal those of the whole sign-off run of `6ae36a5` at `tt`, drawn by `python3 -m veetapline.plots --run build/plotrun/spec` (`make plots` draws them from a whole sign-off run). Transistor curves simulate the extracted line with schematic cells; the model curve uses the model extracted in the same agree run.
+The main curves come from the CI run of `24b49d4` at `tt`, drawn by `python3 -m veetapline.plots --run RUN/build/signoff/veetapline/spec` (`make plots` draws them from a whole sign-off run). Transistor curves simulate the extracted line with schematic cells; the model curve uses the model extracted in the same agree run.
 
 ![Cancellation at the five tones](plots/cancellation.png)
 
-The fitted codes cancel the bench leakage (paths of 0.8 mS at 120 ps and 0.4 mS at 200 ps) across 1.98 to 2.02 GHz. The AC points use the codes on the whole circuit; the transient points are single tones at -10 dBm, where the taps' own third-order terms set the floor. The model, with codes fitted on itself by the same integer search over 41 points, reaches 46.3 dB at worst and lands within two codes of the transistors' own fit. It is linear, so it follows the AC curve and not the transient one.
+The fitted codes cancel the bench leakage (paths of 0.8 mS at 120 ps and 0.4 mS at 200 ps) across 1.98 to 2.02 GHz. The AC points use the codes on the whole circuit; the transient points are single tones at -10 dBm, where the taps' own third-order terms set the floor. The model, with codes fitted on itself by the same integer search over 41 points, reaches 46.2 dB at worst and lands within two codes of the transistors' own fit. It is linear, so it follows the AC curve and not the transient one.
 
 ![Tap transadmittance over the codes](plots/transadmittance.png)
 
@@ -120,11 +120,11 @@ The noise current at `isum` at 2 GHz with every tap on the same positive code, a
 
 ![The drawn delay line](plots/layout.png)
 
-The drawn delay line, 487 × 486 µm: three `allpass` stages placed from one drawing, with the wires between the stages and to the tap ports (`make layout`, DRC clean and LVS matched in the sign-off run of `6ae36a5`).
+The drawn delay line, 487 × 486 µm: three `allpass` stages placed from one drawing, with the wires between the stages and to the tap ports (`make layout`, DRC clean and LVS matched in the CI run of `24b49d4`).
 
 ## Saturation under signal
 
-The start-up bench also runs the line and the input splitter under input tones and prints the least Vds - Vdsat over the signal devices (pairs, tails, follower inputs, follower sources and shunts, the splitter). The CMFB trim devices and the bank switches work in triode by design and are left out. Figures from the whole sign-off run of `6ae36a5` (schematic cells, extracted line):
+The start-up bench also runs the line and the input splitter under input tones and prints the least Vds - Vdsat over the signal devices (pairs, tails, follower inputs, follower sources and shunts, the splitter). The CMFB trim devices and the bank switches work in triode by design and are left out. Figures from the CI run of `24b49d4` (schematic cells, extracted line):
 
 | Corner | Two -10 dBm tones (V) | One 0 dBm tone (V) | Device with the least margin |
 |---|---|---|---|
@@ -140,7 +140,7 @@ The project's row holds the two-tone figure at 0 V or more, and it is missed at 
 The bench calibrates the codes as a chip team would:
 1. Each stage is set to its tuned code: the code whose core phase (gate to its own drain) lies nearest 90 degrees at the centre frequency, which is the code nearest τ = 1/ω.
 2. With the leakage present, each bit of each tap is switched on alone in both signs and the response at `isum` is measured at five tones, with all codes at zero as the reference.
-3. Non-negative least squares on every sign pattern gives start codes, and a search of +-2 codes per tap picks the best worst-tone cancellation.
+3. Least squares on every sign pattern, with each magnitude bounded to 0 to 63 inside the solve, gives start codes, and a search of +-2 codes per tap picks the best worst-tone cancellation. A tap that cannot reach its share is then held at full scale while the others take up the rest.
 4. The response is measured again at the fitted codes and the part that the bit weights missed is taken into the leakage for a new fit. This matters because at the fitted codes the taps source a few mA into `isum`, which shifts their stacks.
 
 ## Using the model
@@ -155,12 +155,12 @@ The bench calibrates the codes as a chip team would:
 
 The model leaves out every large-signal effect (compression, IIP3, the saturation margins), the taps' dependence on the DC level of `isum` (which the transistor cancellation bench corrects for in its refinement rounds), the noise of the bias generator on the taps' bias line, supply and reference sensitivity, and transients of the bias loops. The supply pin draws a constant current and `iref` is a resistor.
 
-Its parameters come from block runs at the corner being simulated, made by the model bench itself: the splitter and the three stages in place in the canceller with every tap at code 0 (so that each sees its next stage and the taps as load), 16 tune codes at five frequencies from 1.9 to 2.1 GHz, and each tap alone on the canceller's own bias and line voltages, driven with the signal mix that its input and bias pins carry in the canceller and with `isum` held. In a mismatch sample each of these runs draws its own mismatch, so the model's tap 2, for example, is the draw of its lone run. `make model-cards` writes one card a corner into `model/cards/` (committed, with its generator `veetapline/cards.py`).
+Its parameters come from block runs at the corner being simulated, made by the model bench itself: the splitter and the three stages in place in the canceller with every tap at code 0 (so that each sees its next stage and the taps as load), 16 tune codes at five frequencies from 1.9 to 2.1 GHz (the cancellation bench on the model runs codes 4 to 11 only, since it sets no other), and each tap alone on the canceller's own bias and line voltages, driven with the signal mix that its input and bias pins carry in the canceller and with `isum` held. In a mismatch sample each of these runs draws its own mismatch, so the model's tap 2, for example, is the draw of its lone run. `make model-cards` writes one card a corner into `model/cards/` (committed, with its generator `veetapline/cards.py`).
 
 ## Integration
 
 - `isum` carries a code-dependent DC current of a few mA, which the 50 ohm port returns. A DC-blocked port needs its own DC return at `isum`, and `isum` must stay below about 0.34 V, where the tap cascodes keep their margin (tap block bench, schematic, at the four corners; at ff, 1.14 V and 85 C they do not, see Open items).
-- The canceller loads `isum` with about 306 fF (3.83 to 3.90 mS at 2 GHz over the corners, worst code state; `gm` bench, whole sign-off run of `6ae36a5`, extracted line), which the LNA's input match must absorb.
+- The canceller loads `isum` with about 306 fF (3.83 to 3.90 mS at 2 GHz over the corners, worst code state; `gm` bench, CI run of `24b49d4`, extracted line), which the LNA's input match must absorb.
 - `iref` needs 50 uA into the pin.
 - The code pins are static. A code change moves the DC current in `isum`. Its settling after a code change was not simulated for this release.
 
@@ -168,7 +168,7 @@ Its parameters come from block runs at the corner being simulated, made by the m
 
 - The model is compared with the transistors at 2 GHz, one tap at a time and in the tuned state. It was not compared with several taps on at once, over the band, at other tune codes, in transient, or under mismatch.
 - The long records on the model (cancellation over the band and against leakage strength, `doc/records.md`) ran at `tt` and `slow_hot` only, without mismatch, and the band record has no transistor counterpart.
-- The IIP3 sweep ran at `tt` and `slow_hot`, and the noise against tap code at `tt`, no more (`doc/records.md`).
+- The IIP3 sweep ran at `tt` and `slow_hot`, and the noise against tap code at `tt`, no more (`doc/records.md`). The IIP3 sweep ran before the IIP3 fit took the second-order products and the trapezoidal rule, which move single taps by up to 0.2 dB, and has not run since.
 - Mismatch ran in 8 samples per corner on the model and in 5 samples at `tt` on the transistors (`tap_monotonic`), and no further.
 - The crossed corners ran on the block benches only. The settling of `isum` after a code change was not simulated.
 
@@ -178,4 +178,5 @@ Every row that is not met stands in `signoff/pending` with its figure. In short:
 - Missed after three or more recorded attempts: the stage group delay, the tap full scale, IIP3 at the slow corners, the noise at `isum` (out of reach for this architecture within 36 mW), the stage gain on the extracted line, the step of the tap delays at `slow_hot`, the canceller's own load on `isum`, and the saturation margin under two tones at the slow corners.
 - The crossed corners (ff at 1.14 V and 85 C, ss with bcs passives, ff with wcs passives) were run on the block benches outside CI. The stage loses gain at the fast crossings, the bank misses the top of its range at ss with bcs, and the tap cascode leaves saturation at ff, 1.14 V and 85 C (`doc/notes/crossed-corners.md`).
 - Under mismatch the later taps lose full scale in two of five samples at `tt`; the cause is not traced.
+- The whole CI run takes 1963 s on 8 cores and 13691 CPU-seconds, above the aim of 1800 s and 9000 s (`doc/notes/ci-time.md`).
 - The model leaves out the large-signal behaviour and the taps' dependence on the DC level of `isum` (see Using the model), and reads the noise at `isum` 6 to 10 % low.
