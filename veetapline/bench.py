@@ -741,10 +741,10 @@ def lone_to_whole(lone_full, lone_zero, whole_full, whole_zero):
 def gm(context):
     """Every tap's transadmittance at 2 GHz: full scale and code zero on the whole canceller, all 127 codes on the tap.
 
-    An operating point of the whole canceller at a new code takes 25 to 250 Newton iterations, because the tap's
-    decode starts from the code-zero node sets, so the sweep runs each tap alone on the canceller's own node voltages.
-    The line's loading by the tap and the other taps' share of the current at isum are left out of the sweep, so the
-    lone tap's full scale is printed against the whole canceller's.
+    Every analysis of the whole canceller costs about a second of circuit set-up, against a tenth of that for a tap
+    alone, so the sweep runs each tap alone on the canceller's own node voltages. The line's loading by the tap and
+    the other taps' share of the current at isum are left out of the sweep, so the lone tap's full scale is printed
+    against the whole canceller's.
     """
     tunes = tuned_state(context)
     wiring = tap_wiring()
