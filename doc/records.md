@@ -4,7 +4,7 @@ These runs have no row in the sign-off table and stay outside CI because they ta
 
 ## IIP3 against input level
 
-The `iip3_sweep` bench drives `rfin` from the 50 ohm source with two equal tones at 1.95 and 2.05 GHz and puts one tap at a time on code +63, the others at 0. It reads the fundamentals and the IM3 products (1.85 and 2.15 GHz) from the current into the 50 ohm load at `isum` over a 20 ns window after 5 ns. The intercept is taken from the weaker fundamental and the larger product. The levels are -20 to 0 dBm per tone in 5 dB steps.
+The `iip3_sweep` bench drives `rfin` from the 50 ohm source with two equal tones at 1.95 and 2.05 GHz and puts one tap at a time on code +63, the others at 0. It reads the fundamentals and the IM3 products (1.85 and 2.15 GHz) from the current into the 50 ohm load at `isum` over a 20 ns window after 5 ns. The intercept is taken from the weaker fundamental and the larger product. The levels are -20 to 0 dBm per tone in 5 dB steps. These records were made at `ab9e8bb` with gear at 4 ps and a fit of the tones and the third-order products alone. The bench now fits the second-order products too and runs the trapezoidal rule at 8 ps, which moves single taps at -10 dBm by up to 0.2 dB (note "IIP3 bench: fit, window and time step"); the sweep has not run again since.
 
 | Corner | Commit | Command | Tuned codes | Time |
 |---|---|---|---|---|
