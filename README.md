@@ -22,8 +22,8 @@ Against the earlier runs (`6ae36a5` and `4036738`) only the benches changed: the
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
-| Cancellation, five tones 1.98 to 2.02 GHz, `tt` | at least 20 dB | 38.6 dB | tt | | met |
-| Cancellation, five tones, every corner, line extracted | at least 20 dB | 38.0 dB | slow_hot | 38.0 to 54.6 (39.2 at `slow_cold`) | met |
+| Cancellation, five tones 1.98 to 2.02 GHz, each tone alone at -10 dBm, `tt` | at least 20 dB | 38.6 dB | tt | | met |
+| Cancellation, five tones, each tone alone at -10 dBm, every corner, line extracted | at least 20 dB | 38.0 dB | slow_hot | 38.0 to 54.6 (39.2 at `slow_cold`) | met |
 | Cancellation on the model, 41 points, worst of 8 mismatch samples | at least 25 dB | 39.5 dB | tt | 39.5 to 41.9 (worst sample of each corner) | met, stretch 30 dB met |
 | Model against transistors, each tap's gain at 2 GHz | 0.5 dB, 5 deg | 0.122 dB, 0.36 deg | slow_hot, fast_cold | 0.090 to 0.122 dB, 0.29 to 0.36 deg | met |
 | Stage group delay at the tuned code, line extracted | 72 to 88 ps | 104.4 ps | slow_hot | 93.4 to 104.4 | missed |
@@ -46,6 +46,8 @@ Against the earlier runs (`6ae36a5` and `4036738`) only the benches changed: the
 | Canceller's own admittance at `isum` (project) | at most 2.5 mS | 3.90 mS | slow_hot | 3.83 to 3.90 | missed |
 | Least Vds - Vdsat under two -10 dBm tones (project) | at least 0 V | -0.027 V | slow_hot | -0.027 to +0.028 | missed |
 | Line alone: stage 2 delay, extracted, `biasgen` schematic (`signoff/delay_line.toml`) | 72 to 88 ps | 83.2 ps | slow_hot | 78.6 to 83.2 | met |
+
+Five -10 dBm tones applied at once leave the canceller's own third-order products on the tones, where no code removes them, and when the tones start in phase they fail 20 dB at `tt`, `slow_cold` and `slow_hot` (codes fitted per corner, line extracted, a run outside CI).
 
 In the same run the drawn line is DRC clean and LVS matched, its planted fault (two C_F plates swapped between the polarities) fails LVS, and the three circuit faults fail their rows: C_F on the opposite drain fails `tune_high`, the slice that never sees the sign fails `tap_monotonic`, and tap 3 fed from stage 2's output at the top level fails `model_phase`.
 

@@ -57,8 +57,8 @@ The figures come from the CI run of commit `24b49d4` (`bash .ci/run` on a fresh 
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
-| Cancellation, five tones 1.98 to 2.02 GHz, `tt` | at least 20 dB | 38.6 dB | tt | | met |
-| Cancellation, five tones, every corner, line extracted | at least 20 dB | 38.0 dB | slow_hot | 38.0 to 54.6 (39.2 at `slow_cold`) | met |
+| Cancellation, five tones 1.98 to 2.02 GHz, each tone alone at -10 dBm, `tt` | at least 20 dB | 38.6 dB | tt | | met |
+| Cancellation, five tones, each tone alone at -10 dBm, every corner, line extracted | at least 20 dB | 38.0 dB | slow_hot | 38.0 to 54.6 (39.2 at `slow_cold`) | met |
 | Stage group delay at the tuned code, line extracted | 72 to 88 ps | 104.4 ps | slow_hot | 93.4 to 104.4 | missed |
 | IIP3, one tap at full scale, line extracted | at least +10 dBm | +8.78 dBm | slow_hot | +8.78 to +13.06 | missed (+11.67 at tt) |
 | Noise at `isum`, full scale, worst sign pattern | at most 35 pA/√Hz | 61.3 pA/√Hz | fast_cold | 53.8 to 61.3 | missed, out of reach |
@@ -79,6 +79,8 @@ The figures come from the CI run of commit `24b49d4` (`bash .ci/run` on a fresh 
 | Canceller's own admittance at `isum` (project) | at most 2.5 mS | 3.90 mS | slow_hot | 3.83 to 3.90 | missed |
 | Least Vds - Vdsat under two -10 dBm tones (project) | at least 0 V | -0.027 V | slow_hot | -0.027 to +0.028 | missed |
 | Line alone: stage 2 delay, extracted, `biasgen` schematic (`signoff/delay_line.toml`) | 72 to 88 ps | 83.2 ps | slow_hot | 78.6 to 83.2 | met |
+
+Five -10 dBm tones applied at once leave the canceller's own third-order products on the tones, where no code removes them, and when the tones start in phase they fail 20 dB at `tt`, `slow_cold` and `slow_hot` (codes fitted per corner, line extracted, a run outside CI).
 
 In the same run the drawn line is DRC clean and LVS matched, its planted fault (two C_F plates swapped between the polarities) fails LVS, and the three circuit faults fail their rows: C_F on the opposite drain fails `tune_high`, the slice that never sees the sign fails `tap_monotonic`, and tap 3 fed from stage 2's output at the top level fails `model_phase`.
 
@@ -143,6 +145,8 @@ The bench calibrates the codes as a chip team would:
 3. Least squares on every sign pattern, with each magnitude bounded to 0 to 63 inside the solve, gives start codes, and a search of +-2 codes per tap picks the best worst-tone cancellation. A tap that cannot reach its share is then held at full scale while the others take up the rest.
 4. The response is measured again at the fitted codes and the part that the bit weights missed is taken into the leakage for a new fit. This matters because at the fitted codes the taps source a few mA into `isum`, which shifts their stacks.
 
+The codes are fitted at the operating temperature and supply: codes fitted at 27 C fail 20 dB at 85 C (transistor canceller, line extracted, a run outside CI), so the codes are refitted after a change of temperature or supply.
+
 ## Using the model
 
 `model/veetapline.va` is a small-signal view of the canceller around its operating point, compiled by OpenVAF (`make model` writes `build/model/veetapline.osdi`, which ngspice loads with `osdi`). It has the 45 pins of the transistor top level in the same order and reads its codes from the pin voltages against vdd/2. It contains:
@@ -159,8 +163,8 @@ Its parameters come from block runs at the corner being simulated, made by the m
 
 ## Integration
 
-- `isum` carries a code-dependent DC current of a few mA, which the 50 ohm port returns. A DC-blocked port needs its own DC return at `isum`, and `isum` must stay below about 0.34 V, where the tap cascodes keep their margin (tap block bench, schematic, at the four corners; at ff, 1.14 V and 85 C they do not, see Open items).
-- The canceller loads `isum` with about 306 fF (3.83 to 3.90 mS at 2 GHz over the corners, worst code state; `gm` bench, CI run of `24b49d4`, extracted line), which the LNA's input match must absorb.
+- `isum` carries a code-dependent DC current of a few mA, which the 50 ohm port returns. A DC-blocked port needs its own DC return at `isum`, and `isum` must stay below about 0.34 V, where the tap cascodes keep their margin (tap block bench, schematic, at the four corners; at ff, 1.14 V and 85 C they do not, see Open items). With every tap at full scale the canceller's own DC current lifts `isum` above 0.34 V into the 50 ohm port at `tt` and `fast_cold`, where the taps' gains still hold (a run outside CI, line extracted).
+- The canceller loads `isum` with about 306 fF (3.83 to 3.90 mS at 2 GHz over the corners, worst over code zero and one tap at a time at each of its codes; `gm` bench, CI run of `24b49d4`, extracted line), which the LNA's input match must absorb. Several taps at full scale at once load `isum` more, with a real part; the `gm` bench does not set that state.
 - `iref` needs 50 uA into the pin.
 - The code pins are static. A code change moves the DC current in `isum`. Its settling after a code change was not simulated for this release.
 
